@@ -1,0 +1,27 @@
+# majlad: build and results
+PYTHON ?= python3
+CELLS := gm_cell cmfb_dda bias_core trim_dac tune_servo buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem 3.4.7 writes a top-level .subckt line with the symbol's parameter names but
+# not their defaults, so the template's values (other than name) replace them here
+build/netlist/%.spice: cells/%.sch cells/%.sym cells/xschemrc
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile cells/xschemrc \
+	  -o $(@D) -N $*.spice.raw $< >build/netlist/$*.log 2>&1
+	params=$$(sed -n 's/^template="\(.*\)"$$/\1/p;s/^template="\([^"]*\)".*/\1/p' cells/$*.sym | head -1 \
+	  | tr ' ' '\n' | grep -v '^name=' | grep '=' | tr '\n' ' '); \
+	awk -v p="$$params" '/^\.subckt /{ n = split(p, kv, " "); line = $$1 " " $$2; \
+	  for (i = 3; i <= NF; i++) { keep = 1; for (j = 1; j <= n; j++) if ($$i "=" == substr(kv[j], 1, length($$i) + 1)) keep = 0; \
+	  if (keep) line = line " " $$i }; $$0 = line " " p } { print }' $(@D)/$*.spice.raw >$@
+	@rm -f $(@D)/$*.spice.raw
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+clean:
+	rm -rf build

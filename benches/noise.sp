@@ -1,0 +1,21 @@
+majlad output noise: differential, 10 kHz to 2 MHz, 1 kOhm source, worst of codes 0, 16 and 31
+.include benches/fixture.spice
+vvcm vcm_src 0 0.9
+vsp sp 0 dc 0.9 ac 1
+vsn sn 0 0.9
+xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
+
+.control
+let worst = 0
+foreach code 0 16 31
+  alterparam code = $code
+  reset
+  noise v(outp,outn) vsp dec 20 10k 2Meg 0
+  let total = onoise_total*1e6
+  echo "code $code out_uvrms $&total"
+  let worst = (total gt worst)*total + (total le worst)*worst
+end
+let out_uvrms = worst
+print out_uvrms
+.endc
+.end

@@ -1,0 +1,6 @@
+# majlad leaf cells: the kit's xschem set-up plus this folder
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set top_is_subckt 1
+set spiceprefix 1
+set undo_type memory

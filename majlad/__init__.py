@@ -1,0 +1,1 @@
+"""majlad filter synthesis, response fitting and production trim."""

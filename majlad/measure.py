@@ -1,0 +1,193 @@
+"""Figures from ngspice output for the benches."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from majlad.response import above_floor, deviation_db, fit_scale, scale_error_pct
+
+
+def read_wrdata(path, columns, single_scale=False):
+    """Read an ngspice wrdata file into (scale, [vector, ...]).
+
+    columns gives each vector's width in the order they were written: 1 for a real vector and
+    2 for a complex one, which wrdata writes as real and imaginary parts. An int n stands for n real
+    vectors. Unless wr_singlescale was set (single_scale), wrdata repeats the scale column before
+    every vector, and those copies must agree. A first line of names (wr_vecnames) is skipped.
+    Complex vectors come back as complex arrays.
+    """
+    widths = [1] * columns if isinstance(columns, int) else list(columns)
+    if not widths or any(width not in (1, 2) for width in widths):
+        raise ValueError(f"columns must be vector widths of 1 or 2, not {columns!r}")
+    expected = 1 + sum(widths) if single_scale else sum(1 + width for width in widths)
+
+    lines = _data_lines(path)
+    rows = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != expected:
+            raise ValueError(f"{path}: row {number} has {len(fields)} columns, expected {expected}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}: row {number} is not numeric") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite value")
+
+    scale = table[:, 0]
+    vectors = []
+    position = 1 if single_scale else 0
+    for width in widths:
+        if not single_scale:
+            if not np.array_equal(table[:, position], scale):
+                raise ValueError(f"{path}: column {position + 1} does not repeat the scale, "
+                                 "so the vector widths are wrong")
+            position += 1
+        if width == 1:
+            vectors.append(table[:, position])
+        else:
+            vectors.append(table[:, position] + 1j * table[:, position + 1])
+        position += width
+    return scale, vectors
+
+
+def _data_lines(path):
+    """Whitespace-split rows of a wrdata file, without its name line."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot be read ({error})") from None
+    if lines and not _is_number(lines[0][0]):
+        lines = lines[1:]
+    if not lines:
+        raise ValueError(f"{path}: no data")
+    return lines
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def rms_from_ac(f_hz, mag):
+    """RMS for a white input of unit density, from an .ac magnitude over f_hz."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    mag = np.asarray(mag, dtype=float)
+    if f_hz.ndim != 1 or f_hz.shape != mag.shape or len(f_hz) < 2:
+        raise ValueError("need two or more frequencies with one magnitude each")
+    if not (np.all(np.isfinite(f_hz)) and np.all(np.isfinite(mag))):
+        raise ValueError("NaN or infinite value")
+    if np.any(np.diff(f_hz) <= 0):
+        raise ValueError("frequencies must rise")
+    return math.sqrt(np.trapezoid(mag**2, f_hz))
+
+
+def spread_db(values):
+    """20 log10(max/min) of RMS values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise ValueError("need one or more values")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("RMS values must be positive and finite")
+    return 20 * math.log10(values.max() / values.min())
+
+
+def differential_gain_db(path, amplitude=1.0):
+    """Frequency and differential gain in dB from a wrdata file of an .ac run.
+
+    The file holds either v(outp,outn) or v(outp) v(outn), as complex vectors. amplitude is the
+    differential input's ac magnitude.
+    """
+    count = len(_data_lines(path)[0])
+    widths = {3: [2], 6: [2, 2]}.get(count)
+    if widths is None:
+        raise ValueError(f"{path}: expected 3 or 6 columns (one or two complex vectors), found {count}")
+
+    f_hz, vectors = read_wrdata(path, widths)
+    output = vectors[0] if len(vectors) == 1 else vectors[0] - vectors[1]
+    magnitude = np.abs(output) / amplitude
+    if np.any(magnitude <= 0):
+        raise ValueError(f"{path}: zero output")
+    return f_hz, 20 * np.log10(magnitude)
+
+
+class AcFigures(NamedTuple):
+    scale: float
+    fscale_err_pct: float
+    gain_db: float
+    rms_residual_db: float
+    deviation_db: float
+
+
+def scale_and_deviation(f_hz, gain_db):
+    """Fitted scale, its error, and the deviation from T(s) at that scale.
+
+    The scale is fitted with a flat gain, over the readings above the fit floor. The deviation
+    keeps the gain error, since it measures against the ideal response at the fitted scale.
+    """
+    fit = fit_scale(*above_floor(f_hz, gain_db), fit_gain=True)
+    return AcFigures(fit.scale, scale_error_pct(fit.scale), fit.gain_db, fit.rms_residual_db,
+                     deviation_db(f_hz, gain_db, fit.scale))
+
+
+def drift_pct(scale, reference_scale):
+    """Scale change from the trim point, in percent."""
+    return 100.0 * (scale / reference_scale - 1.0)
+
+
+def trim_dac_figures(scales):
+    """Span, largest step and non-rising steps from the fitted scale of every code 0..31."""
+    scales = np.asarray(scales, dtype=float)
+    if scales.shape != (32,) or not np.all(np.isfinite(scales)) or np.any(scales <= 0):
+        raise ValueError("need 32 positive scales, codes 0 to 31")
+    steps = scales[1:] / scales[:-1] - 1
+    return {
+        "span_down_pct": 100.0 * (1 - scales[0] / scales[16]),
+        "span_up_pct": 100.0 * (scales[31] / scales[16] - 1),
+        "step_max_pct": 100.0 * float(np.max(np.abs(steps))),
+        "nonmonotonic_steps": int(np.sum(steps <= 0)),
+    }
+
+
+def write_readings(path, code, f_hz, gain_db, append=False):
+    """Write tester-style readings (code,freq_hz,gain_db) for majlad.trim."""
+    path = Path(path)
+    new = not append or not path.exists() or path.stat().st_size == 0
+    with path.open("a" if append else "w") as stream:
+        if new:
+            stream.write("code,freq_hz,gain_db\n")
+        for f, gain in zip(f_hz, gain_db):
+            stream.write(f"{int(code)},{f:.6g},{gain:.4f}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m majlad.measure",
+                                     description="Print scale and deviation figures from an .ac wrdata file.")
+    parser.add_argument("wrdata", type=Path, help="wrdata of v(outp,outn), or of v(outp) v(outn)")
+    parser.add_argument("--amplitude", type=float, default=1.0, help="differential ac input magnitude")
+    parser.add_argument("--reference-scale", type=float, help="scale at the trim point, for the drift")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = scale_and_deviation(*differential_gain_db(args.wrdata, args.amplitude))
+    except ValueError as error:
+        print(f"majlad.measure: error: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures._asdict().items():
+        print(f"{name} = {value:.6g}")
+    if args.reference_scale is not None:
+        print(f"fscale_drift_pct = {drift_pct(figures.scale, args.reference_scale):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* majlad: 5th-order elliptic gm-C orthonormal ladder, 1 MHz, trimmed by trim[4:0]
+.include coefficients.spice
+.include integ1.spice
+.include integ2.spice
+.include integ3.spice
+.include integ4.spice
+.include integ5.spice
+.include summer.spice
+*
+* majlad_core brings each feedback loop out as a pair of ports (the amplifier's output and the
+* gates it drives), so the stability testbench can open one loop in place. majlad joins them.
+.subckt majlad_core VDD VSS inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn
++ fb1 lg1 fb2 lg2 fb3 lg3 fb4 lg4 fb5 lg5 fbs lgs rfb rlg vtune vloop
+xbias VDD VSS vbn vbp vbpc bias_core
+xdac VDD VSS vbp vbpc trim0 trim1 trim2 trim3 trim4 iN iD trim_dac
+xservo VDD VSS vcm vbn iN iD vtune vloop rfb rlg vcn vcc vcp tune_servo
+
+* ladder
+xi1 VDD VSS vcm vbn vcn vcc vtune vcp fb1 lg1 x1p x1n x2p x2n integ1
+xi2 VDD VSS vcm vbn vcn vcc vtune vcp fb2 lg2 x2p x2n x1p x1n x3p x3n integ2
+xi3 VDD VSS vcm vbn vcn vcc vtune vcp fb3 lg3 x3p x3n x2p x2n x4p x4n integ3
+xi4 VDD VSS vcm vbn vcn vcc vtune vcp fb4 lg4 x4p x4n x3p x3n x5p x5n integ4
+xi5 VDD VSS vcm vbn vcn vcc vtune vcp fb5 lg5 x5p x5n x4p x4n inp inn integ5
+
+* output
+xsum VDD VSS vcm vbn vcn vcc vtune vcp fbs lgs ysp ysn x1p x1n x3p x3n x5p x5n summer
+xbuf VDD VSS vbn ysp ysn outp outn buffer
+
+* estimated wiring of the bias nets, which run the length of the macro
+cwb1 vbn VSS 100f
+cwb2 vcn VSS 100f
+cwb3 vcc VSS 100f
+cwb4 vcp VSS 100f
+cwb5 vtune VSS 100f
+.ends
+
+.subckt majlad VDD VSS inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn
+xcore VDD VSS inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn
++ l1 l1 l2 l2 l3 l3 l4 l4 l5 l5 ls ls lr lr lt lt majlad_core
+.ends

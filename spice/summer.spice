@@ -1,0 +1,16 @@
+* summer: c1 x1 + c3 x3 + c5 x5 into the diode-connected gL cell at ys
+.subckt summer VDD VSS vcm vbn vcn vcc vtune vcp fb lg ysp ysn x1p x1n x3p x3n x5p x5n
+xc1 VDD VSS x1p x1n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c1} rsk=1
+xc3 VDD VSS x3p x3n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c3} rsk=1
+* c5 is 1 uS: a k = 0.1 cell with Rs stretched, since widths cannot scale that far
+.param k_c5_rsk = {(1.45/k_c5 - 4.5)/10}
+xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k=0.1 rsk={k_c5_rsk}
+* gL reads ys crossed, so it draws current like a resistor of 1/Gm
+xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
+xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
+xg1 ysp VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
+xg2 ysn VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
+* estimated wiring
+cw1 ysp VSS 30f
+cw2 ysn VSS 30f
+.ends

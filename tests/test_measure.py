@@ -1,0 +1,197 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from majlad import measure
+from majlad.response import target_db, target_response
+from majlad.trim import read_readings
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# rc_pair_ac.cir: 1 kOhm and 1 nF per side, driven by +-0.5
+RC_POLE = 1 / (2 * math.pi * 1e3 * 1e-9)
+
+
+def rc_side(f_hz):
+    return 0.5 / (1 + 1j * np.asarray(f_hz) / RC_POLE)
+
+
+def write_columns(path, *columns):
+    table = np.column_stack(columns)
+    path.write_text("".join(" ".join(f"{value: .8e}" for value in row) + " \n" for row in table))
+    return path
+
+
+def test_read_two_complex_vectors():
+    f, (outp, outn) = measure.read_wrdata(CASES / "rc_pair_ac.txt", [2, 2])
+    assert len(f) == 21
+    assert f[0] == 1e3 and f[-1] == pytest.approx(1e7)
+    assert outp == pytest.approx(rc_side(f), rel=1e-6)
+    assert outn == pytest.approx(-rc_side(f), rel=1e-6)
+
+
+def test_read_single_scale_with_names():
+    f, (outp, outn_db) = measure.read_wrdata(CASES / "rc_pair_ac_names.txt", [2, 1], single_scale=True)
+    assert len(f) == 21
+    assert outp == pytest.approx(rc_side(f), rel=1e-6)
+    assert outn_db == pytest.approx(20 * np.log10(np.abs(rc_side(f))), abs=1e-6)
+
+
+def test_read_real_vectors_by_count(tmp_path):
+    f = np.array([1.0, 2.0, 3.0])
+    path = write_columns(tmp_path / "real.txt", f, 2 * f, f, -f)
+    scale, (first, second) = measure.read_wrdata(path, 2)
+    assert list(scale) == [1.0, 2.0, 3.0]
+    assert list(first) == [2.0, 4.0, 6.0]
+    assert list(second) == [-1.0, -2.0, -3.0]
+
+
+@pytest.mark.parametrize("columns, single_scale", [([2], False), ([1, 1], False), ([1, 1, 1], False),
+                                                   ([2, 2], True), ([2, 3], False), ([], False)])
+def test_read_wrong_layout(columns, single_scale):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "rc_pair_ac.txt", columns, single_scale)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", " frequency v(a) \n", " 1.0 2.0\n 2.0\n",
+                                  " 1.0 2.0\n 2.0 abc\n", " 1.0 2.0\n 2.0 nan\n", " 1.0 2.0 3.0\n"])
+def test_read_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, 1)
+
+
+def test_read_missing(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "nothing.txt", 1)
+
+
+def test_rms_of_flat_band():
+    f = np.linspace(0, 1e6, 101)
+    assert measure.rms_from_ac(f, np.full(101, 2.0)) == pytest.approx(2e3)
+
+
+def test_rms_of_first_order_lowpass():
+    pole = 100e3
+    f = np.concatenate([[0.0], np.geomspace(1.0, 1e10, 200001)])
+    magnitude = np.abs(1 / (1 + 1j * f / pole))
+    assert measure.rms_from_ac(f, magnitude) == pytest.approx(math.sqrt(math.pi / 2 * pole), rel=1e-3)
+
+
+@pytest.mark.parametrize("f, mag", [([1.0], [1.0]), ([1.0, 2.0], [1.0]), ([2.0, 1.0], [1.0, 1.0]),
+                                    ([1.0, 1.0], [1.0, 1.0]), ([1.0, 2.0], [1.0, np.nan])])
+def test_rms_rejects(f, mag):
+    with pytest.raises(ValueError):
+        measure.rms_from_ac(f, mag)
+
+
+def test_spread_in_either_order():
+    assert measure.spread_db([1.0, 2.0]) == pytest.approx(6.0206, abs=1e-4)
+    assert measure.spread_db([2.0, 1.0]) == pytest.approx(6.0206, abs=1e-4)
+    assert measure.spread_db([1.0, 3.0, 2.0]) == pytest.approx(9.5424, abs=1e-4)
+    assert measure.spread_db([3.0, 2.0, 1.0]) == pytest.approx(9.5424, abs=1e-4)
+    assert measure.spread_db([5.0]) == 0.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, 0.0], [1.0, -2.0], [1.0, np.inf]])
+def test_spread_rejects(values):
+    with pytest.raises(ValueError):
+        measure.spread_db(values)
+
+
+def test_differential_gain_from_two_vectors():
+    f, gain = measure.differential_gain_db(CASES / "rc_pair_ac.txt")
+    assert gain == pytest.approx(20 * np.log10(np.abs(2 * rc_side(f))), abs=1e-6)
+    assert gain[0] == pytest.approx(0.0, abs=1e-3)
+
+    _, half = measure.differential_gain_db(CASES / "rc_pair_ac.txt", amplitude=2.0)
+    assert half == pytest.approx(gain - 20 * math.log10(2), abs=1e-9)
+
+
+def test_differential_gain_from_one_vector(tmp_path):
+    f = np.geomspace(1e4, 3e6, 40)
+    response = target_response(f, 0.95)
+    path = write_columns(tmp_path / "diff.txt", f, response.real, response.imag)
+    _, gain = measure.differential_gain_db(path)
+    assert gain == pytest.approx(target_db(f, 0.95), abs=1e-5)
+
+
+def test_differential_gain_rejects_other_layouts():
+    with pytest.raises(ValueError):
+        measure.differential_gain_db(CASES / "rc_pair_ac_names.txt")
+
+
+def test_scale_and_deviation():
+    f = np.geomspace(10e3, 3e6, 60)
+    gain = target_db(f, 0.93)
+    gain[np.argmin(np.abs(f - 500e3))] += 0.4
+    figures = measure.scale_and_deviation(f, gain)
+    assert figures.scale == pytest.approx(0.93, rel=2e-3)
+    assert figures.fscale_err_pct == pytest.approx(-7.0, abs=0.2)
+    assert figures.deviation_db == pytest.approx(0.4, abs=0.05)
+
+    # a gain error leaves the scale and shows in the deviation
+    shifted = measure.scale_and_deviation(f, target_db(f, 1.04) - 0.3)
+    assert shifted.scale == pytest.approx(1.04, rel=1e-4)
+    assert shifted.gain_db == pytest.approx(-0.3, abs=1e-3)
+    assert shifted.deviation_db == pytest.approx(0.3, abs=1e-3)
+
+
+def test_drift():
+    assert measure.drift_pct(1.05, 1.0) == pytest.approx(5.0)
+    assert measure.drift_pct(1.0, 1.05) == pytest.approx(-100 * 0.05 / 1.05)
+
+
+def law_scales():
+    return np.array([(92 + k) / (123 - k) for k in range(32)])
+
+
+def test_trim_dac_figures():
+    figures = measure.trim_dac_figures(law_scales())
+    assert figures["span_down_pct"] == pytest.approx(100 * (1 - (92 / 123) / (108 / 107)))
+    assert figures["span_up_pct"] == pytest.approx(100 * ((123 / 92) / (108 / 107) - 1))
+    assert figures["step_max_pct"] == pytest.approx(1.9157, abs=1e-3)
+    assert figures["nonmonotonic_steps"] == 0
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_trim_dac_worst_step_in_either_place(early):
+    scales = law_scales()
+    k = 3 if early else 27
+    scales[k] = scales[k - 1]
+    figures = measure.trim_dac_figures(scales)
+    assert figures["nonmonotonic_steps"] == 1
+    expected = 100 * (scales[k + 1] / scales[k] - 1)
+    assert figures["step_max_pct"] == pytest.approx(expected)
+
+
+def test_trim_dac_rejects():
+    with pytest.raises(ValueError):
+        measure.trim_dac_figures(law_scales()[:31])
+
+
+def test_readings_round_trip(tmp_path):
+    path = tmp_path / "readings.csv"
+    measure.write_readings(path, 16, [1e5, 2e5], [-0.1, -0.2])
+    measure.write_readings(path, 12, [1e5, 3e5], [-0.3, -0.4], append=True)
+    assert path.read_text().count("code,freq_hz,gain_db") == 1
+    readings = read_readings(path)
+    assert list(readings[16][1]) == [-0.1, -0.2]
+    assert list(readings[12][0]) == [1e5, 3e5]
+
+
+def test_cli(tmp_path, capsys):
+    f = np.geomspace(10e3, 3e6, 60)
+    response = target_response(f, 1.05) * 10 ** (0.2 / 20)
+    path = write_columns(tmp_path / "ac.txt", f, response.real, response.imag)
+    assert measure.main([str(path), "--reference-scale", "1.0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["scale"]) == pytest.approx(1.05, rel=1e-4)
+    assert float(printed["fscale_err_pct"]) == pytest.approx(5.0, abs=0.01)
+    assert float(printed["deviation_db"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(printed["fscale_drift_pct"]) == pytest.approx(5.0, abs=0.01)
+
+    assert measure.main([str(tmp_path / "missing.txt")]) == 2

@@ -1,0 +1,241 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from majlad.response import target_db
+from majlad.trim import choose_code, dac_law, read_readings, ReadingsError
+
+ROOT = Path(__file__).resolve().parents[1]
+TESTER_F = [100e3, 200e3, 400e3, 600e3, 800e3, 900e3, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.6e6, 2.0e6]
+HEADER = "code,freq_hz,gain_db\n"
+
+
+def reading_lines(code, scale, noise_db=0.05, seed=7, gain_db=0.0):
+    rng = np.random.default_rng(seed)
+    gains = target_db(TESTER_F, scale) + gain_db + rng.normal(0, noise_db, len(TESTER_F))
+    return [f"{code},{f:.0f},{g:.3f}\n" for f, g in zip(TESTER_F, gains)]
+
+
+def part_scale(code, scale_at_16):
+    """Scale of a part that follows the DAC law, given its scale at code 16."""
+    return scale_at_16 * dac_law(code) / dac_law(16)
+
+
+def run_trim(tmp_path, readings, confirm=None, stale=True):
+    readings_path = tmp_path / "readings.csv"
+    if readings is not None:
+        readings_path.write_text(readings)
+    out = tmp_path / "code.txt"
+    if stale:
+        out.write_text("16\n")
+    command = [sys.executable, "-m", "majlad.trim", str(readings_path), "--out", str(out)]
+    if confirm is not None:
+        confirm_path = tmp_path / "confirm.csv"
+        confirm_path.write_text(confirm)
+        command += ["--confirm", str(confirm_path)]
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True,
+                            check=False)
+    return result, out
+
+
+def test_dac_law():
+    assert dac_law(0) == pytest.approx(92 / 123)
+    assert dac_law(16) == pytest.approx(108 / 107)
+    assert dac_law(31) == pytest.approx(123 / 92)
+    steps = [dac_law(k + 1) / dac_law(k) - 1 for k in range(31)]
+    assert min(steps) == pytest.approx(0.01878, abs=1e-5)
+    assert max(steps) == pytest.approx(0.01916, abs=1e-5)
+
+
+def test_code_for_fast_part():
+    # scale 1.10 at code 16 needs law(k) = law(16)/1.10 = 0.9176, so k = 10.88:
+    # code 11 gives 1.10 x (103/112)/(108/107) = 1.0022 and code 10 gives 0.9837.
+    # A law with the wrong sign would pick 21.
+    code, predicted, misfit = choose_code({16: 1.10})
+    assert code == 11
+    assert predicted == pytest.approx(1.10 * (103 / 112) / (108 / 107))
+    assert misfit == 0.0
+
+
+def test_code_for_slow_part():
+    # scale 0.90 at code 16 needs law(k) = law(16)/0.90 = 1.1215, so k = 21.66:
+    # code 22 gives 0.90 x (114/101)/(108/107) = 1.0064 and code 21 gives 0.9878.
+    # A law with the wrong sign would pick 10.
+    code, predicted, _ = choose_code({16: 0.90})
+    assert code == 22
+    assert predicted == pytest.approx(0.90 * (114 / 101) / (108 / 107))
+
+
+def test_code_falls_as_scale_rises():
+    codes = [choose_code({16: scale})[0] for scale in np.geomspace(0.8, 1.25, 40)]
+    assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
+    assert codes[0] > 16 > codes[-1]
+
+
+def test_several_codes_share_one_offset():
+    scales = {code: part_scale(code, 1.10) for code in (4, 16, 28)}
+    code, predicted, misfit = choose_code(scales)
+    assert code == 11
+    assert misfit == pytest.approx(0.0, abs=1e-9)
+
+    # the offset is the mean in log terms
+    scales[28] *= 1.02
+    code, predicted, misfit = choose_code(scales)
+    assert predicted == pytest.approx(part_scale(code, 1.10) * 1.02 ** (1 / 3), rel=1e-9)
+    assert misfit == pytest.approx(100 * (1.02 ** (2 / 3) - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("scale, code", [(1.10, 11), (0.90, 22), (1.0, 16)])
+def test_cli_picks_code(tmp_path, scale, code):
+    result, out = run_trim(tmp_path, HEADER + "".join(reading_lines(16, part_scale(16, scale))))
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == f"{code}\n"
+    assert f"chosen code {code}" in result.stdout
+    assert "code 16: scale" in result.stdout
+    assert result.stderr == ""
+
+
+def test_cli_with_gain_error_and_two_codes(tmp_path):
+    lines = reading_lines(8, part_scale(8, 1.10), gain_db=0.4, seed=1)
+    lines += reading_lines(24, part_scale(24, 1.10), gain_db=0.4, seed=2)
+    result, out = run_trim(tmp_path, HEADER + "".join(lines))
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == "11\n"
+    assert "law fit over 2 codes" in result.stdout
+
+
+def test_cli_confirms(tmp_path):
+    readings = HEADER + "".join(reading_lines(16, 1.10))
+    confirm = HEADER + "".join(reading_lines(11, part_scale(11, 1.10), seed=3))
+    result, out = run_trim(tmp_path, readings, confirm)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == "11\n"
+    assert "confirmed code 11" in result.stdout
+
+
+def test_cli_confirm_out_of_limit(tmp_path):
+    readings = HEADER + "".join(reading_lines(16, 1.10))
+    confirm = HEADER + "".join(reading_lines(11, 1.045, seed=3))
+    result, out = run_trim(tmp_path, readings, confirm)
+    assert result.returncode == 1
+    assert not out.exists()
+    assert "confirmed scale error +4.5" in result.stderr
+
+
+def test_cli_confirm_at_another_code(tmp_path):
+    readings = HEADER + "".join(reading_lines(16, 1.10))
+    confirm = HEADER + "".join(reading_lines(12, 1.0, seed=3))
+    result, out = run_trim(tmp_path, readings, confirm)
+    assert result.returncode == 2
+    assert not out.exists()
+    assert "readings at code 12, but the trim chose 11" in result.stderr
+
+
+def test_cli_part_beyond_trim_range(tmp_path):
+    result, out = run_trim(tmp_path, HEADER + "".join(reading_lines(16, 1.6)))
+    assert result.returncode == 1
+    assert not out.exists()
+    assert "chosen code 0" in result.stdout
+
+
+def _good():
+    return HEADER + "".join(reading_lines(16, 1.10))
+
+
+def _replace_line(number, text):
+    lines = _good().splitlines(keepends=True)
+    lines[number] = text
+    return "".join(lines)
+
+
+def random_lines(code, seed):
+    gains = np.random.default_rng(seed).uniform(-25, 0, len(TESTER_F))
+    return [f"{code},{f:.0f},{g:.3f}\n" for f, g in zip(TESTER_F, gains)]
+
+
+GARBLED = {
+    "missing file": (None, "no such file"),
+    "empty file": ("", "empty"),
+    "blank lines only": ("\n\n \n", "empty"),
+    "header only": (HEADER, "no readings"),
+    "wrong header": (_good().replace("gain_db", "gain"), "header"),
+    "no header": ("".join(reading_lines(16, 1.10)), "header"),
+    "non-numeric gain": (_replace_line(3, "16,400000,abc\n"), "not numeric"),
+    "non-numeric frequency": (_replace_line(3, "16,4e5x,-0.1\n"), "not numeric"),
+    "two fields": (_replace_line(3, "16,400000\n"), "2 fields"),
+    "four fields": (_replace_line(3, "16,400000,-0.1,3\n"), "4 fields"),
+    "code too high": (_replace_line(3, "32,400000,-0.1\n"), "outside 0..31"),
+    "code negative": (_replace_line(3, "-1,400000,-0.1\n"), "outside 0..31"),
+    "code not integer": (_replace_line(3, "16.5,400000,-0.1\n"), "not an integer"),
+    "code as float": (_replace_line(3, "16.0,400000,-0.1\n"), "not an integer"),
+    "code missing": (_replace_line(3, ",400000,-0.1\n"), "not an integer"),
+    "nan gain": (_replace_line(3, "16,400000,nan\n"), "NaN or infinite"),
+    "inf frequency": (_replace_line(3, "16,inf,-0.1\n"), "NaN or infinite"),
+    "zero frequency": (_replace_line(3, "16,0,-0.1\n"), "not positive"),
+    "negative frequency": (_replace_line(3, "16,-400000,-0.1\n"), "not positive"),
+    "duplicate frequency": (_replace_line(3, "16,200000,-0.1\n"), "repeated at code 16"),
+    "four readings": (HEADER + "".join(reading_lines(16, 1.10)[:4]), "4 readings"),
+    "stopband only": (HEADER + "".join(f"16,{f:.0f},-60\n" for f in TESTER_F), "at or above -30 dB"),
+    "not this filter": (HEADER + "".join(random_lines(16, 11)), "do not look like this filter"),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_cli_rejects_garbled_readings(tmp_path, name):
+    readings, message = GARBLED[name]
+    result, out = run_trim(tmp_path, readings)
+    assert result.returncode == 2
+    assert not out.exists(), "stale code file left behind"
+    assert result.stderr.count("\n") == 1
+    assert result.stderr.startswith("majlad.trim: error:")
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_one_bad_code_fails_in_either_order(tmp_path, bad_first):
+    good = reading_lines(16, 1.10)
+    bad = random_lines(20, 5)
+    lines = bad + good if bad_first else good + bad
+    result, out = run_trim(tmp_path, HEADER + "".join(lines))
+    assert result.returncode == 2
+    assert not out.exists()
+    assert "code 20: fit residual" in result.stderr
+
+
+def test_garbled_confirm_fails(tmp_path):
+    confirm = HEADER + "".join(reading_lines(11, 1.0))[:-10]
+    result, out = run_trim(tmp_path, _good(), confirm)
+    assert result.returncode == 2
+    assert not out.exists()
+
+
+def test_missing_out_argument(tmp_path):
+    (tmp_path / "readings.csv").write_text(_good())
+    result = subprocess.run([sys.executable, "-m", "majlad.trim", "readings.csv"], cwd=tmp_path,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    assert result.returncode == 2
+
+
+def test_reader_groups_codes_and_allows_shared_frequencies(tmp_path):
+    path = tmp_path / "readings.csv"
+    path.write_text(HEADER + "16,1e5,-0.1\n 8 , 1e5 , -0.2 \n16,2e5,-0.3\n\n")
+    readings = read_readings(path)
+    assert list(readings) == [8, 16]
+    assert list(readings[16][0]) == [1e5, 2e5]
+    assert list(readings[8][1]) == [-0.2]
+
+    path.write_text(HEADER + "16,1e5,-0.1\n16,1.0e5,-0.2\n")
+    with pytest.raises(ReadingsError):
+        read_readings(path)
+
+
+def test_scale_error_after_trim_is_small():
+    for scale in np.geomspace(0.76, 1.32, 25):
+        _, predicted, _ = choose_code({16: scale})
+        assert abs(math.log(predicted)) <= math.log(1.0192) / 2 + 1e-12
