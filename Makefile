@@ -1,11 +1,21 @@
 # majlad: build and results
 PYTHON ?= python3
+CORNER ?= tt
 CELLS := gm_cell cmfb_dda bias_core trim_dac tune_servo buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := function startup stability trimdac noise power offset trim drift states thd \
+	gmcell bias_core trim_dac buffer
 
-.PHONY: all netlists clean
+.PHONY: all setup netlists coefficients coefficients-check test filter signoff clean $(BENCHES)
 
 all: netlists
+
+setup: build/python.stamp netlists
+
+build/python.stamp: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -e . pytest
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -22,6 +32,29 @@ build/netlist/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 	  if (keep) line = line " " $$i }; $$0 = line " " p } { print }' $(@D)/$*.spice.raw >$@
 	@rm -f $(@D)/$*.spice.raw
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# the gm_cell sizes and capacitors come from the synthesis
+coefficients: build/python.stamp
+	$(PYTHON) -m majlad.synthesis --spice spice/coefficients.spice
+
+coefficients-check: build/python.stamp
+	@mkdir -p build
+	$(PYTHON) -m majlad.synthesis --spice build/coefficients.spice
+	diff -u spice/coefficients.spice build/coefficients.spice
+
+test: build/python.stamp
+	$(PYTHON) -m pytest -q
+
+# the main job: the whole filter at tt, from power-up, 100 kHz and 2 MHz tones
+filter: setup
+	signoff sim signoff/majlad.toml function --corner tt
+
+# one result at one corner: make noise CORNER=slow
+$(BENCHES): setup
+	signoff sim signoff/majlad.toml $@ --corner $(CORNER)
+
+signoff: setup
+	signoff run signoff/majlad.toml
 
 clean:
 	rm -rf build

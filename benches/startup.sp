@@ -45,6 +45,7 @@ foreach code 0 16 31
     let th = holds[k]
     let t0 = origins[k]
     let tstop = t0 + 150u
+    let tmax = tstop/3000
     alterparam code = $code
     alterparam tramp = $&tr
     alterparam tvcm = $&tv
@@ -52,7 +53,7 @@ foreach code 0 16 31
     alterparam thold = $&th
     reset
     save vdd outp outn xdut.xcore.vbn xdut.xcore.vcn xdut.xcore.vcc xdut.xcore.vcp xdut.lt xdut.xcore.x1p xdut.xcore.x1n xdut.xcore.x3p xdut.xcore.x3n xdut.xcore.x5p xdut.xcore.x5n
-    tran 50n $&tstop 0 50n
+    tran $&tmax $&tstop 0 $&tmax
     let last = length(time) - 1
     let late = 0
     foreach net xdut.xcore.vbn xdut.xcore.vcn xdut.xcore.vcc xdut.xcore.vcp xdut.lt
@@ -70,7 +71,7 @@ foreach code 0 16 31
       let late = (tl gt late)*tl + (tl le late)*late
     end
     let settle = late - t0
-    let settle = (settle gt 0)*settle
+    let settle = abs((settle gt 0)*settle)
     let worst[k] = (settle gt worst[k])*settle + (settle le worst[k])*worst[k]
     let vtune_end = v(xdut.lt)[last]
     echo "case $&k code $code settle $&settle vtune $&vtune_end"

@@ -22,36 +22,36 @@ C {opin.sym} -300 -100 0 0 {name=p11 lab=vcn}
 C {opin.sym} -300 -70 0 0 {name=p12 lab=vcc}
 C {opin.sym} -300 -40 0 0 {name=p13 lab=vcp}
 T {DAC inputs} 80 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MdN W=26 L=2 nf=5 mult=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {I_N diode, 32 uA at code 16; fingers match the 2/5 copies} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MdN W=52 L=8 nf=5 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I_N diode, 32 uA at code 16; fingers match the 2/5 copies, L=8 for matching} 130 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=iN}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=iN}
 C {lab_pin.sym} 120 0 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 30 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MdD W=26 L=2 nf=10 mult=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MdD W=52 L=8 nf=10 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {I_D diode, ten fingers of the I_D/10 copies} 330 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=iD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=iD}
 C {lab_pin.sym} 320 0 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=VSS}
-T {V_R: I_D/10 in at rinp, out at rinn, through the two R_ref halves} 480 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MsD1 W=2.6 L=2 nf=1 mult=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {V_R: I_D/10 in at rinp, out at rinn, through the two R_ref halves; long mirrors, because their mismatch moves Gm_u like a trim error} 480 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MsD1 W=5.2 L=8 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {I_D/10 sink} 530 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=rinn}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=iD}
 C {lab_pin.sym} 520 0 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 520 30 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MsD2 W=2.6 L=2 nf=1 mult=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MsD2 W=5.2 L=8 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=pd1}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=iD}
 C {lab_pin.sym} 720 0 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 30 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MpD1 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MpD1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l18 lab=pd1}
 C {lab_pin.sym} 920 0 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 920 30 0 0 {name=l20 lab=pd1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MpD2 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MpD2 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {I_D/10 source} 1130 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l22 lab=pd1}
@@ -93,22 +93,22 @@ C {lab_pin.sym} 880 200 0 0 {name=l48 lab=pf1}
 C {lab_pin.sym} 920 200 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 920 230 0 0 {name=l50 lab=rc}
 T {I_N/2.5 taken from rop and given to ron, so it only moves the difference} 80 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MsN1 W=10.4 L=2 nf=2 mult=1 ad=3.016 as=3.016 pd=21.38 ps=21.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MsN1 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l51 lab=rop}
 C {lab_pin.sym} 80 400 0 0 {name=l52 lab=iN}
 C {lab_pin.sym} 120 400 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 120 430 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MsN2 W=10.4 L=2 nf=2 mult=1 ad=3.016 as=3.016 pd=21.38 ps=21.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MsN2 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l55 lab=pn1}
 C {lab_pin.sym} 280 400 0 0 {name=l56 lab=iN}
 C {lab_pin.sym} 320 400 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 320 430 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MpN1 W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MpN1 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l60 lab=pn1}
 C {lab_pin.sym} 520 400 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 520 430 0 0 {name=l62 lab=pn1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MpN2 W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MpN2 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 370 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 680 400 0 0 {name=l64 lab=pn1}
 C {lab_pin.sym} 720 400 0 0 {name=l65 lab=VDD}
@@ -182,13 +182,13 @@ T {R_L, 25 k: keeps the replica pole near 12 MHz, well above the loop crossover}
 C {lab_pin.sym} 1600 670 0 0 {name=l123 lab=rop}
 C {lab_pin.sym} 1600 730 0 0 {name=l124 lab=ron}
 C {lab_pin.sym} 1580 700 0 0 {name=l125 lab=VSS}
-T {error amplifier, vtune rises with rop - ron; 1 uA tail keeps its gm near 10 uS} 80 880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1000 0 0 {name=ME1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {error amplifier, vtune rises with rop - ron; 1 uA tail keeps its gm low, and 32 um2 pairs keep its offset under 1 mV} 80 880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1000 0 0 {name=ME1 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 970 0 0 {name=l126 lab=pe1}
 C {lab_pin.sym} 80 1000 0 0 {name=l127 lab=rop}
 C {lab_pin.sym} 120 1000 0 0 {name=l128 lab=VSS}
 C {lab_pin.sym} 120 1030 0 0 {name=l129 lab=se}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=ME2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=ME2 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 970 0 0 {name=l130 lab=vtune}
 C {lab_pin.sym} 280 1000 0 0 {name=l131 lab=ron}
 C {lab_pin.sym} 320 1000 0 0 {name=l132 lab=VSS}
@@ -198,12 +198,12 @@ C {lab_pin.sym} 520 970 0 0 {name=l134 lab=se}
 C {lab_pin.sym} 480 1000 0 0 {name=l135 lab=vbn}
 C {lab_pin.sym} 520 1000 0 0 {name=l136 lab=VSS}
 C {lab_pin.sym} 520 1030 0 0 {name=l137 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=MEP1 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=MEP1 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 970 0 0 {name=l138 lab=VDD}
 C {lab_pin.sym} 680 1000 0 0 {name=l139 lab=pe1}
 C {lab_pin.sym} 720 1000 0 0 {name=l140 lab=VDD}
 C {lab_pin.sym} 720 1030 0 0 {name=l141 lab=pe1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MEP2 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MEP2 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 880 1000 0 0 {name=l143 lab=pe1}
 C {lab_pin.sym} 920 1000 0 0 {name=l144 lab=VDD}

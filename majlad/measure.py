@@ -157,6 +157,36 @@ def trim_dac_figures(scales):
     }
 
 
+def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
+    """THD in dBc of the last whole periods of a transient, harmonics 2 to 'harmonics'.
+
+    The record is resampled on a uniform grid of whole periods ending at its last point, so each
+    harmonic falls on one FFT bin.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != voltage.shape or len(time_s) < 16:
+        raise ValueError("need equal, one-dimensional time and voltage records of 16 points or more")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(voltage))):
+        raise ValueError("record holds a NaN or infinite value")
+    if np.any(np.diff(time_s) <= 0):
+        raise ValueError("time does not rise")
+    if periods < 1 or f0_hz <= 0:
+        raise ValueError("need one or more periods of a positive frequency")
+    span = periods / f0_hz
+    if time_s[-1] - time_s[0] < span:
+        raise ValueError(f"record is shorter than {periods} periods")
+
+    points = 64 * periods * (harmonics + 1)
+    grid = time_s[-1] - span + np.arange(points) * span / points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time_s, voltage))) / points
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise ValueError("no fundamental")
+    distortion = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
+    return 10 * math.log10(max(distortion, 1e-30) / fundamental**2)
+
+
 def write_readings(path, code, f_hz, gain_db, append=False):
     """Write tester-style readings (code,freq_hz,gain_db) for majlad.trim."""
     path = Path(path)

@@ -195,3 +195,46 @@ def test_cli(tmp_path, capsys):
     assert float(printed["fscale_drift_pct"]) == pytest.approx(5.0, abs=0.01)
 
     assert measure.main([str(tmp_path / "missing.txt")]) == 2
+
+
+# THD of a transient record
+
+def _tone(amplitudes, f0=1e5, periods=6, points=6000, jitter=False):
+    t = np.linspace(0, periods / f0, points)
+    if jitter:
+        t = np.sort(t + np.random.default_rng(3).uniform(0, 0.2 / f0 / points * periods, points))
+    v = sum(a * np.sin(2 * np.pi * (k + 1) * f0 * t) for k, a in enumerate(amplitudes))
+    return t, v
+
+
+def test_thd_known_third_harmonic():
+    # 1 % third harmonic is -40 dBc; a factor of 2 in amplitude would read -34 or -46
+    t, v = _tone([0.1, 0.0, 0.001])
+    assert measure.thd_dbc(t, v, 1e5, 4) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_thd_adds_harmonics_in_power():
+    # 1 % second and 1 % third: 10 log10(2e-4) = -36.99 dBc
+    t, v = _tone([0.1, 0.001, 0.001], jitter=True)
+    assert measure.thd_dbc(t, v, 1e5, 4) == pytest.approx(-36.99, abs=0.1)
+
+
+def test_thd_ignores_offset_and_early_transient():
+    t, v = _tone([0.1, 0.0, 0.00316])
+    v = v + 0.3 + np.where(t < 2e-5, 0.05, 0.0)
+    assert measure.thd_dbc(t, v, 1e5, 4) == pytest.approx(-30.0, abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "backwards", "mismatch"])
+def test_thd_refuses_bad_records(case):
+    t, v = _tone([0.1, 0.0, 0.001])
+    if case == "short":
+        t, v = t[-100:], v[-100:]
+    elif case == "nan":
+        v[10] = np.nan
+    elif case == "backwards":
+        t = t[::-1]
+    else:
+        v = v[:-1]
+    with pytest.raises(ValueError):
+        measure.thd_dbc(t, v, 1e5, 4)

@@ -1,0 +1,29 @@
+"""Frequency scale of each trim code from the trimdac deck's .ac files, and the DAC figures."""
+import os
+import sys
+from pathlib import Path
+
+from majlad.measure import read_wrdata, trim_dac_figures
+from majlad.response import above_floor, fit_scale
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    scales = []
+    for code in range(32):
+        f_hz, (gain_db,) = read_wrdata(run / f"trimdac_{code}", 1)
+        fit = fit_scale(*above_floor(f_hz, gain_db), fit_gain=True)
+        scales.append(fit.scale)
+        print(f"code {code}: scale {fit.scale:.5f}, fit residual {fit.rms_residual_db:.3f} dB rms")
+
+    figures = trim_dac_figures(scales)
+    steps = [100 * (scales[code + 1] / scales[code] - 1) for code in range(31)]
+    figures["step_15_16_pct"] = steps[15]
+    figures["scale_code16"] = scales[16]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,188 @@
+"""Production trim at 27 C and 1.8 V, then one figure with the code held at the run's corner."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from majlad import measure
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+READING_CODE = 16
+STATES = ("x1", "x2", "x3", "x4", "x5")
+
+# ngspice settings of the sign-off's own runs; sourcepath lets the fixture find spice/
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+SOURCES_AC = """vvcm vcm_src 0 0.9
+vsp sp 0 dc 0.9 ac 0.5
+vsn sn 0 dc 0.9 ac -0.5
+xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
+"""
+
+SOURCES_TONE = """vvcm vcm_src 0 0.9
+vsp sp 0 dc 0.9 sin(0.9 0.05 100k)
+vsn sn 0 dc 0.9 sin(0.9 -0.05 100k)
+xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this through signoff")
+    return value
+
+
+class Run:
+    def __init__(self):
+        self.root = Path.cwd()
+        self.folder = Path(required("SIGNOFF_DIR"))
+        self.netlist = Path(required("SIGNOFF_NETLIST"))
+        self.header = Path(required("SIGNOFF_HEADER")).read_text()
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(root=self.root))
+
+    def header_at(self, temp=None, vdd=None):
+        """The corner's header, with its temperature and supply replaced where given."""
+        text = self.header
+        for key, value, pattern in (("temp", temp, r"^\.temp[ \t]+\S+[ \t]*$"),
+                                    ("vdd", vdd, r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$")):
+            if not re.search(pattern, text, flags=re.M):
+                raise BenchError(f"the corner header has no {key} line")
+            if value is not None:
+                line = f".temp {value}" if key == "temp" else f".param vdd={value}"
+                text = re.sub(pattern, line, text, flags=re.M)
+        return text
+
+    def simulate(self, name, header, body, control):
+        # The trimmed scale is asked with the core extracted. integ3 is not drawn yet, so these decks use
+        # its schematic; once it is drawn, its extracted netlist must stand in for the schematic integ3
+        # in the whole filter at every process corner, and a missing netlist must fail the run.
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"majlad {name}\n{header}\n.include {self.netlist}\n"
+                        f".include {self.root}/benches/fixture.spice\n{body}\n"
+                        f".control\n{control}\n.endc\n.end\n")
+        log = self.folder / f"{name}.log"
+        with log.open("w") as stream:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, check=False)
+        text = log.read_text()
+        failed = [line for line in text.splitlines() if line.startswith("Error")]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"{name}: ngspice failed ({failed[0] if failed else result.returncode}), see {log}")
+        return text
+
+    def conditions(self, name, log):
+        temps = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
+        supply = re.search(r"^run_vdd: (\S+)", log, flags=re.M)
+        if len(temps) != 1 or not supply:
+            raise BenchError(f"{name}: cannot read the temperature and supply the run used")
+        return float(temps.pop()), float(supply.group(1))
+
+    def gain(self, name, header, code):
+        """Differential gain in dB from .ac at one code, and the temperature and supply used."""
+        log = self.simulate(name, header, f".param code={code}\n" + SOURCES_AC,
+                            "op\nlet vdd_used = v(vdd)\necho \"run_vdd: $&vdd_used\"\n"
+                            "save outp outn\nac dec 40 20k 2Meg\n"
+                            f"wrdata {name}.txt v(outp) v(outn)")
+        f_hz, gain_db = measure.differential_gain_db(self.folder / f"{name}.txt")
+        return f_hz, gain_db, self.conditions(name, log)
+
+    def trim(self):
+        """Readings at the reading code at 27 C and 1.8 V, the trim program's code, and the scale there."""
+        header = self.header_at(TRIM_TEMP, TRIM_VDD)
+        f_hz, gain_db, used = self.gain("readings", header, READING_CODE)
+        print(f"trim step ran at {used[0]:g} C and {used[1]:g} V")
+        readings = self.folder / "readings.csv"
+        band = (f_hz >= 50e3) & (f_hz <= 1.5e6)
+        measure.write_readings(readings, READING_CODE, f_hz[band], gain_db[band])
+
+        code_file = self.folder / "code.txt"
+        result = subprocess.run([sys.executable, "-m", "majlad.trim", str(readings), "--out", str(code_file)],
+                                capture_output=True, text=True, check=False)
+        sys.stdout.write(result.stdout.replace(" = ", ": "))
+        if result.returncode != 0 or not code_file.exists():
+            raise BenchError(f"production trim failed ({result.returncode}): {result.stderr.strip()}")
+        code = int(code_file.read_text().strip())
+
+        f_hz, gain_db, used = self.gain("trimmed", header, code)
+        figures = measure.scale_and_deviation(f_hz, gain_db)
+        return code, figures, used
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def trim_only(run):
+    code, figures, used = run.trim()
+    report(code=code, fscale_err_pct=figures.fscale_err_pct, trim_temp_c=used[0], trim_vdd_v=used[1])
+
+
+def drift(run):
+    code, trimmed, used = run.trim()
+    f_hz, gain_db, here = run.gain("held", run.header_at(), code)
+    figures = measure.scale_and_deviation(f_hz, gain_db)
+    report(code=code, trim_temp_c=used[0], trim_vdd_v=used[1], run_temp_c=here[0], run_vdd_v=here[1],
+           fscale_drift_pct=measure.drift_pct(figures.scale, trimmed.scale), deviation_db=figures.deviation_db)
+
+
+def states(run):
+    code, _, used = run.trim()
+    nodes = " ".join(f"xdut.xcore.{x}p xdut.xcore.{x}n" for x in STATES)
+    log = run.simulate("states", run.header_at(), f".param code={code}\n" + SOURCES_AC,
+                       "op\nlet vdd_used = v(vdd)\necho \"run_vdd: $&vdd_used\"\n"
+                       f"save {nodes}\nac dec 50 1k 100Meg\n"
+                       "wrdata states.txt " + " ".join(f"v(xdut.xcore.{x}p,xdut.xcore.{x}n)" for x in STATES))
+    here = run.conditions("states", log)
+    f_hz, vectors = measure.read_wrdata(run.folder / "states.txt", [2] * len(STATES))
+    rms = [measure.rms_from_ac(f_hz, np.abs(vector)) for vector in vectors]
+    for name, value in zip(STATES, rms):
+        print(f"{name} rms per unit input density: {value:.5g}")
+    report(code=code, trim_temp_c=used[0], trim_vdd_v=used[1], run_temp_c=here[0], run_vdd_v=here[1],
+           spread_db=measure.spread_db(rms))
+
+
+def thd(run):
+    code, _, used = run.trim()
+    log = run.simulate("thd", run.header_at(), f".param code={code}\n" + SOURCES_TONE,
+                       "save vdd outp outn\ntran 20n 200u 0 20n\n"
+                       "let vdd_used = v(vdd)[length(time) - 1]\necho \"run_vdd: $&vdd_used\"\n"
+                       "wrdata thd.txt v(outp) v(outn)")
+    here = run.conditions("thd", log)
+    time_s, (outp, outn) = measure.read_wrdata(run.folder / "thd.txt", 2)
+    report(code=code, trim_temp_c=used[0], trim_vdd_v=used[1], run_temp_c=here[0], run_vdd_v=here[1],
+           thd_dbc=measure.thd_dbc(time_s, outp - outn, 1e5, 4))
+
+
+MODES = {"trim": trim_only, "drift": drift, "states": states, "thd": thd}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: trimmed.py {{{','.join(MODES)}}}", file=sys.stderr)
+        return 2
+    try:
+        MODES[argv[1]](Run())
+    except (BenchError, ValueError, OSError) as error:
+        print(f"trimmed.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was reviewed once before design work began. The reviewers worked concrete cases through it by
+hand and reported faults they could show. A second set of cases was found later by reading the plan and the
+specification. This table keeps each case, how the design answers it, and the test or run that covers it.
+"Open" means the covering run exists and its figure is still listed in ``signoff/pending``.
+
+Serious cases
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 34 32
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - A cell with two tails and Rs between the sources gives i = vid/(2/gm + Rs), so Gm_core = gm/4 at
+       gm Rs/2 = 1. A core sized as gm/2 falls 30 % short of Gm_u and every trim row fails.
+     - serious
+     - Gm is defined as the current per side into the floating Cd over the differential input. The k = 1
+       core is sized for about 62 uS so that Gm_u = 40.8 uS at beta near 0.65.
+     - ``gmcell`` (gm_k1_us, gm_core_k1_us, beta) and ``trimdac`` at tt
+   * - 2
+     - The steering twin holds the half-drain at 1/gm and removes the cascode action of the steering
+       device, so node Q falls to 70..250.
+     - serious
+     - An NMOS-lvt cascode sits above the steering device. Open: the measured output resistance is 3 to
+       5 MOhm per side at tt, short of the 40 MOhm target, and the deviation row is missed at 125 C.
+     - ``gmcell`` (rout_code0_mohm, rout_code31_mohm) and the ``deviation`` row at every corner
+   * - 3
+     - The DAC's carries tolerate 0.06 LSB of error and the 15 to 16 carry switches all 31 units.
+     - serious
+     - Units of W=5 L=20 (100 um2) in strong inversion with lvt cascodes, each group built from unit
+       devices, and the 15 to 16 step printed on its own. Open: 2 of 10 mismatch samples give a largest step
+       of 2.1 %.
+     - ``trim_step_mismatch``, ``trim_monotonic_mismatch``, ``trim_dac`` bench (step_15_16_pct)
+   * - 4
+     - Replica offset against a small V_R moves Gm_u like a trim error and eats the trim range.
+     - serious
+     - Four parallel k = 1 replica cells, V_R near 79 mV (I_D/10 through 24.7 k). Open: over 10 mismatch
+       seeds the untrimmed scale at code 16 spreads with a sigma of 3.5 %, mostly from the small servo
+       mirrors, which must grow.
+     - ``trimdac`` with mismatch (scale_code16 spread) and ``fscale_trimmed``
+   * - 5
+     - With Cd = 5 pF the output noise reaches 405..413 uVrms at the fast corner.
+     - serious
+     - Cd = 6.5 pF, noise reported as the worst of codes 0, 16 and 31.
+     - ``noise`` row at every corner
+   * - 6
+     - A 1 % error in one coefficient costs up to 0.17 dB, and a bad sign pattern of +-1 % costs 0.9 dB.
+     - serious
+     - Fingers follow k so that every cell is built from near-unit widths, and Rs is 2 um wide. Open: the
+       measured systematic errors reach 1.2 % (a1 and c3) against the 0.3 % target.
+     - ``gmcell`` (err_*_pct) and the ``deviation`` row
+   * - 7
+     - beta must follow the code ratio, so a window of 0.5..0.9 leaves no room for the tracking of
+       Gm_core R over the corners.
+     - serious
+     - beta is near 0.67 at code 16 at tt, inside a 0.43..0.94 window.
+     - ``trim_span_down`` and ``trim_span_up`` at every corner
+   * - 8
+     - A pair at gm/Id = 7 leaves the tails out of saturation at ss, 125 C, res low.
+     - serious
+     - The pair runs near gm/Id = 20 with its source near 0.3 V at tt, and the tails are L = 2. The crossing
+       runs have not been made yet.
+     - crossing runs (not run yet) and ``fscale_drift``
+
+Minor cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 9
+     - V_R moves 15 % over the codes and the replica's compression bends the trim law.
+     - minor
+     - V_R near 79 mV, where the cell's compression is small.
+     - ``trim_span_down``
+   * - 10
+     - Each cell's offset reaches the output with gain 0.89..1.71.
+     - minor
+     - None yet: the measured output offset sigma is 25.8 mV against the 5 mV stretch row. The cascoded PMOS
+       loads' current mismatch over the small Gm dominates.
+     - ``offset`` (stretch)
+   * - 11
+     - The first power count left out the replica and the seven cmfb amplifiers.
+     - minor
+     - Counted in the design; 1.32 mW at tt.
+     - ``power``
+   * - 12
+     - The b and gL cells see the full input, and the x2 cells 1.41 times it.
+     - minor
+     - The cell bench drives 240 and 280 mVpp.
+     - ``gmcell`` (hd3_240mvpp_dbc, hd3_280mvpp_dbc) and ``thd``
+   * - 13
+     - c5 cannot be scaled by width (k = 0.024).
+     - minor
+     - c5 is a k = 0.1 cell with Rs stretched. Its error (about 10 %) barely moves the stopband.
+     - ``gmcell`` (err_c5_pct) and ``function_stop``
+   * - 14
+     - Servo loop gain, cmfb loading and partition noise move with beta.
+     - minor
+     - Stability, start-up and noise report the worst of codes 0, 16 and 31.
+     - ``stability``, ``startup``, ``noise``
+   * - 15
+     - x2 reaches 94 % of the first cmfb sense range at the rated input.
+     - minor
+     - The cmfb pairs are degenerated by 40 k, which keeps them linear over +-100 mV each (+-200 mV
+       differential). The project row for recovery from a 2x overload is not built yet.
+     - overload row (not built yet)
+   * - 16
+     - The output common mode cannot reach 0.55 V.
+     - minor
+     - The port table gives 0.15..0.45 V; the function bench reads about 0.3 V at tt.
+     - ``function`` (out_cm_v)
+   * - 17
+     - A late vcm leaves every common-mode reference floating, and a floating trim pin splits a bit's current.
+     - minor
+     - A start-up case with vcm 20 us late, and weak pulls that give code 16 on floating pins.
+     - ``startup`` (settle_late_vcm_us) and ``trim_dac`` bench (float_code)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - THD and the state spread are taken at code 16, while a trimmed slow part runs near code 29 and a fast
+       one near code 1, where the steering share and the load currents differ.
+     - serious
+     - ``thd`` and ``states`` run the production trim at 27 C and 1.8 V for the corner's process, then
+       measure with that code held at the corner's temperature and supply.
+     - ``thd`` and ``states`` (each prints the code it used)
+   * - 2
+     - The trimmed-scale row is measured on the schematic integ3, while the requirement asks for the core
+       extracted.
+     - serious
+     - Not built yet: integ3 is not drawn. The rule stands in the trim and drift benches' description:
+       once it is drawn they must use its extracted netlist inside the whole filter at every process corner
+       and fail when that netlist is missing. Until then the row's figure is the schematic's and the row is
+       listed as open.
+     - ``fscale_trimmed`` (open until integ3 is drawn)
+   * - 3
+     - A fast supply ramp can start the bias core through coupling even when its start-up leg fails, so a
+       slow ramp in the receiver could leave it at zero current.
+     - serious
+     - ``startup`` adds a 10 ms ramp, timed from the end of the ramp, and a run at full VDD that begins
+       with the beta multiplier held at zero current by a bench switch and then released.
+     - ``startup`` (settle_slow_ramp_us, settle_forced_us) and the ``bias_core`` bench

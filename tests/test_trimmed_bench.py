@@ -1,0 +1,66 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("trimmed", ROOT / "benches" / "trimmed.py")
+trimmed = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trimmed)
+
+HEADER = """* ss
+.include /kit/models_fet.spice
+.option seed=1
+.temp -40
+.param vdd=1.62
+"""
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return trimmed.Run()
+
+
+def test_trim_header_replaces_temperature_and_supply(run):
+    text = run.header_at(27, 1.8)
+    assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
+    assert "-40" not in text and "1.62" not in text
+    assert ".include /kit/models_fet.spice" in text and ".option seed=1" in text
+
+
+def test_corner_header_is_kept(run):
+    assert run.header_at() == HEADER
+
+
+@pytest.mark.parametrize("drop", [".temp -40\n", ".param vdd=1.62\n"])
+def test_header_without_a_condition_fails(run, drop):
+    run.header = HEADER.replace(drop, "")
+    with pytest.raises(trimmed.BenchError):
+        run.header_at(27, 1.8)
+
+
+def test_conditions_read_from_the_log(run):
+    log = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nrun_vdd: 1.98\n"
+    assert run.conditions("held", log) == (125.0, 1.98)
+
+
+@pytest.mark.parametrize("log", [
+    "run_vdd: 1.98\n",
+    "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n",
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nrun_vdd: 1.8\n",
+])
+def test_conditions_missing_or_mixed_fail(run, log):
+    with pytest.raises(trimmed.BenchError):
+        run.conditions("held", log)
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(trimmed.BenchError):
+        trimmed.Run()
