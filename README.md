@@ -43,27 +43,32 @@ corners, so the edge follows the code alone once the part is trimmed.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), in ngspice through `signoff`, with the
-benches in `benches/`. The run that made each is named by its corner and command.
+Every figure below comes from one `signoff run signoff/majlad.toml` (the command CI runs) on the schematic
+netlists, since no block is drawn yet. slow is ss, 1.62 V, -40 C with res and cap high; fast is ff, 1.98 V,
+125 C with res and cap low. Rows marked open are listed in `signoff/pending`.
 
-| figure | limit | value | run |
-|---|---|---|---|
-| gain at 100 kHz, untrimmed code 16 | -1..1 dB | -0.37 dB | tt, `make function` |
-| attenuation at 2 MHz | 40 dB min | 44.3 dB | tt, `make function` |
-| gain at 100 kHz at slow / fast | -1..1 dB | -0.53 / -1.73 dB | slow, fast: `make function CORNER=...` |
-| attenuation at 2 MHz at slow / fast | 40 dB min | 43.6 / 45.6 dB | slow, fast: `make function CORNER=...` |
-| scale error after trim (code 17) | +-3 % | +0.06 % | tt, `make trim` |
-| scale drift, code held | +-12 % | -6.8..+4.0 % | tt, `make drift` |
-| deviation from the fitted T(s) | 1 dB max | 1.81 dB at 125 C, 1.98 V | tt, `make drift` |
-| state RMS spread | 2 dB max | 0.06 dB | tt, `make states` |
-| THD, 200 mVpp at 100 kHz | -35 dBc max | -55.4 dBc | tt, `make thd` |
-| output noise, 10 kHz..2 MHz | 400 uVrms max | 310 uVrms (worst of codes 0, 16, 31) | tt, `make noise` |
-| power | 2.2 mW max | 1.32 mW | tt, `make power` |
-| cmfb / servo phase margin | 45 deg min | 61.4 / 69.7 deg | tt, `make stability` |
-| output offset sigma (stretch) | 5 mV | 25.8 mV, 30 samples | tt, `make offset` |
+| figure | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.37 dB | -0.54 dB | -1.71 dB | open at fast |
+| attenuation at 2 MHz | 40 dB min | 44.3 dB | 43.8 dB | 45.5 dB | met |
+| scale error after the production trim (27 C, 1.8 V) | +-3 % | +0.08 % | -0.95 % | -0.52 % | met on the schematic, open until the core is extracted |
+| scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -6.3..+3.4 % | -6.3..+3.6 % | -6.6..+3.2 % | met |
+| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 1.84 dB | 0.93 dB | 4.13 dB | open at 125 C |
+| state RMS spread, trimmed code | 2 dB max | 0.06 dB | 0.06 dB | 1.60 dB | met |
+| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -55.4 dBc | -51.5 dBc | -48.1 dBc | met |
+| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 313 uVrms | 260 uVrms | 328 uVrms | met |
+| power | 2.2 mW max | 1.32 mW | | | met |
+| cmfb / servo phase margin, worst code | 45 deg min | 61 / 63 deg | 64 / 72 deg | 64 / 58 deg | met |
+| start-up settling, worst case and code | 100 us max | 26 us | 32 us | 24 us | met |
+| trim span down / up from code 16 | 25 % min | 25.6 / 31.9 % | 25.6 / 31.9 % | 25.8 / 32.1 % | met |
+| largest trim step | 2 % max | 1.90 % | 1.91 % | 2.06 % | open at fast |
+| largest trim step, 10 mismatch seeds | 2 % max | 1.87..2.16 % | | | open |
+| output offset sigma, 30 seeds (stretch) | 5 mV | 26.2 mV | | | unmet |
 
-The sign-off of record is the last `signoff run` in CI; `signoff/pending` lists every row and part that is
-not met or not built, with its reason and current figure.
+The scale drift, deviation and THD rows hold the code that the production trim picked at 27 C and 1.8 V for
+that process corner (17 at tt). The project's own block rows (gm_cell output resistance, coefficient
+accuracy and HD3, bias core, trim DAC and buffer) are in `signoff/majlad.toml`, and their figures come from
+the same run.
 
 ## Using it
 
