@@ -94,3 +94,10 @@ C {lab_pin.sym} 720 -180 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 680 -150 0 0 {name=l52 lab=vtune}
 C {lab_pin.sym} 720 -150 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 720 -120 0 0 {name=l54 lab=q0}
+T {estimated wiring} 800 100 0 0 0.2 0.2 {}
+C {capa.sym} 800 200 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 800 170 0 0 {name=l55 lab=q0}
+C {lab_pin.sym} 800 230 0 0 {name=l56 lab=VSS}
+C {capa.sym} 900 200 0 0 {name=Cw2 value=10f m=1}
+C {lab_pin.sym} 900 170 0 0 {name=l57 lab=vlg}
+C {lab_pin.sym} 900 230 0 0 {name=l58 lab=VSS}

@@ -102,3 +102,22 @@ C {lab_pin.sym} 720 170 0 0 {name=l56 lab=sp}
 C {lab_pin.sym} 680 200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 720 200 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 720 230 0 0 {name=l59 lab=VSS}
+T {estimated wiring: Rs runs about 50 um between the sources, the rest are short} 1000 120 0 0 0.2 0.2 {}
+C {capa.sym} 1000 200 0 0 {name=Cw1 value=10f m=1}
+C {lab_pin.sym} 1000 170 0 0 {name=l60 lab=sp}
+C {lab_pin.sym} 1000 230 0 0 {name=l61 lab=VSS}
+C {capa.sym} 1100 200 0 0 {name=Cw2 value=10f m=1}
+C {lab_pin.sym} 1100 170 0 0 {name=l62 lab=sn}
+C {lab_pin.sym} 1100 230 0 0 {name=l63 lab=VSS}
+C {capa.sym} 1200 200 0 0 {name=Cw3 value=5f m=1}
+C {lab_pin.sym} 1200 170 0 0 {name=l64 lab=dp}
+C {lab_pin.sym} 1200 230 0 0 {name=l65 lab=VSS}
+C {capa.sym} 1300 200 0 0 {name=Cw4 value=5f m=1}
+C {lab_pin.sym} 1300 170 0 0 {name=l66 lab=dn}
+C {lab_pin.sym} 1300 230 0 0 {name=l67 lab=VSS}
+C {capa.sym} 1400 200 0 0 {name=Cw5 value=5f m=1}
+C {lab_pin.sym} 1400 170 0 0 {name=l68 lab=cp}
+C {lab_pin.sym} 1400 230 0 0 {name=l69 lab=VSS}
+C {capa.sym} 1500 200 0 0 {name=Cw6 value=5f m=1}
+C {lab_pin.sym} 1500 170 0 0 {name=l70 lab=cn}
+C {lab_pin.sym} 1500 230 0 0 {name=l71 lab=VSS}
