@@ -26,14 +26,14 @@ C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=vlg}
 C {lab_pin.sym} 120 -300 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 -270 0 0 {name=l4 lab=lp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=MCp W='10*k' L=0.5 nf='max(1,floor(3*k+0.5))' mult=1 ad='10*k*0.29' as='10*k*0.29' pd='2*(10*k+0.29)' ps='2*(10*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {load cascode} 130 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=MCp W='20*k' L=1 nf='max(1,floor(6*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load cascode, L=1 for gm ro; longer slows the cmfb loop at fast} 130 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -230 0 0 {name=l5 lab=lp}
 C {lab_pin.sym} 80 -200 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 120 -200 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 120 -170 0 0 {name=l8 lab=outp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=M5p W='20*k' L=0.5 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode over the steering point: the twin holds dp at 1/gm} 130 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=M5p W='20*k' L=0.75 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode over the steering point: the twin holds dp at 1/gm; L=0.75, longer adds excess phase at cp} 130 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -130 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 80 -100 0 0 {name=l10 lab=vcc}
 C {lab_pin.sym} 120 -100 0 0 {name=l11 lab=VSS}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 720 -330 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 680 -300 0 0 {name=l33 lab=vlg}
 C {lab_pin.sym} 720 -300 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 720 -270 0 0 {name=l35 lab=ln}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MCn W='10*k' L=0.5 nf='max(1,floor(3*k+0.5))' mult=1 ad='10*k*0.29' as='10*k*0.29' pd='2*(10*k+0.29)' ps='2*(10*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MCn W='20*k' L=1 nf='max(1,floor(6*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 0 {name=l36 lab=ln}
 C {lab_pin.sym} 680 -200 0 0 {name=l37 lab=vcp}
 C {lab_pin.sym} 720 -200 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 720 -170 0 0 {name=l39 lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=M5n W='20*k' L=0.5 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=M5n W='20*k' L=0.75 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=l40 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} 720 -100 0 0 {name=l42 lab=VSS}

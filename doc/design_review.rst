@@ -29,8 +29,10 @@ Serious cases
      - The steering twin holds the half-drain at 1/gm and removes the cascode action of the steering
        device, so node Q falls to 70..250.
      - serious
-     - An NMOS-lvt cascode sits above the steering device. Open: the measured output resistance is 3 to
-       5 MOhm per side at tt, short of the 40 MOhm target, and the deviation row is missed at 125 C.
+     - An NMOS-lvt cascode sits above the steering device, and its level follows vcm through a
+       threshold step so that it stays saturated hot. Open against the cell target: the output
+       resistance is 12 and 8 MOhm per side at tt (codes 0 and 31) and 4 MOhm at fast, short of 40 MOhm,
+       but the deviation row is met at every corner (worst 0.59 dB, fast, 125 C, 1.62 V).
      - ``gmcell`` (rout_code0_mohm, rout_code31_mohm) and the ``deviation`` row at every corner
    * - 3
      - The DAC's carries tolerate 0.06 LSB of error and the 15 to 16 carry switches all 31 units.
@@ -43,8 +45,9 @@ Serious cases
      - Replica offset against a small V_R moves Gm_u like a trim error and eats the trim range.
      - serious
      - Four parallel k = 1 replica cells, V_R near 79 mV (I_D/10 through 24.7 k). Open: over 10 mismatch
-       seeds the untrimmed scale at code 16 spreads with a sigma of 3.5 %, mostly from the small servo
-       mirrors, which must grow.
+       seeds the untrimmed scale at code 16 spreads from 0.94 to 1.04. Lengthening the servo mirrors did
+       not narrow it, so the replica's load and steering mismatch against its 13 uA signal is the next
+       suspect.
      - ``trimdac`` with mismatch (scale_code16 spread) and ``fscale_trimmed``
    * - 5
      - With Cd = 5 pF the output noise reaches 405..413 uVrms at the fast corner.
@@ -55,7 +58,7 @@ Serious cases
      - A 1 % error in one coefficient costs up to 0.17 dB, and a bad sign pattern of +-1 % costs 0.9 dB.
      - serious
      - Fingers follow k so that every cell is built from near-unit widths, and Rs is 2 um wide. Open: the
-       measured systematic errors reach 1.2 % (a1 and c3) against the 0.3 % target.
+       measured systematic errors reach 1.2 % at tt and 1.7 % at slow (a1 and c3) against the 0.3 % target.
      - ``gmcell`` (err_*_pct) and the ``deviation`` row
    * - 7
      - beta must follow the code ratio, so a window of 0.5..0.9 leaves no room for the tracking of
@@ -66,8 +69,8 @@ Serious cases
    * - 8
      - A pair at gm/Id = 7 leaves the tails out of saturation at ss, 125 C, res low.
      - serious
-     - The pair runs near gm/Id = 20 with its source near 0.3 V at tt, and the tails are L = 2. The crossing
-       runs have not been made yet.
+     - The pair runs near gm/Id = 20 with its source near 0.3 V at tt, and the tails are L = 2. fscale_drift
+       is met at every corner; the crossing runs have not been made yet.
      - crossing runs (not run yet) and ``fscale_drift``
 
 Minor cases
@@ -90,7 +93,7 @@ Minor cases
    * - 10
      - Each cell's offset reaches the output with gain 0.89..1.71.
      - minor
-     - None yet: the measured output offset sigma is 25.8 mV against the 5 mV stretch row. The cascoded PMOS
+     - None yet: the measured output offset sigma is 32.8 mV against the 5 mV stretch row. The cascoded PMOS
        loads' current mismatch over the small Gm dominates.
      - ``offset`` (stretch)
    * - 11

@@ -49,24 +49,24 @@ netlists, since no block is drawn yet. slow is ss, 1.62 V, -40 C with res and ca
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.37 dB | -0.54 dB | -1.71 dB | open at fast |
-| attenuation at 2 MHz | 40 dB min | 44.3 dB | 43.8 dB | 45.5 dB | met |
-| scale error after the production trim (27 C, 1.8 V) | +-3 % | +0.08 % | -0.95 % | -0.52 % | met on the schematic, open until the core is extracted |
-| scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -6.3..+3.4 % | -6.3..+3.6 % | -6.6..+3.2 % | met |
-| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 1.84 dB | 0.93 dB | 4.13 dB | open at 125 C |
-| state RMS spread, trimmed code | 2 dB max | 0.06 dB | 0.06 dB | 1.60 dB | met |
-| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -55.4 dBc | -51.5 dBc | -48.1 dBc | met |
-| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 313 uVrms | 260 uVrms | 328 uVrms | met |
+| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.27 dB | -0.43 dB | -0.19 dB | met |
+| attenuation at 2 MHz | 40 dB min | 44.1 dB | 43.6 dB | 44.7 dB | met |
+| scale error after the production trim (27 C, 1.8 V) | +-3 % | +0.57 % | +0.10 % | -0.35 % | met on the schematic, open until the core is extracted |
+| scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -5.3..+3.0 % | -4.5..+2.8 % | -5.9..+3.0 % | met |
+| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.36 dB | 0.42 dB | 0.59 dB | met |
+| state RMS spread, trimmed code | 2 dB max | 0.21 dB | 0.23 dB | 0.10 dB | met |
+| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -54.2 dBc | -50.8 dBc | -54.8 dBc | met |
+| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 320 uVrms | 264 uVrms | 390 uVrms | met |
 | power | 2.2 mW max | 1.32 mW | | | met |
-| cmfb / servo phase margin, worst code | 45 deg min | 61 / 63 deg | 64 / 72 deg | 64 / 58 deg | met |
+| cmfb / servo phase margin, worst code | 45 deg min | 62 / 72 deg | 64 / 78 deg | 54 / 67 deg | met |
 | start-up settling, worst case and code | 100 us max | 26 us | 32 us | 24 us | met |
-| trim span down / up from code 16 | 25 % min | 25.6 / 31.9 % | 25.6 / 31.9 % | 25.8 / 32.1 % | met |
-| largest trim step | 2 % max | 1.90 % | 1.91 % | 2.06 % | open at fast |
-| largest trim step, 10 mismatch seeds | 2 % max | 1.87..2.16 % | | | open |
-| output offset sigma, 30 seeds (stretch) | 5 mV | 26.2 mV | | | unmet |
+| trim span down / up from code 16 | 25 % min | 25.8 / 32.4 % | 25.7 / 32.1 % | 26.1 / 33.6 % | met |
+| largest trim step | 2 % max | 1.91 % | 1.90 % | 1.99 % | met |
+| largest trim step, 10 mismatch seeds | 2 % max | 1.84..2.30 % | | | open |
+| output offset sigma, 30 seeds (stretch) | 5 mV | 32.8 mV | | | unmet |
 
 The scale drift, deviation and THD rows hold the code that the production trim picked at 27 C and 1.8 V for
-that process corner (17 at tt). The project's own block rows (gm_cell output resistance, coefficient
+that process corner (17 at tt, 29 at slow, 2 at fast). The project's own block rows (gm_cell output resistance, coefficient
 accuracy and HD3, bias core, trim DAC and buffer) are in `signoff/majlad.toml`, and their figures come from
 the same run.
 
