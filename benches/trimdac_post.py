@@ -17,8 +17,7 @@ def main():
         print(f"code {code}: scale {fit.scale:.5f}, fit residual {fit.rms_residual_db:.3f} dB rms")
 
     figures = trim_dac_figures(scales)
-    steps = [100 * (scales[code + 1] / scales[code] - 1) for code in range(31)]
-    figures["step_15_16_pct"] = steps[15]
+    figures["step_15_16_pct"] = 100 * (scales[16] / scales[15] - 1)
     figures["scale_code16"] = scales[16]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

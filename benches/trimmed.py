@@ -23,17 +23,14 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-SOURCES_AC = """vvcm vcm_src 0 0.9
-vsp sp 0 dc 0.9 ac 0.5
-vsn sn 0 dc 0.9 ac -0.5
+DUT = """vvcm vcm_src 0 0.9
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 """
+SOURCES_AC = DUT + "vsp sp 0 dc 0.9 ac 0.5\nvsn sn 0 dc 0.9 ac -0.5\n"
+SOURCES_TONE = DUT + "vsp sp 0 dc 0.9 sin(0.9 0.05 100k)\nvsn sn 0 dc 0.9 sin(0.9 -0.05 100k)\n"
 
-SOURCES_TONE = """vvcm vcm_src 0 0.9
-vsp sp 0 dc 0.9 sin(0.9 0.05 100k)
-vsn sn 0 dc 0.9 sin(0.9 -0.05 100k)
-xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
-"""
+# an operating point first, so the log carries the supply the run really used
+OP_SUPPLY = "op\nlet vdd_used = v(vdd)\necho \"run_vdd: $&vdd_used\"\n"
 
 
 class BenchError(Exception):
@@ -95,8 +92,7 @@ class Run:
     def gain(self, name, header, code):
         """Differential gain in dB from .ac at one code, and the temperature and supply used."""
         log = self.simulate(name, header, f".param code={code}\n" + SOURCES_AC,
-                            "op\nlet vdd_used = v(vdd)\necho \"run_vdd: $&vdd_used\"\n"
-                            "save outp outn\nac dec 40 20k 2Meg\n"
+                            OP_SUPPLY + "save outp outn\nac dec 40 20k 2Meg\n"
                             f"wrdata {name}.txt v(outp) v(outn)")
         f_hz, gain_db = measure.differential_gain_db(self.folder / f"{name}.txt")
         return f_hz, gain_db, self.conditions(name, log)
@@ -128,6 +124,11 @@ def report(**figures):
         print(f"{name} = {value:.6g}")
 
 
+def report_held(code, used, here, **figures):
+    """Figures at the held code, with the trim step's and this run's temperature and supply."""
+    report(code=code, trim_temp_c=used[0], trim_vdd_v=used[1], run_temp_c=here[0], run_vdd_v=here[1], **figures)
+
+
 def trim_only(run):
     code, figures, used = run.trim()
     report(code=code, fscale_err_pct=figures.fscale_err_pct, trim_temp_c=used[0], trim_vdd_v=used[1])
@@ -137,24 +138,22 @@ def drift(run):
     code, trimmed, used = run.trim()
     f_hz, gain_db, here = run.gain("held", run.header_at(), code)
     figures = measure.scale_and_deviation(f_hz, gain_db)
-    report(code=code, trim_temp_c=used[0], trim_vdd_v=used[1], run_temp_c=here[0], run_vdd_v=here[1],
-           fscale_drift_pct=measure.drift_pct(figures.scale, trimmed.scale), deviation_db=figures.deviation_db)
+    report_held(code, used, here, fscale_drift_pct=measure.drift_pct(figures.scale, trimmed.scale),
+                deviation_db=figures.deviation_db)
 
 
 def states(run):
     code, _, used = run.trim()
     nodes = " ".join(f"xdut.xcore.{x}p xdut.xcore.{x}n" for x in STATES)
     log = run.simulate("states", run.header_at(), f".param code={code}\n" + SOURCES_AC,
-                       "op\nlet vdd_used = v(vdd)\necho \"run_vdd: $&vdd_used\"\n"
-                       f"save {nodes}\nac dec 50 1k 100Meg\n"
+                       OP_SUPPLY + f"save {nodes}\nac dec 50 1k 100Meg\n"
                        "wrdata states.txt " + " ".join(f"v(xdut.xcore.{x}p,xdut.xcore.{x}n)" for x in STATES))
     here = run.conditions("states", log)
     f_hz, vectors = measure.read_wrdata(run.folder / "states.txt", [2] * len(STATES))
     rms = [measure.rms_from_ac(f_hz, np.abs(vector)) for vector in vectors]
     for name, value in zip(STATES, rms):
         print(f"{name} rms per unit input density: {value:.5g}")
-    report(code=code, trim_temp_c=used[0], trim_vdd_v=used[1], run_temp_c=here[0], run_vdd_v=here[1],
-           spread_db=measure.spread_db(rms))
+    report_held(code, used, here, spread_db=measure.spread_db(rms))
 
 
 def thd(run):
@@ -165,8 +164,7 @@ def thd(run):
                        "wrdata thd.txt v(outp) v(outn)")
     here = run.conditions("thd", log)
     time_s, (outp, outn) = measure.read_wrdata(run.folder / "thd.txt", 2)
-    report(code=code, trim_temp_c=used[0], trim_vdd_v=used[1], run_temp_c=here[0], run_vdd_v=here[1],
-           thd_dbc=measure.thd_dbc(time_s, outp - outn, 1e5, 4))
+    report_held(code, used, here, thd_dbc=measure.thd_dbc(time_s, outp - outn, 1e5, 4))
 
 
 MODES = {"trim": trim_only, "drift": drift, "states": states, "thd": thd}
