@@ -92,13 +92,13 @@ class Run:
     def gain(self, name, header, code):
         """Differential gain in dB from .ac at one code, and the temperature and supply used."""
         log = self.simulate(name, header, f".param code={code}\n" + SOURCES_AC,
-                            OP_SUPPLY + "save outp outn\nac dec 40 20k 2Meg\n"
+                            OP_SUPPLY + "save outp outn\nac dec 40 20k 10Meg\n"
                             f"wrdata {name}.txt v(outp) v(outn)")
         f_hz, gain_db = measure.differential_gain_db(self.folder / f"{name}.txt")
         return f_hz, gain_db, self.conditions(name, log)
 
     def trim(self):
-        """Readings at the reading code at 27 C and 1.8 V, the trim program's code, and the scale there."""
+        """Readings at the reading code at 27 C and 1.8 V, the trim program's code, and the response there."""
         header = self.header_at(TRIM_TEMP, TRIM_VDD)
         f_hz, gain_db, used = self.gain("readings", header, READING_CODE)
         print(f"trim step ran at {used[0]:g} C and {used[1]:g} V")
@@ -116,7 +116,7 @@ class Run:
 
         f_hz, gain_db, used = self.gain("trimmed", header, code)
         figures = measure.scale_and_deviation(f_hz, gain_db)
-        return code, figures, used
+        return code, figures, used, (f_hz, gain_db)
 
 
 def report(**figures):
@@ -130,12 +130,14 @@ def report_held(code, used, here, **figures):
 
 
 def trim_only(run):
-    code, figures, used = run.trim()
-    report(code=code, fscale_err_pct=figures.fscale_err_pct, trim_temp_c=used[0], trim_vdd_v=used[1])
+    code, figures, used, response = run.trim()
+    stopband = measure.stopband_atten_db(*response, figures.scale)
+    report(code=code, fscale_err_pct=figures.fscale_err_pct, stopband_atten_db=stopband,
+           trim_temp_c=used[0], trim_vdd_v=used[1])
 
 
 def drift(run):
-    code, trimmed, used = run.trim()
+    code, trimmed, used, _ = run.trim()
     f_hz, gain_db, here = run.gain("held", run.header_at(), code)
     figures = measure.scale_and_deviation(f_hz, gain_db)
     report_held(code, used, here, fscale_drift_pct=measure.drift_pct(figures.scale, trimmed.scale),
@@ -143,7 +145,7 @@ def drift(run):
 
 
 def states(run):
-    code, _, used = run.trim()
+    code, _, used, _ = run.trim()
     nodes = " ".join(f"xdut.xcore.{x}p xdut.xcore.{x}n" for x in STATES)
     log = run.simulate("states", run.header_at(), f".param code={code}\n" + SOURCES_AC,
                        OP_SUPPLY + f"save {nodes}\nac dec 50 1k 100Meg\n"
@@ -157,7 +159,7 @@ def states(run):
 
 
 def thd(run):
-    code, _, used = run.trim()
+    code, _, used, _ = run.trim()
     log = run.simulate("thd", run.header_at(), f".param code={code}\n" + SOURCES_TONE,
                        "save vdd outp outn\ntran 20n 200u 0 20n\n"
                        "let vdd_used = v(vdd)[length(time) - 1]\necho \"run_vdd: $&vdd_used\"\n"

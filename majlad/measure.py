@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from majlad.response import above_floor, deviation_db, fit_scale, scale_error_pct
+from majlad.response import F_EDGE, above_floor, checked_readings, deviation_db, fit_scale, scale_error_pct
 
 
 def read_wrdata(path, columns, single_scale=False):
@@ -136,6 +136,23 @@ def scale_and_deviation(f_hz, gain_db):
     fit = fit_scale(*above_floor(f_hz, gain_db), fit_gain=True)
     return AcFigures(fit.scale, scale_error_pct(fit.scale), fit.gain_db, fit.rms_residual_db,
                      deviation_db(f_hz, gain_db, fit.scale))
+
+
+def stopband_atten_db(f_hz, gain_db, scale, low=1.5, high=5.0):
+    """Least attenuation, in dB below the input, from low to high times the fitted edge.
+
+    The band's ends are interpolated in log frequency, because the response is highest at the
+    lower end, between sweep points.
+    """
+    f_hz, gain_db = checked_readings(f_hz, gain_db, 2)
+    if np.any(np.diff(f_hz) <= 0):
+        raise ValueError("readings must rise in frequency")
+    start, stop = low * scale * F_EDGE, high * scale * F_EDGE
+    if f_hz[0] > start or f_hz[-1] < stop:
+        raise ValueError(f"readings span {f_hz[0]:.4g}..{f_hz[-1]:.4g} Hz, not the stopband {start:.4g}..{stop:.4g} Hz")
+    inside = gain_db[(f_hz > start) & (f_hz < stop)]
+    ends = np.interp(np.log([start, stop]), np.log(f_hz), gain_db)
+    return float(-np.max(np.concatenate([inside, ends])))
 
 
 def drift_pct(scale, reference_scale):

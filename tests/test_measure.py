@@ -140,6 +140,42 @@ def test_scale_and_deviation():
     assert shifted.deviation_db == pytest.approx(0.3, abs=1e-3)
 
 
+def test_stopband_of_the_target():
+    f = np.geomspace(20e3, 10e6, 400)
+    assert measure.stopband_atten_db(f, target_db(f, 1.0), 1.0) == pytest.approx(53.78, abs=0.1)
+    # the same shape at another scale gives the same figure, read at its own edge
+    assert measure.stopband_atten_db(f, target_db(f, 1.3), 1.3) == pytest.approx(53.78, abs=0.1)
+
+
+def test_stopband_takes_the_worst_point_wherever_it_is():
+    f = np.geomspace(20e3, 10e6, 400)
+    for where in (1.6e6, 4.5e6):
+        gain = target_db(f, 1.0)
+        gain[np.argmin(np.abs(f - where))] = -30.0
+        assert measure.stopband_atten_db(f, gain, 1.0) == pytest.approx(30.0)
+    # a point just outside the band does not count
+    gain = target_db(f, 1.0)
+    gain[np.argmin(np.abs(f - 6e6))] = -10.0
+    assert measure.stopband_atten_db(f, gain, 1.0) == pytest.approx(53.78, abs=0.1)
+
+
+@pytest.mark.parametrize("top", [4e6, 2e6])
+def test_stopband_refuses_a_short_sweep(top):
+    f = np.geomspace(20e3, top, 100)
+    with pytest.raises(ValueError):
+        measure.stopband_atten_db(f, target_db(f, 1.0), 1.0)
+
+
+def test_stopband_refuses_garbled_readings():
+    f = np.geomspace(20e3, 10e6, 100)
+    gain = target_db(f, 1.0)
+    gain[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.stopband_atten_db(f, gain, 1.0)
+    with pytest.raises(ValueError):
+        measure.stopband_atten_db(f[::-1], target_db(f, 1.0)[::-1], 1.0)
+
+
 def test_drift():
     assert measure.drift_pct(1.05, 1.0) == pytest.approx(5.0)
     assert measure.drift_pct(1.0, 1.05) == pytest.approx(-100 * 0.05 / 1.05)
