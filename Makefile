@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := function startup stability trimdac noise power offset trim drift states thd \
 	gmcell bias_core trim_dac buffer
 
-.PHONY: all setup netlists coefficients coefficients-check test filter signoff clean $(BENCHES)
+.PHONY: all setup netlists coefficients coefficients-check test filter signoff crossings clean $(BENCHES)
 
 all: netlists
 
@@ -55,6 +55,20 @@ $(BENCHES): setup
 
 signoff: setup
 	signoff run signoff/majlad.toml
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# the tables land in build/crossings/CORNER/spec/table.md and are recorded in doc/crossings.rst
+CROSSINGS := ss_hv_cold ff_lv_hot_rclow ss_lv_hot_rclow_vcm085 ss_hv_hot_rclow_vcm085 \
+	ss_lv_cold_rclow ff_hv_cold_rchigh ff_lv_hot_rchigh
+CROSSING_BENCHES := function startup stability headroom gmcell bias_core trim_dac buffer
+JOBS ?= 4
+
+crossings: setup
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$corner >build/crossings-$$corner.log 2>&1 || status=1; \
+	  grep '^row ' build/crossings-$$corner.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

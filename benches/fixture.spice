@@ -2,6 +2,10 @@
 * 1 kOhm differential source at sp/sn, vcm through 10 kOhm with 10 pF, 2 pF loads, trim code
 .include spice/majlad.spice
 .param code=16 tramp=10u vstart=0
+
+* input and reference common modes, each anywhere in 0.85..0.95 V
+.param incm=0.9 vref=0.9
+
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

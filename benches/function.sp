@@ -1,9 +1,6 @@
 majlad function: power-up at code 16, 200 mVpp differential at 100 kHz, then at 2 MHz
 .include benches/fixture.spice
 .param tswitch=120u
-
-* input and reference common modes, each anywhere in 0.85..0.95 V
-.param incm=0.9 vref=0.9
 vvcm vcm_src 0 {vref}
 bsp sp 0 v = incm + 0.05*(time < tswitch ? sin(2*pi*1e5*time) : sin(2*pi*2e6*time))
 bsn sn 0 v = incm - 0.05*(time < tswitch ? sin(2*pi*1e5*time) : sin(2*pi*2e6*time))

@@ -1,8 +1,8 @@
 majlad supply power: idle input, from a transient after power-up at code 16
 .include benches/fixture.spice
-vvcm vcm_src 0 0.9
-vsp sp 0 0.9
-vsn sn 0 0.9
+vvcm vcm_src 0 {vref}
+vsp sp 0 {incm}
+vsn sn 0 {incm}
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 
 .control

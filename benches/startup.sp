@@ -1,9 +1,9 @@
 majlad start-up: every bias within 1 % of its final value, four power-up cases at codes 0, 16 and 31
 .include benches/fixture.spice
 .param tvcm=-1u thold=0
-bvcm vcm_src 0 v = 0.9*min(1, max(0, (time - tvcm)/1u))
-vsp sp 0 0.9
-vsn sn 0 0.9
+bvcm vcm_src 0 v = vref*min(1, max(0, (time - tvcm)/1u))
+vsp sp 0 {incm}
+vsn sn 0 {incm}
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 
 * xdut.lt is the servo output (vtune): majlad joins that port pair as net lt
