@@ -23,11 +23,11 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-DUT = """vvcm vcm_src 0 0.9
+DUT = """vvcm vcm_src 0 {vref}
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 """
-SOURCES_AC = DUT + "vsp sp 0 dc 0.9 ac 0.5\nvsn sn 0 dc 0.9 ac -0.5\n"
-SOURCES_TONE = DUT + "vsp sp 0 dc 0.9 sin(0.9 0.05 100k)\nvsn sn 0 dc 0.9 sin(0.9 -0.05 100k)\n"
+SOURCES_AC = DUT + "vsp sp 0 dc {incm} ac 0.5\nvsn sn 0 dc {incm} ac -0.5\n"
+SOURCES_TONE = DUT + "vsp sp 0 dc {incm} sin({incm} 0.05 100k)\nvsn sn 0 dc {incm} sin({incm} -0.05 100k)\n"
 
 # an operating point first, so the log carries the supply the run really used
 OP_SUPPLY = "op\nlet vdd_used = v(vdd)\necho \"run_vdd: $&vdd_used\"\n"
