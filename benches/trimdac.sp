@@ -10,7 +10,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam code = $code
   reset
   save outp outn
-  ac dec 50 50k 2Meg
+  * 400 points a decade: with fewer, the readings that cross the fit's -30 dB floor move
+  * the fitted scale by up to 0.1 % from one code to the next
+  ac dec 400 50k 2Meg
   let gain_db = db(v(outp) - v(outn))
   wrdata trimdac_$code gain_db
 end
