@@ -38,17 +38,23 @@ Serious cases
      - The DAC's carries tolerate 0.06 LSB of error and the 15 to 16 carry switches all 31 units.
      - serious
      - Units of W=5 L=20 (100 um2) in strong inversion with lvt cascodes, each group built from unit
-       devices, and the 15 to 16 step printed on its own. Open: 2 of 10 mismatch samples give a largest step
-       of 2.1 %.
-     - ``trim_step_mismatch``, ``trim_monotonic_mismatch``, ``trim_dac`` bench (step_15_16_pct)
+       devices, and the 15 to 16 step printed on its own. Over 40 mismatch seeds of the DAC alone at tt the
+       bit errors are 0.5 to 1.5 % of an LSB, as the units predict (the cascodes and switches add nothing),
+       and the largest step is 2.006 %. The steps that alternated in the whole filter came from the trimdac
+       fit's frequency grid, now 400 points a decade. Open: trim_step_mismatch is 2.29 % with 5 of 10 seeds
+       over 2 %, set by the replica (case 4).
+     - ``trim_step_mismatch``, ``trim_monotonic_mismatch`` (``trimdac`` at tt, 10 seeds), ``trim_dac``
+       bench (step_15_16_pct)
    * - 4
      - Replica offset against a small V_R moves Gm_u like a trim error and eats the trim range.
      - serious
-     - Four parallel k = 1 replica cells, V_R near 79 mV (I_D/10 through 24.7 k). Open: over 10 mismatch
-       seeds the untrimmed scale at code 16 spreads from 0.94 to 1.04. Lengthening the servo mirrors did
-       not narrow it, so the replica's load and steering mismatch against its 13 uA signal is the next
-       suspect.
-     - ``trimdac`` with mismatch (scale_code16 spread) and ``fscale_trimmed``
+     - Four parallel k = 1 replica cells, V_R near 79 mV (I_D/10 through 24.7 k). Open: the replica's own
+       offset sets the spread. Its steering pairs (W=20 L=0.5 lvt, weak inversion) give an offset that falls
+       as beta rises, which bends the trim law (seed 7 steps from 1.94 to 2.29 %), and its PMOS loads give
+       one that only moves the scale. The code 16 scale spreads by 0.037 sigma over mean against 0.01.
+       Steering pairs of 16 times the area in gm_cell bring seed 7 to 2.01 % in a scratch run.
+     - ``trim_scale_spread`` and ``trim_step_mismatch`` (``trimdac`` at tt, 10 seeds) and
+       ``fscale_trimmed``
    * - 5
      - With Cd = 5 pF the output noise reaches 405..413 uVrms at the fast corner.
      - serious
