@@ -9,7 +9,7 @@ With mismatch, the trimdac bench at tt gave a largest step of 2.30 % (seed 7), a
 
 The four k = 1 replica cells carry an offset current that does not scale with V_R, and part of it changes
 with beta. We read every replica device current in the whole filter at 9 codes per seed and split the
-replica's differential output into its parts. Against the replica's signal (2 I_N/2.5, 22 to 30 uA):
+replica's differential output into its parts. Against the replica's signal (2 I_N/2.5, 22 to 31 uA):
 
 | seed | steering offset, code 0 | steering offset, code 31 | load offset |
 |---|---|---|---|
@@ -37,9 +37,12 @@ The DAC is not the cause. In seed 7 the DAC currents I_N/I_D, read from the serv
    largest step 2.168 and 2.089 %. At twice V_R the nominal steps at tt fall to 1.81 to 1.86 %, because the
    replica's compression now changes with V_R over the codes, and the span down comes to about 25.0 %. Not
    kept.
-3. The steering pairs made 16 times larger in a scratch copy of gm_cell (W=80 L=2, same W/L): seed 7 steps
-   by 1.95 % at code 0 and 2.00 % at code 30, largest 2.011 %. The remaining error is the DAC's own carries
-   (0.54 % of an LSB per unit). gm_cell is not ours to change here, so this is not kept either.
+3. The steering pairs made 16 times larger in a scratch copy of gm_cell (W=80 L=2, same W/L), the same 10
+   seeds through the trimdac deck: largest steps 1.887 to 2.011 %, only seed 7 over 2 %, none
+   non-monotonic, spans 25.3 to 26.5 % down and 31.2 to 33.7 % up. Seed 7 now steps by 1.95 % at code 0 and
+   2.00 % at code 30, and what is left is the DAC's own carries (0.54 % of an LSB per unit). The code 16
+   spread only falls to 0.028 sigma over mean, because the load offset stays. gm_cell is not ours to change
+   here, so this is not kept either.
 
 The row stays open. The fix belongs in gm_cell: steering devices of larger area, in both the ladder and the
 replica so that beta still tracks. A further gain needs larger DAC units, because with the steering offset
@@ -47,8 +50,9 @@ gone the 100 um2 units alone give a largest step of 2.006 % over 40 DAC-alone se
 
 ## Nominal step at fast
 
-At fast, the step grows from 1.92 % at code 0 to 2.00 % at code 30, 0.08 % over the DAC law. In that run the
-DAC currents follow the law (1.916, 1.878 and 1.915 % at codes 0, 15 and 30), and the ladder's beta follows the
-replica's to within 0.4 %. Halving or raising V_R by half moves the top step only between 1.983 and 1.998 %.
-The error therefore comes from the ladder's response at 1.3 to 1.6 MHz, which is where the fast corner sits
+At fast, the step grows from 1.92 % at code 0 to 2.00 % at code 30, 0.08 % over the DAC law. At the same
+corner the DAC currents follow the law (steps of 1.916, 1.878 and 1.915 % from codes 0, 14 and 30), and the
+ratio of the ladder's beta to the replica's stays within 0.3 % in every cell but c5 (k = 0.1), where it
+falls from 1.026 to 1.004. Halving or raising V_R by half moves the top step only between 1.983 and 1.998 %.
+This points to the ladder's response at 1.3 to 1.6 MHz, which is where the fast corner sits
 at the top codes, and not from the DAC or the servo. We have not yet isolated it further.
