@@ -32,10 +32,10 @@ The DAC is not the cause. In seed 7 the DAC currents I_N/I_D, read from the serv
 
 1. The fit grid (see "trimdac steps set by the frequency grid") removed the alternating steps. trimdac at tt
    with 10 seeds: largest step 2.290 % (seed 7), 5 of 10 over 2 %, none non-monotonic. The code 16 scale
-   spread is 0.035 sigma over mean.
+   spread is 0.037 sigma over mean.
 2. V_R raised 1.5 and 2 times (R_ref longer, the I_N copies wider in the same ratio), on seed 7 alone:
    largest step 2.168 and 2.089 %. At twice V_R the nominal steps at tt fall to 1.81 to 1.86 %, because the
-   replica's compression now changes with V_R over the codes, and the span down comes to about 25.0 %. Not
+   replica's compression now changes with V_R over the codes, and the span down falls to 24.98 %. Not
    kept.
 3. The steering pairs made 16 times larger in a scratch copy of gm_cell (W=80 L=2, same W/L), the same 10
    seeds through the trimdac deck: largest steps 1.887 to 2.011 %, only seed 7 over 2 %, none
