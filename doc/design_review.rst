@@ -38,9 +38,9 @@ Serious cases
      - The DAC's carries tolerate 0.06 LSB of error and the 15 to 16 carry switches all 31 units.
      - serious
      - Units of W=5 L=20 (100 um2) in strong inversion with lvt cascodes, each group built from unit
-       devices, and the 15 to 16 step printed on its own. Over 40 mismatch seeds of the DAC alone at tt the
-       bit errors are 0.5 to 1.5 % of an LSB, as the units predict (the cascodes and switches add nothing),
-       and the largest step is 2.006 %. The steps that alternated in the whole filter came from the trimdac
+       devices, and the 15 to 16 step printed on its own. A scratch run of the trim_dac deck over 40 mismatch
+       seeds at tt gives bit errors of 0.5 to 1.5 % of an LSB, as the units predict (the cascodes and
+       switches add nothing), and a largest step of 2.006 %. The steps that alternated in the whole filter came from the trimdac
        fit's frequency grid, now 400 points a decade. Open: trim_step_mismatch is 2.29 % with 5 of 10 seeds
        over 2 %, set by the replica (case 4).
      - ``trim_step_mismatch``, ``trim_monotonic_mismatch`` (``trimdac`` at tt, 10 seeds), ``trim_dac``
@@ -52,7 +52,8 @@ Serious cases
        offset sets the spread. Its steering pairs (W=20 L=0.5 lvt, weak inversion) give an offset that falls
        as beta rises, which bends the trim law (seed 7 steps from 1.94 to 2.29 %), and its PMOS loads give
        one that only moves the scale. The code 16 scale spreads by 0.037 sigma over mean against 0.01.
-       Steering pairs of 16 times the area in gm_cell bring seed 7 to 2.01 % in a scratch run.
+       Steering pairs of 16 times the area in gm_cell give largest steps of 1.89 to 2.01 % over the same
+       10 seeds in a scratch run.
      - ``trim_scale_spread`` and ``trim_step_mismatch`` (``trimdac`` at tt, 10 seeds) and
        ``fscale_trimmed``
    * - 5
