@@ -22,4 +22,4 @@ group's draw through mult adds to the unit error.
 ## Fix
 
 The bench now reads 400 points a decade. For seed 8, codes 0 to 6 then step by 1.89, 1.91, 1.88, 1.88, 1.88
-and 1.90 %, within 0.02 % of the DAC. The run takes about 20 % longer.
+and 1.90 %, within 0.02 % of the DAC. A run at tt takes 55 s instead of 51 s.
