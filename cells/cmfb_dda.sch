@@ -19,14 +19,14 @@ C {ipin.sym} -300 -120 0 0 {name=p7 lab=vcn}
 C {ipin.sym} -300 -105 0 0 {name=p9 lab=vtune}
 C {ipin.sym} -300 -90 0 0 {name=p10 lab=vcp}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=vlg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MQ W=2.94 L=1 nf=1 mult=1 ad=0.85 as=0.85 pd=6.46 ps=6.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {diode, beta x 5 uA: the k = 1 load width over 3.4, near one load finger} 330 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MQ W=15 L=1.5 nf=6 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode, beta x 10 uA: the k = 1 load over 2, in the loads' 2.5 um fingers} 330 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=vlg}
 C {lab_pin.sym} 320 -300 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 320 -270 0 0 {name=l4 lab=qd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MQC W=5.88 L=1 nf=2 mult=1 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode as in the loads, gate tied below it} 330 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MQC W=30 L=1.5 nf=6 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode as in the loads, gate tied below it; at fast it falls into triode (see the failure note)} 330 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -230 0 0 {name=l5 lab=qd}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 320 -200 0 0 {name=l7 lab=VDD}
@@ -47,13 +47,13 @@ T {60 k: linear over +-100 mV per pair, and it slows the loop to keep its margin
 C {lab_pin.sym} 200 70 0 0 {name=l17 lab=sa1}
 C {lab_pin.sym} 200 130 0 0 {name=l18 lab=sa2}
 C {lab_pin.sym} 180 100 0 0 {name=l19 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MTA1 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2.5 uA, half the 4/2 unit} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MTA1 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 uA, the 4/2 unit: the diode's gm keeps the load-gate pole well above the loop's crossover} 130 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 170 0 0 {name=l20 lab=sa1}
 C {lab_pin.sym} 80 200 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} 120 200 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 120 230 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MTA2 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MTA2 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l24 lab=sa2}
 C {lab_pin.sym} 280 200 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} 320 200 0 0 {name=l26 lab=VSS}
@@ -73,23 +73,23 @@ C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RB W=1 L=180 model=res_high_p
 C {lab_pin.sym} 600 70 0 0 {name=l36 lab=sb2}
 C {lab_pin.sym} 600 130 0 0 {name=l37 lab=sb1}
 C {lab_pin.sym} 580 100 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MTB2 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MTB2 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l39 lab=sb2}
 C {lab_pin.sym} 480 200 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 520 200 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 520 230 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MTB1 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MTB1 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l43 lab=sb1}
 C {lab_pin.sym} 680 200 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 720 200 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 720 230 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -150 0 0 {name=MS1 W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {steering copy, passes beta} 530 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -150 0 0 {name=MS1 W=15 L=0.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {steering copy, passes beta; at the cells' steering density so q0 sits at their dp} 530 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -180 0 0 {name=l47 lab=vlg}
 C {lab_pin.sym} 480 -150 0 0 {name=l48 lab=vcn}
 C {lab_pin.sym} 520 -150 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 520 -120 0 0 {name=l50 lab=q0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -150 0 0 {name=MS2 W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -150 0 0 {name=MS2 W=15 L=0.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -180 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 680 -150 0 0 {name=l52 lab=vtune}
 C {lab_pin.sym} 720 -150 0 0 {name=l53 lab=VSS}

@@ -6,7 +6,8 @@ S {}
 E {}
 T {Degenerated NMOS-lvt pair, steering pair and NMOS cascode per side, cascoded PMOS loads.
 Fingers keep near-unit widths as k scales, because narrow devices mirror badly.
-k scales every width and tail current and divides Rs; rsk stretches Rs alone (the c5 copy).
+k scales every width and tail current and divides Rs. Below 1 um a device keeps W/L by
+growing L (the c5 cell, k = 0.024), and rsw narrows Rs there so its capacitance to VSS stays small.
 inp drives the outn path, so current flows into outp for inp > inn.} -40 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
@@ -20,84 +21,84 @@ C {ipin.sym} -300 -160 0 0 {name=p9 lab=vcc}
 C {ipin.sym} -300 -130 0 0 {name=p10 lab=vtune}
 C {ipin.sym} -300 -100 0 0 {name=p11 lab=vcp}
 C {ipin.sym} -300 -70 0 0 {name=p12 lab=vlg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=MLp W='10*k' L=1 nf='max(1,floor(3*k+0.5))' mult=1 ad='10*k*0.29' as='10*k*0.29' pd='2*(10*k+0.29)' ps='2*(10*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {load, L=1 so the cmfb mirror tracks; up to 0.85 x 17 uA x k} 130 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=MLp W='max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load, up to 0.85 x 20 uA x k; L=1.5 for its ro, at W/L 20 so the vdsat stays low hot} 130 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=vlg}
 C {lab_pin.sym} 120 -300 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 -270 0 0 {name=l4 lab=lp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=MCp W='20*k' L=1 nf='max(1,floor(6*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {load cascode, L=1 for gm ro; longer slows the cmfb loop at fast} 130 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=MCp W='max(1,60*k)' L='1.5*max(1,60*k)/(60*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,60*k)*0.29' as='max(1,60*k)*0.29' pd='2*(max(1,60*k)+0.29)' ps='2*(max(1,60*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load cascode, twice the load width for a low vdsat; L=1.5 with the load for output resistance} 130 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -230 0 0 {name=l5 lab=lp}
 C {lab_pin.sym} 80 -200 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 120 -200 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 120 -170 0 0 {name=l8 lab=outp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=M5p W='20*k' L=0.75 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=M5p W='max(1,30*k)' L='0.75*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode over the steering point: the twin holds dp at 1/gm; L=0.75, longer adds excess phase at cp} 130 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -130 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 80 -100 0 0 {name=l10 lab=vcc}
 C {lab_pin.sym} 120 -100 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 120 -70 0 0 {name=l12 lab=cp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M3p W='20*k' L=0.5 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {steering, passes beta} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M3p W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {steering, passes beta; wide, so the split stays near weak inversion with a low vdsat} 130 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l13 lab=cp}
 C {lab_pin.sym} 80 0 0 0 {name=l14 lab=vcn}
 C {lab_pin.sym} 120 0 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 30 0 0 {name=l16 lab=dp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M4p W='20*k' L=0.5 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M4p W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {twin, dumps 1 - beta to VDD} 330 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=vtune}
 C {lab_pin.sym} 320 0 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 30 0 0 {name=l20 lab=dp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M2 W='40*k' L=0.5 nf='max(1,floor(4*k+0.5))' mult=1 ad='40*k*0.29' as='40*k*0.29' pd='2*(40*k+0.29)' ps='2*(40*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input, gm/Id near 22 so the source sits high enough for the tail} 130 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M2 W='max(1,5*k)' L='0.5*max(1,5*k)/(5*k)' nf='max(1,floor(2*k+0.5))' mult=1 ad='max(1,5*k)*0.29' as='max(1,5*k)*0.29' pd='2*(max(1,5*k)+0.29)' ps='2*(max(1,5*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input, gm/Id near 14 at tt: Vov for the HD3 rows, and a Vgs that still leaves the tail saturated at fast} 130 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 70 0 0 {name=l21 lab=dp}
 C {lab_pin.sym} 80 100 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 120 100 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 120 130 0 0 {name=l24 lab=sn}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MT2 W='13.6*k' L=2 nf='max(1,floor(3.4*k+0.5))' mult=1 ad='13.6*k*0.29' as='13.6*k*0.29' pd='2*(13.6*k+0.29)' ps='2*(13.6*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail, 17 uA x k from the 4/2 unit at vbn} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MT2 W='max(1,16*k)' L='2*max(1,16*k)/(16*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,16*k)*0.29' as='max(1,16*k)*0.29' pd='2*(max(1,16*k)+0.29)' ps='2*(max(1,16*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 20 uA x k: four fingers of the 4/2 unit at vbn} 130 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 170 0 0 {name=l25 lab=sn}
 C {lab_pin.sym} 80 200 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 120 200 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 230 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 450 150 0 0 {name=Rs W=2 L='54*rsk/k' model=res_high_po spiceprefix=X mult=1}
-T {Rs, gm Rs/2 near 2 for linearity; 2 um wide for matching} 480 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 450 150 0 0 {name=Rs W=rsw L='44*rsk/k*rsw/2' model=res_high_po spiceprefix=X mult=1}
+T {Rs, gm Rs/2 near 1 at tt; 2 um wide for matching, rsw narrows it for the c5 cell} 480 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 450 120 0 0 {name=l29 lab=sn}
 C {lab_pin.sym} 450 180 0 0 {name=l30 lab=sp}
 C {lab_pin.sym} 430 150 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MLn W='10*k' L=1 nf='max(1,floor(3*k+0.5))' mult=1 ad='10*k*0.29' as='10*k*0.29' pd='2*(10*k+0.29)' ps='2*(10*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MLn W='max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 680 -300 0 0 {name=l33 lab=vlg}
 C {lab_pin.sym} 720 -300 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 720 -270 0 0 {name=l35 lab=ln}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MCn W='20*k' L=1 nf='max(1,floor(6*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MCn W='max(1,60*k)' L='1.5*max(1,60*k)/(60*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,60*k)*0.29' as='max(1,60*k)*0.29' pd='2*(max(1,60*k)+0.29)' ps='2*(max(1,60*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 0 {name=l36 lab=ln}
 C {lab_pin.sym} 680 -200 0 0 {name=l37 lab=vcp}
 C {lab_pin.sym} 720 -200 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 720 -170 0 0 {name=l39 lab=outn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=M5n W='20*k' L=0.75 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=M5n W='max(1,30*k)' L='0.75*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=l40 lab=outn}
 C {lab_pin.sym} 680 -100 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} 720 -100 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 720 -70 0 0 {name=l43 lab=cn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M3n W='20*k' L=0.5 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M3n W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l44 lab=cn}
 C {lab_pin.sym} 680 0 0 0 {name=l45 lab=vcn}
 C {lab_pin.sym} 720 0 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 720 30 0 0 {name=l47 lab=dn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M4n W='20*k' L=0.5 nf='max(1,floor(2*k+0.5))' mult=1 ad='20*k*0.29' as='20*k*0.29' pd='2*(20*k+0.29)' ps='2*(20*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M4n W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l49 lab=vtune}
 C {lab_pin.sym} 920 0 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 920 30 0 0 {name=l51 lab=dn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=M1 W='40*k' L=0.5 nf='max(1,floor(4*k+0.5))' mult=1 ad='40*k*0.29' as='40*k*0.29' pd='2*(40*k+0.29)' ps='2*(40*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=M1 W='max(1,5*k)' L='0.5*max(1,5*k)/(5*k)' nf='max(1,floor(2*k+0.5))' mult=1 ad='max(1,5*k)*0.29' as='max(1,5*k)*0.29' pd='2*(max(1,5*k)+0.29)' ps='2*(max(1,5*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l52 lab=dn}
 C {lab_pin.sym} 680 100 0 0 {name=l53 lab=inp}
 C {lab_pin.sym} 720 100 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 720 130 0 0 {name=l55 lab=sp}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MT1 W='13.6*k' L=2 nf='max(1,floor(3.4*k+0.5))' mult=1 ad='13.6*k*0.29' as='13.6*k*0.29' pd='2*(13.6*k+0.29)' ps='2*(13.6*k+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MT1 W='max(1,16*k)' L='2*max(1,16*k)/(16*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,16*k)*0.29' as='max(1,16*k)*0.29' pd='2*(max(1,16*k)+0.29)' ps='2*(max(1,16*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l56 lab=sp}
 C {lab_pin.sym} 680 200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 720 200 0 0 {name=l58 lab=VSS}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="@name @pinlist gm_cell k=@k rsk=@rsk"
-template="name=x1 k=1 rsk=1"
+format="@name @pinlist gm_cell k=@k rsk=@rsk rsw=@rsw"
+template="name=x1 k=1 rsk=1 rsw=2"
 }
 V {}
 S {}

@@ -235,20 +235,20 @@ C {lab_pin.sym} 720 1170 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 680 1200 0 0 {name=l163 lab=pb}
 C {lab_pin.sym} 720 1200 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} 720 1230 0 0 {name=l165 lab=vcc}
-T {vcn: input copy at vcm, RA, and a standard-Vt copy of the steering device on top} 80 1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3r W=8.6 L=0.5 nf=1 mult=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {standard Vt on purpose: its threshold step over the lvt steering device sets the pair's drain-source room (0.15 to 0.19 V), which a resistor drop would not hold at fast and 125 C} 130 1380 0 0 0.2 0.2 {}
+T {vcn: input copy at vcm, RA, and a copy of the steering device on top} 80 1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1400 0 0 {name=MN3r W=9 L=0.5 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {steering copy at the steering device's density, so dp sits at sr1 plus the RA drop} 130 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1370 0 0 {name=l166 lab=vcn}
 C {lab_pin.sym} 80 1400 0 0 {name=l167 lab=vcn}
 C {lab_pin.sym} 120 1400 0 0 {name=l168 lab=VSS}
 C {lab_pin.sym} 120 1430 0 0 {name=l169 lab=d1r}
-C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RA W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-T {4.8 k trim on top of the threshold step} 320 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RA W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
+T {29 k: 5 uA through it follows the bias devices' Vov, as the input pair's vdsat does over the corners} 320 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1370 0 0 {name=l170 lab=d1r}
 C {lab_pin.sym} 300 1430 0 0 {name=l171 lab=sr1}
 C {lab_pin.sym} 280 1400 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=11.8 L=0.5 nf=1 mult=1 ad=3.422 as=3.422 pd=24.18 ps=24.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input device at its current density} 530 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input copy at about a third of the input's density: its lower Vgs adds to M1's room as the pair's Vov grows} 530 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1370 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 480 1400 0 0 {name=l174 lab=vcm}
 C {lab_pin.sym} 520 1400 0 0 {name=l175 lab=VSS}
@@ -258,17 +258,17 @@ C {lab_pin.sym} 720 1370 0 0 {name=l177 lab=sr1}
 C {lab_pin.sym} 680 1400 0 0 {name=l178 lab=vbn}
 C {lab_pin.sym} 720 1400 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 720 1430 0 0 {name=l180 lab=VSS}
-T {vcc: a standard-Vt follower of vcm and a wide lvt input copy put c1r about 0.19 V under vcm at every corner, so the cascode keeps its room for the +-70 mV swing; cascode copy on top} 80 1520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1600 0 0 {name=MN5r W=8.6 L=0.75 nf=1 mult=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {vcc: the same input copy, RC, and a copy of the cascode on top; cp sits at sr2 plus the RC drop} 80 1520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1600 0 0 {name=MN5r W=9 L=0.75 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 0 {name=l181 lab=vcc}
 C {lab_pin.sym} 80 1600 0 0 {name=l182 lab=vcc}
 C {lab_pin.sym} 120 1600 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 120 1630 0 0 {name=l184 lab=c1r}
-C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RC W=0.69 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RC W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1570 0 0 {name=l185 lab=c1r}
-C {lab_pin.sym} 300 1630 0 0 {name=l186 lab=c2r}
+C {lab_pin.sym} 300 1630 0 0 {name=l186 lab=sr2}
 C {lab_pin.sym} 280 1600 0 0 {name=l187 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=MN1r2 W=11.8 L=0.5 nf=1 mult=1 ad=3.422 as=3.422 pd=24.18 ps=24.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1600 0 0 {name=MN1r2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l188 lab=VDD}
 C {lab_pin.sym} 480 1600 0 0 {name=l189 lab=vcm}
 C {lab_pin.sym} 520 1600 0 0 {name=l190 lab=VSS}
@@ -278,13 +278,13 @@ C {lab_pin.sym} 720 1570 0 0 {name=l192 lab=sr2}
 C {lab_pin.sym} 680 1600 0 0 {name=l193 lab=vbn}
 C {lab_pin.sym} 720 1600 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 720 1630 0 0 {name=l195 lab=VSS}
-T {vcp: a load copy at 5 uA and 0.31 V more, for the load's drain-source room} 80 1720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1800 0 0 {name=MPd W=4.6 L=1 nf=1 mult=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {vcp: a load copy at 5 uA and the RP drop for the load's drain-source room} 80 1720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1800 0 0 {name=MPd W=11.5 L=1.5 nf=1 mult=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1770 0 0 {name=l196 lab=VDD}
 C {lab_pin.sym} 80 1800 0 0 {name=l197 lab=np1}
 C {lab_pin.sym} 120 1800 0 0 {name=l198 lab=VDD}
 C {lab_pin.sym} 120 1830 0 0 {name=l199 lab=np1}
-C {sky130_fd_pr/res_high_po.sym} 300 1800 0 0 {name=RP W=0.69 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1800 0 0 {name=RP W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1770 0 0 {name=l200 lab=np1}
 C {lab_pin.sym} 300 1830 0 0 {name=l201 lab=vcp}
 C {lab_pin.sym} 280 1800 0 0 {name=l202 lab=VSS}
@@ -300,9 +300,3 @@ C {lab_pin.sym} 1800 730 0 0 {name=l210 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=CGr2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 670 0 0 {name=l211 lab=ron}
 C {lab_pin.sym} 2000 730 0 0 {name=l212 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MN1d W=82.6 L=0.5 nf=7 mult=1 ad=23.954 as=23.954 pd=165.78 ps=165.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1570 0 0 {name=l901 lab=c2r}
-C {lab_pin.sym} 880 1600 0 0 {name=l902 lab=c2r}
-C {lab_pin.sym} 920 1600 0 0 {name=l903 lab=VSS}
-C {lab_pin.sym} 920 1630 0 0 {name=l904 lab=sr2}
-T {input copy at a seventh of the input's density: its lower Vgs adds about 65 mV to the step} 930 1580 0 0 0.2 0.2 {}

@@ -1,0 +1,179 @@
+majlad headroom: least vds - vdsat per block over the whole filter at codes 0, 16 and 31
+.include benches/fixture.spice
+vvcm vcm_src 0 0.9
+vsp sp 0 0.9
+vsn sn 0 0.9
+xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
+
+.control
+* Left out, because vds - vdsat says nothing there: devices with gate tied to drain (always saturated),
+* the servo's MCt (a gate capacitor), and the gm_cell twin M4 and the cmfb sense devices MA1, MB1 and MS2,
+* whose drains sit at VDD (checked once: over 0.6 V at every corner). The trim_dac switches are not listed.
+* ngspice reads a dot as part of a variable's name, so every piece of a device path carries its own
+* leading dot and the pieces are joined as $a$b
+set pre = @m.xdut.xcore
+set nl = .msky130_fd_pr__nfet_01v8_lvt
+set ns = .msky130_fd_pr__nfet_01v8
+set pl = .msky130_fd_pr__pfet_01v8_lvt
+set ps = .msky130_fd_pr__pfet_01v8
+set vds = "[vds]"
+set vdsat = "[vdsat]"
+set blk_xservo = .xservo
+set blk_xbias = .xbias
+set blk_xbuf = .xbuf
+
+* the 18 gm_cells and 7 cmfb_dda
+set gmcells = ( .xi1.xa1 .xi2.xa1 .xi2.xa2 .xi3.xa2 .xi3.xa3 .xi4.xa3 .xi4.xa4 .xi5.xa4 .xi5.xa5 .xi5.xb .xsum.xc1 .xsum.xc3 .xsum.xc5 .xsum.xgl .xservo.xr1 .xservo.xr2 .xservo.xr3 .xservo.xr4 )
+set cmfbs = ( .xi1.xcm .xi2.xcm .xi3.xcm .xi4.xcm .xi5.xcm .xsum.xcm .xservo.xrcm )
+
+let gm_cell_mv = 1e4
+let cmfb_dda_mv = 1e4
+let tune_servo_mv = 1e4
+let bias_core_mv = 1e4
+let buffer_mv = 1e4
+let all_min = 10
+foreach code 0 16 31
+  alterparam code = $code
+  reset
+  op
+
+  * gm_cell
+  let worst = 10
+  set wname = none
+  foreach cell $gmcells
+    foreach dev .xm3p .xm3n .xm5p .xm5n .xm2 .xm1
+      let m = $pre$cell$dev$nl$vds - $pre$cell$dev$nl$vdsat
+      if m < worst
+        let worst = m
+        set wname = $cell$dev
+      end
+    end
+    foreach dev .xmt1 .xmt2
+      let m = $pre$cell$dev$ns$vds - $pre$cell$dev$ns$vdsat
+      if m < worst
+        let worst = m
+        set wname = $cell$dev
+      end
+    end
+    foreach dev .xmlp .xmln .xmcp .xmcn
+      let m = abs($pre$cell$dev$pl$vds) - abs($pre$cell$dev$pl$vdsat)
+      if m < worst
+        let worst = m
+        set wname = $cell$dev
+      end
+    end
+  end
+  let worst_mv = 1000*worst
+  echo "code $code gm_cell worst $wname mv $&worst_mv"
+  let gm_cell_mv = (1000*worst lt gm_cell_mv)*1000*worst + (1000*worst ge gm_cell_mv)*gm_cell_mv
+  let all_min = (worst lt all_min)*worst + (worst ge all_min)*all_min
+
+  * cmfb_dda
+  let worst = 10
+  set wname = none
+  foreach cell $cmfbs
+    foreach dev .xma2 .xmb2 .xms1
+      let m = $pre$cell$dev$nl$vds - $pre$cell$dev$nl$vdsat
+      if m < worst
+        let worst = m
+        set wname = $cell$dev
+      end
+    end
+    foreach dev .xmta1 .xmta2 .xmtb1 .xmtb2
+      let m = $pre$cell$dev$ns$vds - $pre$cell$dev$ns$vdsat
+      if m < worst
+        let worst = m
+        set wname = $cell$dev
+      end
+    end
+    foreach dev .xmq .xmqc
+      let m = abs($pre$cell$dev$pl$vds) - abs($pre$cell$dev$pl$vdsat)
+      if m < worst
+        let worst = m
+        set wname = $cell$dev
+      end
+    end
+  end
+  let worst_mv = 1000*worst
+  echo "code $code cmfb_dda worst $wname mv $&worst_mv"
+  let cmfb_dda_mv = (1000*worst lt cmfb_dda_mv)*1000*worst + (1000*worst ge cmfb_dda_mv)*cmfb_dda_mv
+  let all_min = (worst lt all_min)*worst + (worst ge all_min)*all_min
+
+  * tune_servo, its replica cells counted with the gm_cells above
+  let worst = 10
+  set wname = none
+  foreach dev .xmf1 .xme1 .xme2 .xmn1r .xmn1r2
+    let m = $pre$blk_xservo$dev$nl$vds - $pre$blk_xservo$dev$nl$vdsat
+    if m < worst
+      let worst = m
+      set wname = $dev
+    end
+  end
+  foreach dev .xmsd1 .xmsd2 .xmft .xmsn1 .xmsn2 .xmet .xmnb0 .xmns1 .xmns2 .xmns3
+    let m = $pre$blk_xservo$dev$ns$vds - $pre$blk_xservo$dev$ns$vdsat
+    if m < worst
+      let worst = m
+      set wname = $dev
+    end
+  end
+  foreach dev .xmpd2 .xmfp2 .xmpn2 .xmep2 .xmpcn .xmpcc
+    let m = abs($pre$blk_xservo$dev$pl$vds) - abs($pre$blk_xservo$dev$pl$vdsat)
+    if m < worst
+      let worst = m
+      set wname = $dev
+    end
+  end
+  let worst_mv = 1000*worst
+  echo "code $code tune_servo worst $wname mv $&worst_mv"
+  let tune_servo_mv = (1000*worst lt tune_servo_mv)*1000*worst + (1000*worst ge tune_servo_mv)*tune_servo_mv
+  let all_min = (worst lt all_min)*worst + (worst ge all_min)*all_min
+
+  * bias_core: M1, M3 and M7 are diodes, M9 to M11 the start-up leg (off once running)
+  let worst = 10
+  set wname = none
+  foreach dev .xm2 .xm5
+    let m = $pre$blk_xbias$dev$ns$vds - $pre$blk_xbias$dev$ns$vdsat
+    if m < worst
+      let worst = m
+      set wname = $dev
+    end
+  end
+  foreach dev .xm4 .xm6
+    let m = abs($pre$blk_xbias$dev$ps$vds) - abs($pre$blk_xbias$dev$ps$vdsat)
+    if m < worst
+      let worst = m
+      set wname = $dev
+    end
+  end
+  let worst_mv = 1000*worst
+  echo "code $code bias_core worst $wname mv $&worst_mv"
+  let bias_core_mv = (1000*worst lt bias_core_mv)*1000*worst + (1000*worst ge bias_core_mv)*bias_core_mv
+  let all_min = (worst lt all_min)*worst + (worst ge all_min)*all_min
+
+  * buffer
+  let worst = 10
+  set wname = none
+  foreach dev .xmfp .xmfn
+    let m = $pre$blk_xbuf$dev$nl$vds - $pre$blk_xbuf$dev$nl$vdsat
+    if m < worst
+      let worst = m
+      set wname = $dev
+    end
+  end
+  foreach dev .xmsp .xmsn
+    let m = $pre$blk_xbuf$dev$ns$vds - $pre$blk_xbuf$dev$ns$vdsat
+    if m < worst
+      let worst = m
+      set wname = $dev
+    end
+  end
+  let worst_mv = 1000*worst
+  echo "code $code buffer worst $wname mv $&worst_mv"
+  let buffer_mv = (1000*worst lt buffer_mv)*1000*worst + (1000*worst ge buffer_mv)*buffer_mv
+  let all_min = (worst lt all_min)*worst + (worst ge all_min)*all_min
+end
+
+let min_mv = all_min*1000
+print min_mv gm_cell_mv cmfb_dda_mv tune_servo_mv bias_core_mv buffer_mv
+.endc
+.end
