@@ -19,13 +19,13 @@ C {ipin.sym} -300 -120 0 0 {name=p7 lab=vcn}
 C {ipin.sym} -300 -105 0 0 {name=p9 lab=vtune}
 C {ipin.sym} -300 -90 0 0 {name=p10 lab=vcp}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=vlg}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MQ W=15 L=1.5 nf=6 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {diode, beta x 10 uA: the k = 1 load over 2, in the loads' 2.5 um fingers} 330 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MQ W=20 L=1.5 nf=8 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode, beta x 10 uA: two thirds of the k = 1 load, in the loads' 2.5 um fingers} 330 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=vlg}
 C {lab_pin.sym} 320 -300 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 320 -270 0 0 {name=l4 lab=qd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MQC W=30 L=1.5 nf=6 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MQC W=40 L=1.5 nf=8 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode as in the loads, gate tied below it; at fast it falls into triode (see the failure note)} 330 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -230 0 0 {name=l5 lab=qd}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=vcp}

@@ -51,14 +51,14 @@ C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=vtune}
 C {lab_pin.sym} 320 0 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 30 0 0 {name=l20 lab=dp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M2 W='max(1,5*k)' L='0.5*max(1,5*k)/(5*k)' nf='max(1,floor(2*k+0.5))' mult=1 ad='max(1,5*k)*0.29' as='max(1,5*k)*0.29' pd='2*(max(1,5*k)+0.29)' ps='2*(max(1,5*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M2 W='max(1,12*k)' L='0.5*max(1,12*k)/(12*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,12*k)*0.29' as='max(1,12*k)*0.29' pd='2*(max(1,12*k)+0.29)' ps='2*(max(1,12*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {input, gm/Id near 14 at tt: Vov for the HD3 rows, and a Vgs that still leaves the tail saturated at fast} 130 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 70 0 0 {name=l21 lab=dp}
 C {lab_pin.sym} 80 100 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 120 100 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 120 130 0 0 {name=l24 lab=sn}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MT2 W='max(1,16*k)' L='2*max(1,16*k)/(16*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,16*k)*0.29' as='max(1,16*k)*0.29' pd='2*(max(1,16*k)+0.29)' ps='2*(max(1,16*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail, 20 uA x k: four fingers of the 4/2 unit at vbn} 130 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MT2 W='2*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='2*max(1,floor(6*k+0.5))*0.29' as='2*max(1,floor(6*k+0.5))*0.29' pd='2*(2*max(1,floor(6*k+0.5))+0.29)' ps='2*(2*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 15 uA x k, W/L 6k at vbn; exact 2 um fingers with L taking up the fraction, because a finger's width sets its current} 130 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 170 0 0 {name=l25 lab=sn}
 C {lab_pin.sym} 80 200 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 120 200 0 0 {name=l27 lab=VSS}
@@ -93,12 +93,12 @@ C {lab_pin.sym} 920 -30 0 0 {name=l48 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l49 lab=vtune}
 C {lab_pin.sym} 920 0 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 920 30 0 0 {name=l51 lab=dn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=M1 W='max(1,5*k)' L='0.5*max(1,5*k)/(5*k)' nf='max(1,floor(2*k+0.5))' mult=1 ad='max(1,5*k)*0.29' as='max(1,5*k)*0.29' pd='2*(max(1,5*k)+0.29)' ps='2*(max(1,5*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=M1 W='max(1,12*k)' L='0.5*max(1,12*k)/(12*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,12*k)*0.29' as='max(1,12*k)*0.29' pd='2*(max(1,12*k)+0.29)' ps='2*(max(1,12*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l52 lab=dn}
 C {lab_pin.sym} 680 100 0 0 {name=l53 lab=inp}
 C {lab_pin.sym} 720 100 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 720 130 0 0 {name=l55 lab=sp}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MT1 W='max(1,16*k)' L='2*max(1,16*k)/(16*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,16*k)*0.29' as='max(1,16*k)*0.29' pd='2*(max(1,16*k)+0.29)' ps='2*(max(1,16*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MT1 W='2*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='2*max(1,floor(6*k+0.5))*0.29' as='2*max(1,floor(6*k+0.5))*0.29' pd='2*(2*max(1,floor(6*k+0.5))+0.29)' ps='2*(2*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l56 lab=sp}
 C {lab_pin.sym} 680 200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 720 200 0 0 {name=l58 lab=VSS}

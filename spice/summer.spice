@@ -3,8 +3,8 @@
 xc1 VDD VSS x1p x1n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c1} rsk=1
 xc3 VDD VSS x3p x3n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c3} rsk=1
 * c5 is 1 uS. Its devices keep W/L by growing L below the minimum width, and its Rs is 0.35 um wide so
-* the resistor's capacitance to VSS puts no zero near the band; 6 % over k_c5 makes up for the long devices' gm
-xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={1.06*k_c5} rsk=1 rsw=0.35
+* the resistor's capacitance to VSS puts no zero near the band; 4 % under k_c5 takes out the long devices' extra gm
+xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={0.96*k_c5} rsk=1 rsw=0.35
 * gL reads ys crossed, so it draws current like a resistor of 1/Gm
 xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
 xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
