@@ -83,13 +83,13 @@ C {lab_pin.sym} 720 170 0 0 {name=l43 lab=sb1}
 C {lab_pin.sym} 680 200 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 720 200 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 720 230 0 0 {name=l46 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -150 0 0 {name=MS1 W=15 L=0.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -150 0 0 {name=MS1 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {steering copy, passes beta; at the cells' steering density so q0 sits at their dp} 530 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -180 0 0 {name=l47 lab=vlg}
 C {lab_pin.sym} 480 -150 0 0 {name=l48 lab=vcn}
 C {lab_pin.sym} 520 -150 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 520 -120 0 0 {name=l50 lab=q0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -150 0 0 {name=MS2 W=15 L=0.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -150 0 0 {name=MS2 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -180 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 680 -150 0 0 {name=l52 lab=vtune}
 C {lab_pin.sym} 720 -150 0 0 {name=l53 lab=VSS}

@@ -236,18 +236,18 @@ C {lab_pin.sym} 680 1200 0 0 {name=l163 lab=pb}
 C {lab_pin.sym} 720 1200 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} 720 1230 0 0 {name=l165 lab=vcc}
 T {vcn: input copy at vcm, RA, and a copy of the steering device on top} 80 1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1400 0 0 {name=MN3r W=9 L=0.5 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3r W=9 L=0.5 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {steering copy at the steering device's density, so dp sits at sr1 plus the RA drop} 130 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1370 0 0 {name=l166 lab=vcn}
 C {lab_pin.sym} 80 1400 0 0 {name=l167 lab=vcn}
 C {lab_pin.sym} 120 1400 0 0 {name=l168 lab=VSS}
 C {lab_pin.sym} 120 1430 0 0 {name=l169 lab=d1r}
-C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RA W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
-T {29 k: 5 uA through it follows the bias devices' Vov, as the input pair's vdsat does over the corners} 320 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RA W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
+T {39 k: 5 uA through it follows the bias devices' Vov, as the input pair's vdsat does over the corners} 320 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1370 0 0 {name=l170 lab=d1r}
 C {lab_pin.sym} 300 1430 0 0 {name=l171 lab=sr1}
 C {lab_pin.sym} 280 1400 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {input copy at about a third of the input's density: its lower Vgs adds to M1's room as the pair's Vov grows} 530 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1370 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 480 1400 0 0 {name=l174 lab=vcm}
@@ -259,12 +259,12 @@ C {lab_pin.sym} 680 1400 0 0 {name=l178 lab=vbn}
 C {lab_pin.sym} 720 1400 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 720 1430 0 0 {name=l180 lab=VSS}
 T {vcc: the same input copy, RC, and a copy of the cascode on top; cp sits at sr2 plus the RC drop} 80 1520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1600 0 0 {name=MN5r W=9 L=0.75 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MN5r W=15 L=0.75 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 0 {name=l181 lab=vcc}
 C {lab_pin.sym} 80 1600 0 0 {name=l182 lab=vcc}
 C {lab_pin.sym} 120 1600 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 120 1630 0 0 {name=l184 lab=c1r}
-C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RC W=0.69 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RC W=0.69 L=96 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1570 0 0 {name=l185 lab=c1r}
 C {lab_pin.sym} 300 1630 0 0 {name=l186 lab=sr2}
 C {lab_pin.sym} 280 1600 0 0 {name=l187 lab=VSS}
