@@ -6,9 +6,9 @@ vsn sn 0 0.9
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 
 .control
-* Left out, because vds - vdsat says nothing there: devices with gate tied to drain (always saturated),
-* the servo's MCt (a gate capacitor), and the gm_cell twin M4 and the cmfb sense devices MA1, MB1 and MS2,
-* whose drains sit at VDD (checked once: over 0.6 V at every corner). The trim_dac switches are not listed.
+* Left out, because vds - vdsat says nothing there: every diode-connected device (always saturated), the
+* servo's MCt (a gate capacitor), the bias core's start-up switches M10 and M11 (M10 holds start low, M11 is
+* off once the core runs), and the trim_dac, whose switches are either on or off.
 * ngspice reads a dot as part of a variable's name, so every piece of a device path carries its own
 * leading dot and the pieces are joined as $a$b
 set pre = @m.xdut.xcore
@@ -41,7 +41,7 @@ foreach code 0 16 31
   let worst = 10
   set wname = none
   foreach cell $gmcells
-    foreach dev .xm3p .xm3n .xm5p .xm5n .xm2 .xm1
+    foreach dev .xm3p .xm3n .xm4p .xm4n .xm5p .xm5n .xm2 .xm1
       let m = $pre$cell$dev$nl$vds - $pre$cell$dev$nl$vdsat
       if m < worst
         let worst = m
@@ -72,7 +72,7 @@ foreach code 0 16 31
   let worst = 10
   set wname = none
   foreach cell $cmfbs
-    foreach dev .xma2 .xmb2 .xms1
+    foreach dev .xma1 .xma2 .xmb1 .xmb2 .xms1 .xms2
       let m = $pre$cell$dev$nl$vds - $pre$cell$dev$nl$vdsat
       if m < worst
         let worst = m
@@ -128,17 +128,17 @@ foreach code 0 16 31
   let tune_servo_mv = (1000*worst lt tune_servo_mv)*1000*worst + (1000*worst ge tune_servo_mv)*tune_servo_mv
   let all_min = (worst lt all_min)*worst + (worst ge all_min)*all_min
 
-  * bias_core: M1, M3 and M7 are diodes, M9 to M11 the start-up leg (off once running)
+  * bias_core
   let worst = 10
   set wname = none
-  foreach dev .xm2 .xm5
+  foreach dev .xm2 .xm5 .xm7
     let m = $pre$blk_xbias$dev$ns$vds - $pre$blk_xbias$dev$ns$vdsat
     if m < worst
       let worst = m
       set wname = $dev
     end
   end
-  foreach dev .xm4 .xm6
+  foreach dev .xm4 .xm9
     let m = abs($pre$blk_xbias$dev$ps$vds) - abs($pre$blk_xbias$dev$ps$vdsat)
     if m < worst
       let worst = m

@@ -26,7 +26,7 @@ C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=vlg}
 C {lab_pin.sym} 320 -300 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 320 -270 0 0 {name=l4 lab=qd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MQC W=40 L=1.5 nf=8 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode as in the loads, gate tied below it; at fast it falls into triode (see the failure note)} 330 -220 0 0 0.2 0.2 {}
+T {cascode as in the loads, gate tied below it; at fast it falls into triode, since the lvt threshold leaves no room for both} 330 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -230 0 0 {name=l5 lab=qd}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 320 -200 0 0 {name=l7 lab=VDD}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=q0}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 320 0 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 30 0 0 {name=l16 lab=sa2}
-C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=RA W=1 L=180 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=RA W=1 L=220 model=res_high_po spiceprefix=X mult=1}
 T {60 k: linear over +-100 mV per pair, and it slows the loop to keep its margin at fast} 230 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 70 0 0 {name=l17 lab=sa1}
 C {lab_pin.sym} 200 130 0 0 {name=l18 lab=sa2}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l33 lab=inn}
 C {lab_pin.sym} 720 0 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 720 30 0 0 {name=l35 lab=sb1}
-C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RB W=1 L=180 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 100 0 0 {name=RB W=1 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 70 0 0 {name=l36 lab=sb2}
 C {lab_pin.sym} 600 130 0 0 {name=l37 lab=sb1}
 C {lab_pin.sym} 580 100 0 0 {name=l38 lab=VSS}

@@ -22,7 +22,7 @@ C {ipin.sym} -300 -130 0 0 {name=p10 lab=vtune}
 C {ipin.sym} -300 -100 0 0 {name=p11 lab=vcp}
 C {ipin.sym} -300 -70 0 0 {name=p12 lab=vlg}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=MLp W='max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {load, up to 0.85 x 20 uA x k; L=1.5 for its ro, at W/L 20 so the vdsat stays low hot} 130 -320 0 0 0.2 0.2 {}
+T {load, up to 0.85 x 15 uA x k; L=1.5 for its ro, at W/L 20 so the vdsat stays low hot} 130 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=vlg}
 C {lab_pin.sym} 120 -300 0 0 {name=l3 lab=VDD}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l18 lab=vtune}
 C {lab_pin.sym} 320 0 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 30 0 0 {name=l20 lab=dp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M2 W='max(1,12*k)' L='0.5*max(1,12*k)/(12*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,12*k)*0.29' as='max(1,12*k)*0.29' pd='2*(max(1,12*k)+0.29)' ps='2*(max(1,12*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input, gm/Id near 14 at tt: Vov for the HD3 rows, and a Vgs that still leaves the tail saturated at fast} 130 80 0 0 0.2 0.2 {}
+T {input, gm/Id near 20 at tt: a low Vgs leaves the tail saturated at fast, and gm Rs/2 near 1 gives Gm_core near 60 uS} 130 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 70 0 0 {name=l21 lab=dp}
 C {lab_pin.sym} 80 100 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 120 100 0 0 {name=l23 lab=VSS}

@@ -214,23 +214,23 @@ C {lab_pin.sym} 1120 970 0 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 1080 1000 0 0 {name=l147 lab=vtune}
 C {lab_pin.sym} 1120 1000 0 0 {name=l148 lab=VSS}
 C {lab_pin.sym} 1120 1030 0 0 {name=l149 lab=VSS}
-T {cascode levels: 5 uA sources from a local PMOS diode} 80 1120 0 0 0.3 0.3 {}
+T {cascode levels: 5 uA sources from a local PMOS diode, W/L 8 so the sources keep their room at 1.62 V and 125 C} 80 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MNb0 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 0 {name=l150 lab=pb}
 C {lab_pin.sym} 80 1200 0 0 {name=l151 lab=vbn}
 C {lab_pin.sym} 120 1200 0 0 {name=l152 lab=VSS}
 C {lab_pin.sym} 120 1230 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=MPb0 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=MPb0 W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l154 lab=VDD}
 C {lab_pin.sym} 280 1200 0 0 {name=l155 lab=pb}
 C {lab_pin.sym} 320 1200 0 0 {name=l156 lab=VDD}
 C {lab_pin.sym} 320 1230 0 0 {name=l157 lab=pb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MPcn W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MPcn W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l158 lab=VDD}
 C {lab_pin.sym} 480 1200 0 0 {name=l159 lab=pb}
 C {lab_pin.sym} 520 1200 0 0 {name=l160 lab=VDD}
 C {lab_pin.sym} 520 1230 0 0 {name=l161 lab=vcn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MPcc W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MPcc W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 680 1200 0 0 {name=l163 lab=pb}
 C {lab_pin.sym} 720 1200 0 0 {name=l164 lab=VDD}
