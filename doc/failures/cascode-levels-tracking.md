@@ -13,7 +13,9 @@ hardly moves, and the steering device's vdsat grows with beta at code 31.
 ## Fix
 
 The steering and cascode copies are standard-Vt again, so a nearly flat 0.1 V step carries part of each
-level and RA and RC shrink to 32 and 96 um. The cascode copy runs at the cells' density. The least margin of
-the input, steering and cascode devices over codes 0, 16 and 31 is now 31 mV at slow (M3, code 31), 43 mV at
-tt and 50 mV at fast, short of the 50 mV row at slow and tt. The levels do not follow beta, which is what is
-left at code 31.
+level and RA and RC shrink to 32 and 96 um. The cascode copy runs at the cells' density, and the 5 uA
+sources of both stacks went to W/L 8, because at ff, 1.62 V, 125 C the vcc source had 62 mV too little.
+The least gm_cell margin over codes 0, 16 and 31 is now 31.8 mV at slow and 46.6 mV at tt (steering
+device, code 31) and 45.7 mV at fast (headroom bench), short of the 50 mV row. The levels do not follow
+beta, which is what is left at code 31. Giving the cascode less room at fast also lowered the output
+resistance there (1.4 MOhm per side at code 0, gmcell bench).
