@@ -1,28 +1,28 @@
 gm_cell: Gm at k = 1, degeneration, each coefficient's Gm to 2 MHz, output resistance at codes 0 and 31, HD3 at 240 and 280 mVpp
 .include benches/fixture.spice
 .param amp=0.12
-vvcm vcm_src 0 0.9
-vsp sp 0 0.9
-vsn sn 0 0.9
+vvcm vcm_src 0 {vref}
+vsp sp 0 {incm}
+vsn sn 0 {incm}
 
 * the filter's own bias chain sets vbn, vcn, vcc, vcp and vtune at the fixture's code
 xbias vdd 0 vbn vbp vbpc bias_core
 xdac vdd 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 iN iD trim_dac
 xservo vdd 0 vcm vbn iN iD vtune vtune rfb rfb vcn vcc vcp tune_servo
 
-* differential test input about 0.9 V; amp is the peak per side
-vip tip 0 dc 0.9 ac 0.5 sin(0.9 {amp} 100k)
-vin tin 0 dc 0.9 ac -0.5 sin(0.9 {-amp} 100k)
+* differential test input at the fixture's input common mode; amp is the peak per side
+vip tip 0 dc {incm} ac 0.5 sin({incm} {amp} 100k)
+vin tin 0 dc {incm} ac -0.5 sin({incm} {-amp} 100k)
 
-* each cell's outputs are held at 0.9 V by sources that read its current; its own cmfb sets the loads
+* each cell's outputs are held at vcm by sources that read its current; its own cmfb sets the loads
 .subckt probe VDD inp inn vcm vbn vcn vcc vtune vcp outp outn k=1 rsk=1 rsw=2
 xg VDD 0 inp inn op on vbn vcn vcc vtune vcp lg gm_cell k={k} rsk={rsk} rsw={rsw}
 xc VDD 0 op on vcm vbn vcn vtune vcp lg cmfb_dda
 vop op outp dc 0
 von on outn dc 0
 .ends
-vo1p o1p 0 dc 0.9 ac 0.5
-vo1n o1n 0 dc 0.9 ac -0.5
+vo1p o1p 0 dc {vref} ac 0.5
+vo1n o1n 0 dc {vref} ac -0.5
 xunit vdd tip tin vcm vbn vcn vcc vtune vcp o1p o1n probe k=1
 xa1 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a1}
 xa2 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a2}
@@ -34,7 +34,7 @@ xc1 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c1}
 xc3 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c3}
 xc5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={0.96*k_c5} rsw=0.35
 xgl vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_gl}
-vc0 c0 0 dc 0.9
+vc0 c0 0 dc {vref}
 
 * the fixture's filter outputs are not used here
 rfp outp 0 1meg

@@ -1,8 +1,8 @@
 majlad headroom: least vds - vdsat per block over the whole filter at codes 0, 16 and 31
 .include benches/fixture.spice
-vvcm vcm_src 0 0.9
-vsp sp 0 0.9
-vsn sn 0 0.9
+vvcm vcm_src 0 {vref}
+vsp sp 0 {incm}
+vsn sn 0 {incm}
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 
 .control
@@ -86,7 +86,7 @@ foreach code 0 16 31
         set wname = $cell$dev
       end
     end
-    foreach dev .xmq .xmqc
+    foreach dev .xmq
       let m = abs($pre$cell$dev$pl$vds) - abs($pre$cell$dev$pl$vdsat)
       if m < worst
         let worst = m

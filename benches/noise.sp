@@ -1,8 +1,8 @@
 majlad output noise: differential, 10 kHz to 2 MHz, 1 kOhm source, worst of codes 0, 16 and 31
 .include benches/fixture.spice
-vvcm vcm_src 0 0.9
-vsp sp 0 dc 0.9 ac 1
-vsn sn 0 0.9
+vvcm vcm_src 0 {vref}
+vsp sp 0 dc {incm} ac 1
+vsn sn 0 {incm}
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 
 .control

@@ -1,9 +1,9 @@
 majlad stability: each feedback loop opened in place at codes 0, 16 and 31
 .include benches/fixture.spice
 .param loop=1
-vvcm vcm_src 0 0.9
-vsp sp 0 0.9
-vsn sn 0 0.9
+vvcm vcm_src 0 {vref}
+vsp sp 0 {incm}
+vsn sn 0 {incm}
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn
 + fb1 lg1 fb2 lg2 fb3 lg3 fb4 lg4 fb5 lg5 fbs lgs fbr lgr fbt lgt majlad_core
 

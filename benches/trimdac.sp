@@ -1,8 +1,8 @@
 majlad trim DAC: differential gain by .ac at each of the 32 codes, scales fitted by the post script
 .include benches/fixture.spice
-vvcm vcm_src 0 0.9
-vsp sp 0 dc 0.9 ac 0.5
-vsn sn 0 dc 0.9 ac -0.5
+vvcm vcm_src 0 {vref}
+vsp sp 0 dc {incm} ac 0.5
+vsn sn 0 dc {incm} ac -0.5
 xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 
 .control

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Differential-difference common-mode sense: pairs on (inp, vcm) and (inn, vcm).
-The vcm-side drains feed a cascoded PMOS diode whose gate, vlg, the node's loads mirror,
+The vcm-side drains feed a PMOS diode whose gate, vlg, the node's loads mirror,
 so the loop's dominant pole stays at the integrator node.
 A steering pair like the cells' scales the sensed current by beta, so the loads follow the code
 without a common-mode error.} -40 -400 0 0 0.3 0.3 {}
@@ -20,17 +20,11 @@ C {ipin.sym} -300 -105 0 0 {name=p9 lab=vtune}
 C {ipin.sym} -300 -90 0 0 {name=p10 lab=vcp}
 C {opin.sym} -300 -60 0 0 {name=p8 lab=vlg}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MQ W=20 L=1.5 nf=8 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {diode, beta x 10 uA: two thirds of the k = 1 load, in the loads' 2.5 um fingers} 330 -320 0 0 0.2 0.2 {}
+T {diode, beta x 10 uA: two thirds of the k = 1 load, in the loads' 2.5 um fingers. No cascode: the lvt Vsg at fast leaves no room for one, and its larger vsd costs the mirror about 1 %, which the loop takes out} 330 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=vlg}
 C {lab_pin.sym} 320 -300 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 320 -270 0 0 {name=l4 lab=qd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MQC W=40 L=1.5 nf=8 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode as in the loads, gate tied below it; at fast it falls into triode, since the lvt threshold leaves no room for both} 330 -220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -230 0 0 {name=l5 lab=qd}
-C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=vcp}
-C {lab_pin.sym} 320 -200 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 320 -170 0 0 {name=l8 lab=vlg}
+C {lab_pin.sym} 320 -270 0 0 {name=l4 lab=vlg}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MA1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {sense pair A} 130 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l9 lab=VDD}

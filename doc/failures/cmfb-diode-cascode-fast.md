@@ -18,9 +18,10 @@ The same stack at tt and slow has 0.2 to 0.5 V to spare.
 2. MQC at three times the load cascode's density, so that MQ's drain sits lower than the load's: MQC gained
    under 10 mV, and MQ's drain-source voltage then trailed the load's so far that MQ read -79 mV at code 31.
 
-## Status
+## Fix
 
-Open. MQC stays out of saturation at fast (-0.18 V at code 0, -0.06 V at code 31), which costs a common-mode
-error of 20 to 30 mV and nothing in the function rows. A fix needs a diode connection with a level shift
-(a follower between MQC's drain and MQ's gate) or its own cascode level for the diode, and a check of the
-mirror error that either brings.
+The diode has no cascode. MQ alone sets vlg, so its drain-source voltage is its own Vsg, 0.2 to 0.4 V more
+than the loads' own. At L = 1.5 um that costs the mirror about 1 %, and the loop takes it out as a few
+millivolts of common mode. The headroom bench's least cmfb_dda margin went from -184 mV to 140 mV at fast
+(99 mV at slow, 121 mV at tt), and the cmfb phase margin at fast rose from 62.6 to 75.0 degrees, because the
+diode's cascode node is gone (stability bench; runs build/sf1 before and build/cm1 after, tt, slow and fast).
