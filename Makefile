@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CELLS := gm_cell cmfb_dda bias_core trim_dac tune_servo buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := function startup stability trimdac noise power offset trim drift states thd \
+BENCHES := function startup stability trimdac noise power offset headroom trim drift states thd \
 	gmcell bias_core trim_dac buffer
 
 .PHONY: all setup netlists coefficients coefficients-check test filter signoff crossings clean $(BENCHES)
