@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := function startup stability trimdac noise power offset trim drift states thd \
 	gmcell bias_core trim_dac buffer
 
-.PHONY: all setup netlists coefficients coefficients-check test filter signoff clean $(BENCHES)
+.PHONY: all setup netlists coefficients coefficients-check layout test filter signoff clean $(BENCHES)
 
 all: netlists
 
@@ -32,6 +32,27 @@ build/netlist/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 	  if (keep) line = line " " $$i }; $$0 = line " " p } { print }' $(@D)/$*.spice.raw >$@
 	@rm -f $(@D)/$*.spice.raw
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# integ3 drawn by Magic from the kit's generators, and its LVS netlist from the schematics
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/integ3.gds build/lvs/integ3.spice
+
+build/layout/integ3.gds: layout/integ3.tcl
+	@mkdir -p $(@D) build/magic-home
+	HOME=$(CURDIR)/build/magic-home magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ3.tcl \
+	  </dev/null >build/layout/integ3.log 2>&1
+	@grep "integ3 magic drc" build/layout/integ3.log
+	@test -s $@
+
+# netgen needs plain numbers, and the estimated wiring gives way to the extraction
+build/lvs/integ3.spice: layout/lvs_netlist.py spice/coefficients.spice spice/integ3.spice \
+	  build/netlist/gm_cell.spice build/netlist/cmfb_dda.spice
+	@mkdir -p $(@D)
+	$(PYTHON) layout/lvs_netlist.py spice/coefficients.spice spice/integ3.spice \
+	  build/netlist/gm_cell.spice build/netlist/cmfb_dda.spice >$@
+
+doc/integ3-layout.png: build/layout/integ3.gds doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py $< $@ 800
 
 # the gm_cell sizes and capacitors come from the synthesis
 coefficients: build/python.stamp
