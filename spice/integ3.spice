@@ -8,7 +8,4 @@ xc2 x3n x3p sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole
 xg1 x3p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 xg2 x3n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-* estimated wiring
-cw1 x3p VSS 30f
-cw2 x3n VSS 30f
 .ends
