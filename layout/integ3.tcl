@@ -42,7 +42,6 @@ load integ3
 snap internal
 
 # coordinates in um, snapped to the 5 nm grid
-proc g {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
     paint $layer
