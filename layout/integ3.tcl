@@ -161,25 +161,32 @@ proc gm_rows {cell outp outn inp inn} {
 proc cmfb_rows {} {
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set plvt sky130_fd_pr__pfet_01v8_lvt
-    foreach dev {MQ MQC MA MTA MS} { lassign [finger cm.$dev] w($dev) l($dev) }
+    foreach dev {MQ MQC MA MTA MS} {
+        lassign [finger cm.$dev] w($dev) l($dev)
+        set nf($dev) [lindex [size cm.$dev] 2]
+    }
     set dummy [list sky130_fd_pr__nfet_01v8 $w(MTA) $l(MTA) VSS VSS -]
     set tail [list $dummy]
     foreach drain {cm.sa1 cm.sa2 cm.sb2 cm.sb1} {
-        lappend tail [list sky130_fd_pr__nfet_01v8 $w(MTA) $l(MTA) VSS $drain vbn]
+        for {set i 0} {$i < $nf(MTA)} {incr i} {
+            lappend tail [list sky130_fd_pr__nfet_01v8 $w(MTA) $l(MTA) VSS $drain vbn]
+        }
     }
     lappend tail $dummy
     set dummy [list $nlvt $w(MA) $l(MA) VSS VSS -]
     set input [list $dummy]
     foreach {source drain gate} {cm.sa1 VDD x3p cm.sa2 cm.q0 vcm cm.sb2 cm.q0 vcm cm.sb1 VDD x3n} {
-        lappend input [list $nlvt $w(MA) $l(MA) $source $drain $gate]
+        for {set i 0} {$i < $nf(MA)} {incr i} { lappend input [list $nlvt $w(MA) $l(MA) $source $drain $gate] }
     }
     lappend input $dummy
-    set steer [list [list $nlvt $w(MS) $l(MS) cm.q0 fb vcn] [list $nlvt $w(MS) $l(MS) cm.q0 VDD vtune]]
-    set pcasc {}
-    for {set i 0} {$i < [lindex [size cm.MQC] 2]} {incr i} {
-        lappend pcasc [list $plvt $w(MQC) $l(MQC) cm.qd fb vcp]
+    set steer {}
+    foreach {drain gate} {fb vcn VDD vtune} {
+        for {set i 0} {$i < $nf(MS)} {incr i} { lappend steer [list $nlvt $w(MS) $l(MS) cm.q0 $drain $gate] }
     }
-    set load [list [list $plvt $w(MQ) $l(MQ) VDD cm.qd fb]]
+    set pcasc {}
+    for {set i 0} {$i < $nf(MQC)} {incr i} { lappend pcasc [list $plvt $w(MQC) $l(MQC) cm.qd fb vcp] }
+    set load {}
+    for {set i 0} {$i < $nf(MQ)} {incr i} { lappend load [list $plvt $w(MQ) $l(MQ) VDD cm.qd fb] }
     return [dict create \
         tail [list {} $tail] \
         input [list {cm.sa1 cm.sa2 cm.q0 VDD cm.sb2 cm.sb1} $input] \
