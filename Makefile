@@ -51,6 +51,8 @@ build/lvs/integ3.spice: layout/lvs_netlist.py spice/coefficients.spice spice/int
 	$(PYTHON) layout/lvs_netlist.py spice/coefficients.spice spice/integ3.spice \
 	  build/netlist/gm_cell.spice build/netlist/cmfb_dda.spice >$@
 
+# PYTHON_EXE is the Python that has the klayout module
+PYTHON_EXE ?= python3
 doc/integ3-layout.png: build/layout/integ3.gds doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py $< $@ 800
 
