@@ -104,7 +104,7 @@ proc size {dev} {
 }
 proc finger {dev} {
     lassign [size $dev] w l nf
-    return [list [expr {round($w / $nf * 100) / 100.0}] [expr {double($l)}]]
+    return [list [expr {round(double($w) / $nf * 100) / 100.0}] [expr {double($l)}]]
 }
 
 # one gm_cell: its rows, as fingers {type w l source drain gate}; "-" marks a dummy
@@ -477,7 +477,7 @@ foreach {top bottom side} [list x3p VSS $mimg_side x3p x3n $mim_side x3n x3p $mi
     }
     set xc [expr {$xc + $h + 0.93 + 2.0}]
 }
-rail p [lindex $rail_y end] $x_right $x_vss
+if {$x_vss > $x_right} { rail p [lindex $rail_y end] [expr {$x_right - 1.0}] $x_vss }
 hwire m3 $busp_y [expr {[tcl::mathfunc::min {*}$bspan(x3p)] - 0.5}] [expr {[tcl::mathfunc::max {*}$bspan(x3p)] + 0.5}] 0.5
 hwire m4 $busn_y [expr {[tcl::mathfunc::min {*}$bspan(x3n)] - 0.5}] [expr {[tcl::mathfunc::max {*}$bspan(x3n)] + 0.5}] 0.5
 lappend pins(x3p) [list m3 [tcl::mathfunc::min {*}$bspan(x3p)] $busp_y]
