@@ -15,6 +15,7 @@ were placed by eye, too close to the x3p bus and to the capacitors.
 
 ## Fix
 
-The size table's L is read as a real number, each finger is placed by its diffusion's centre, the gate riser
+The size table's W and L are read as real numbers (a trial with the next cell sizes showed the same trap in
+the width, where W=20 over 8 fingers gave 2 um and LVS found the cmfb diode 4 um short), each finger is placed by its diffusion's centre, the gate riser
 is drawn as wide as the gate pad, the x3n via sits 1.2 um under the x3p bus, and the top-plate drops change
 layer 1.6 um below the capacitor row. Magic's full rules and the kit's KLayout deck then found nothing.
