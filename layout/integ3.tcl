@@ -3,32 +3,31 @@
 
 # device sizes as in the schematics: total W, L and fingers (um); each finger gets W/nf
 set sizes {
-    a2.ML   4.98242  1     1
-    a2.MC   9.96484  1     3
-    a2.M5   9.96484  0.75  1
-    a2.M3   9.96484  0.5   1
-    a2.M4   9.96484  0.5   1
-    a2.M1  19.92968  0.5   2
-    a2.MT   6.77609  2     2
-    a3.ML   5.86009  1     2
-    a3.MC  11.72018  1     4
-    a3.M5  11.72018  0.75  1
-    a3.M3  11.72018  0.5   1
-    a3.M4  11.72018  0.5   1
-    a3.M1  23.44036  0.5   2
-    a3.MT   7.96972  2     2
-    cm.MQ   2.94     1     1
-    cm.MQC  5.88     1     2
-    cm.MA   8        1     1
-    cm.MTA  2        2     1
-    cm.MS  10        0.5   1
+    a2.ML  14.94726  1.5      6
+    a2.MC  29.89452  1.5      6
+    a2.M5  14.94726  0.75     1
+    a2.M3  14.94726  0.5      1
+    a2.M4  14.94726  0.5      1
+    a2.M1   5.978904 0.5      2
+    a2.MT   6        2.00706  3
+    a3.ML  17.58027  1.5      7
+    a3.MC  35.16054  1.5      7
+    a3.M5  17.58027  0.75     2
+    a3.M3  17.58027  0.5      2
+    a3.M4  17.58027  0.5      2
+    a3.M1   7.032108 0.5      2
+    a3.MT   8        2.27528  4
+    cm.MQ  20        1.5      8
+    cm.MA   8        1        1
+    cm.MTA  4        2        1
+    cm.MS  20        0.5      1
 }
 # res_high_po W and L (um); the cmfb resistors are drawn as two halves in series
 set resistors {
-    a2.Rs  2  108.381
-    a3.Rs  2   92.149
-    cm.RA  1  180
-    cm.RB  1  180
+    a2.Rs  2   88.3105
+    a3.Rs  2   75.0842
+    cm.RA  1  220
+    cm.RB  1  220
 }
 # cap_mim_m3_1 side (um): the floating Cd halves and the grounded halves
 set mim_side 39.38
@@ -161,7 +160,7 @@ proc gm_rows {cell outp outn inp inn} {
 proc cmfb_rows {} {
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set plvt sky130_fd_pr__pfet_01v8_lvt
-    foreach dev {MQ MQC MA MTA MS} {
+    foreach dev {MQ MA MTA MS} {
         lassign [finger cm.$dev] w($dev) l($dev)
         set nf($dev) [lindex [size cm.$dev] 2]
     }
@@ -183,17 +182,15 @@ proc cmfb_rows {} {
     foreach {drain gate} {fb vcn VDD vtune} {
         for {set i 0} {$i < $nf(MS)} {incr i} { lappend steer [list $nlvt $w(MS) $l(MS) cm.q0 $drain $gate] }
     }
-    set pcasc {}
-    for {set i 0} {$i < $nf(MQC)} {incr i} { lappend pcasc [list $plvt $w(MQC) $l(MQC) cm.qd fb vcp] }
     set load {}
-    for {set i 0} {$i < $nf(MQ)} {incr i} { lappend load [list $plvt $w(MQ) $l(MQ) VDD cm.qd fb] }
+    for {set i 0} {$i < $nf(MQ)} {incr i} { lappend load [list $plvt $w(MQ) $l(MQ) VDD fb fb] }
     return [dict create \
         tail [list {} $tail] \
         input [list {cm.sa1 cm.sa2 cm.q0 VDD cm.sb2 cm.sb1} $input] \
         steer [list {cm.q0 fb VDD} $steer] \
         casc [list {} {}] \
-        pcasc [list {cm.qd fb} $pcasc] \
-        load [list {cm.qd} $load]]
+        pcasc [list {} {}] \
+        load [list {fb} $load]]
 }
 
 # rows from the bottom: device kind and gate levels; the bias levels run out to the left edge
@@ -222,8 +219,7 @@ set verticals {
         a3.lp {t pcasc t load} a3.ln {t pcasc t load}}
     cm {cm.sa1 {d tail t input jog} cm.sa2 {d tail t input jog} cm.sb2 {d tail t input jog}
         cm.sb1 {d tail t input jog} vcm {g input port} x3p {g input busp} x3n {g input busn}
-        cm.q0 {t input t steer} VDD {t input t steer rail} fb {t steer t pcasc g load port}
-        cm.qd {t pcasc t load}}
+        cm.q0 {t input t steer} VDD {t input t steer rail} fb {t steer t load g load port}}
 }
 
 # row heights from the widest finger in each row
@@ -439,14 +435,16 @@ foreach net $jogs {
     hwire m4 [expr {$jog0 + [lsearch $jogs $net]}] [tcl::mathfunc::min {*}$jspan($net)] [tcl::mathfunc::max {*}$jspan($net)] .25
 }
 
-# Cd: the floating halves anti-parallel in the middle, the grounded halves at the ends
+# Cd: the floating halves anti-parallel in the middle, the grounded halves at the ends.
+# The top plate is contacted on a 10 % strip at its left edge (ccov +10). Magic counts metal4 over the
+# bottom plate as wiring although the top plate shields it, and a fully covered plate added 5 % to Cd.
 set cap_y0 [expr {$busn_y + 3.0}]
 set xc 1.5
 foreach {top bottom side} [list x3p VSS $mimg_side x3p x3n $mim_side x3n x3p $mim_side x3n VSS $mimg_side] {
     set h [expr {$side / 2}]
     set xc [expr {$xc + $h + 0.93}]
     set ycap [expr {$cap_y0 + $h + 0.2}]
-    place c[incr n] $xc $ycap 0 sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side wmax $side lmax $side
+    place c[incr n] $xc $ycap 0 sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side wmax $side lmax $side ccov +10
     set left [expr {$xc - $h}]
     set low [expr {$ycap - $h + 1.0}]
     if {$top eq "x3p"} {
