@@ -50,6 +50,7 @@ class Run:
         self.folder = Path(required("SIGNOFF_DIR"))
         self.netlist = Path(required("SIGNOFF_NETLIST"))
         self.header = Path(required("SIGNOFF_HEADER")).read_text()
+        extracted_core(self.netlist.read_text())
         (self.folder / ".spiceinit").write_text(SPICEINIT.format(root=self.root))
 
     def header_at(self, temp=None, vdd=None):
@@ -65,9 +66,7 @@ class Run:
         return text
 
     def simulate(self, name, header, body, control):
-        # The trimmed scale is asked with the core extracted. integ3 is not drawn yet, so these decks use
-        # its schematic; once it is drawn, its extracted netlist must stand in for the schematic integ3
-        # in the whole filter at every process corner, and a missing netlist must fail the run.
+        # The netlist comes first, so its integ3 wins over the schematic one in spice/integ3.spice.
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"majlad {name}\n{header}\n.include {self.netlist}\n"
                         f".include {self.root}/benches/fixture.spice\n{body}\n"
@@ -117,6 +116,18 @@ class Run:
         f_hz, gain_db, used = self.gain("trimmed", header, code)
         figures = measure.scale_and_deviation(f_hz, gain_db)
         return code, figures, used, (f_hz, gain_db)
+
+
+def extracted_core(netlist):
+    """The trimmed scale is asked with the core extracted, so a schematic integ3 fails the run."""
+    body = re.search(r"^\.subckt\s+integ3\s.*?^\.ends", netlist, flags=re.M | re.S | re.I)
+    if not body:
+        raise BenchError("$SIGNOFF_NETLIST holds no integ3; list it in the bench's cell")
+    lines = body.group(0).splitlines()[1:-1]
+    hierarchy = [line for line in lines if re.search(r"\s(gm_cell|cmfb_dda)\w*(\s|$)", line)]
+    wiring = [line for line in lines if line[:1].lower() == "c"]
+    if hierarchy or not wiring:
+        raise BenchError("$SIGNOFF_NETLIST holds the schematic integ3, not its extraction")
 
 
 def report(**figures):

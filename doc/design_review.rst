@@ -163,11 +163,11 @@ Second reading of the plan
      - The trimmed-scale row is measured on the schematic integ3, while the requirement asks for the core
        extracted.
      - serious
-     - Not built yet: integ3 is not drawn. The rule stands in the trim and drift benches' description:
-       once it is drawn they must use its extracted netlist inside the whole filter at every process corner
-       and fail when that netlist is missing. Until then the row's figure is the schematic's and the row is
-       listed as open.
-     - ``fscale_trimmed`` (open until integ3 is drawn)
+     - integ3 is drawn and its extraction stands in for its schematic in every whole-filter bench. The
+       trim, drift, states and thd benches list it among their cells, and ``benches/trimmed.py`` stops
+       with an error when the netlist it is given holds no extracted integ3 (a flat subcircuit with its
+       wiring capacitors).
+     - ``fscale_trimmed`` (``trim`` at tt, slow and fast), ``tests/test_trimmed_bench.py``
    * - 3
      - A fast supply ramp can start the bias core through coupling even when its start-up leg fails, so a
        slow ramp in the receiver could leave it at zero current.

@@ -15,11 +15,24 @@ HEADER = """* ss
 .param vdd=1.62
 """
 
+EXTRACTED = """* integ3, extracted by Magic
+.subckt integ3 VDD VSS x3p x3n
+X0 x3n vcc xa3_cn VSS sky130_fd_pr__nfet_01v8_lvt w=8.79 l=0.75
+C0 x3p VSS 45f
+.ends
+"""
+SCHEMATIC = """* integ3
+.subckt integ3 VDD VSS x3p x3n
+xa2 VDD VSS x2n x2p x3p x3n vbn vcn vcc vtune vcp lg gm_cell_1
+xcm VDD VSS x3p x3n vcm vbn vcn vtune vcp fb cmfb_dda
+.ends
+"""
+
 
 @pytest.fixture
 def run(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text("* cells\n" + EXTRACTED)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -64,3 +77,9 @@ def test_run_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(trimmed.BenchError):
         trimmed.Run()
+
+
+@pytest.mark.parametrize("netlist", ["* cells\n", SCHEMATIC, EXTRACTED.replace("C0 x3p VSS 45f\n", "")])
+def test_core_not_extracted_fails(run, netlist):
+    with pytest.raises(trimmed.BenchError):
+        trimmed.extracted_core(netlist)
