@@ -175,3 +175,88 @@ Second reading of the plan
      - ``startup`` adds a 10 ms ramp, timed from the end of the ramp, and a run at full VDD that begins
        with the beta multiplier held at zero current by a bench switch and then released.
      - ``startup`` (settle_slow_ramp_us, settle_forced_us) and the ``bias_core`` bench
+
+Corners, mismatch and crossings
+-------------------------------
+
+A review of the first cut on the schematic netlists found the cases below, each in a ``signoff sim`` run
+at the named corner or in a clean-clone CI run. Each fix was made at the cause, and no limit moved. The
+figures after each fix come from the runs named in the last column (``signoff sim`` at tt, slow and fast
+unless it says otherwise).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - A1
+     - The trim steps with mismatch reach 2.30 %, 6 of 10 seeds over 2 %. Some seeds bend the law as the
+       code rises, and others alternate between 1.80 and 1.98 %.
+     - serious
+     - The alternation was the fit's frequency grid, now 400 points a decade. The bend is the replica's
+       steering-pair offset, which falls as beta rises. RESULT_A1
+     - ``trim_step_mismatch``, ``trim_monotonic_mismatch``, ``trim_scale_spread`` (``trimdac``, 10 seeds
+       at tt), ``trim_step`` at every corner
+   * - A2
+     - The stopband is flat at 43 dB from 1.5 to 5 MHz, because the stretched Rs of the c5 cell gives its
+       Gm a zero (1.4 times at 2 MHz).
+     - serious
+     - c5 is a plain cell at k = 0.96 k_c5 with devices kept at W/L by a longer L and a narrow Rs. The
+       gmcell bench prints every coefficient's error and phase at 1 and 2 MHz. The trimmed stopband floor
+       reads 51.8, 52.2 and 51.7 dB at tt, slow and fast.
+     - ``stopband`` (``trim``, 1.5 to 5 times the fitted edge, trimmed code) and ``gmcell``
+   * - A3
+     - Devices out of saturation: the cmfb diode's cascode at fast (-0.22 V), the gm_cell steering device
+       at fast and at ff, 1.62 V, 125 C, the servo's vcc source, and the c5 loads at slow.
+     - serious
+     - The cascode-level stacks were rebuilt (standard-Vt copies, shorter drops, W/L 8 sources), the cmfb
+       diode lost its cascode, and the headroom bench prints the least vds - vdsat of every block with the
+       device's name. RESULT_A3
+     - ``headroom`` (50 mV or more, codes 0, 16 and 31) and ``gmcell`` (rout rows)
+   * - A4
+     - The pair runs at gm Rs/2 of 1.5 to 2.4, not near 1.
+     - serious
+     - 15 uA tails, a W = 12 pair at gm/Id near 20 and Rs for gm Rs/2 = 0.96 at tt (0.90 slow, 0.97 fast).
+       The THD row holds (-49.6, -45.7 and -53.7 dBc). The cell HD3 rows are further from -45 dBc than
+       before, because at gm Rs/2 near 1 the pair needs a Vov that the noise row's current does not leave.
+     - ``gmcell_degeneration`` (gm_rs_half at tt, printed at every corner), ``thd``, ``gmcell`` HD3 rows
+   * - A5
+     - With vcm at 0.85 V and the inputs at 0.95 V the pass gain falls to -2.2 dB at tt (the b cell's pair
+       in triode).
+     - serious
+     - The new gm_cell stack leaves the pair room at either end. The worst pass gain over the four ends is
+       -0.37 dB at tt and -0.81 dB at slow.
+     - ``function_pass_common_mode``, ``function_stop_common_mode`` (inputs and vcm at 0.85 and 0.95 V)
+   * - A6
+     - 390 uVrms of output noise at fast against 400.
+     - minor
+     - The smaller cell current (15 uA tails) cuts the partition and load noise. 279, 227 and 354 uVrms at
+       tt, slow and fast; power 1.30 mW at tt and 2.15 mW at fast.
+     - ``noise`` (worst of codes 0, 16 and 31), ``power``
+   * - A7
+     - cmfb phase margin 53.5 deg at fast, under the 60 deg target.
+     - minor
+     - 220 um sense resistors, and the diode without its cascode node. 75.0 deg at fast.
+     - ``cmfb_stability`` (``stability``)
+   * - A8
+     - Output offset 32.8 mV sigma against the 5 mV stretch row.
+     - minor
+     - One attempt: loads of 4.5 times the area gave 27.7 mV sigma (offset bench, 30 seeds, tt). Open,
+       see the failure note on the output offset.
+     - ``offset`` (stretch, listed in ``signoff/pending``)
+   * - B
+     - The specification's ranges allow crossings that the three corners do not visit.
+     - serious
+     - ``make crossings`` runs each block's shortest bench at seven crossings from a configuration outside
+       ``signoff/``. RESULT_B
+     - ``make crossings``, recorded in ``doc/crossings.rst``
+   * - C
+     - The trimmed-scale row must hold with the core extracted.
+     - serious
+     - RESULT_C
+     - ``signoff/integ3.toml`` (DRC, LVS, extraction, integ3 rows) and ``fscale_trimmed`` with integ3
+       extracted
