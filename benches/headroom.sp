@@ -102,7 +102,7 @@ foreach code 0 16 31
   * tune_servo, its replica cells counted with the gm_cells above
   let worst = 10
   set wname = none
-  foreach dev .xmf1 .xme1 .xme2 .xmn1r .xmn1r2
+  foreach dev .xmf1 .xme1 .xme2 .xmn1r .xmn1rn .xmn1r2 .xmn1r2n
     let m = $pre$blk_xservo$dev$nl$vds - $pre$blk_xservo$dev$nl$vdsat
     if m < worst
       let worst = m

@@ -235,22 +235,17 @@ C {lab_pin.sym} 720 1170 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 680 1200 0 0 {name=l163 lab=pb}
 C {lab_pin.sym} 720 1200 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} 720 1230 0 0 {name=l165 lab=vcc}
-T {vcn: input copy at vcm, RA, and a copy of the steering device on top} 80 1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3r W=9 L=0.5 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {steering copy at the steering device's density, so dp sits at sr1 plus the RA drop} 130 1380 0 0 0.2 0.2 {}
+T {vcn: a steering copy on an input copy whose gates read rop and ron. The replica's output common mode falls with beta as the ladder nodes' does, so the levels follow the nodes over the codes} 80 1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3r W=3.5 L=0.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {steering copy, std Vt at W/L 7: its Vgs over the follower's puts dp 50 mV above the input's vdsat at every corner, with less spread than a resistor drop} 130 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1370 0 0 {name=l166 lab=vcn}
 C {lab_pin.sym} 80 1400 0 0 {name=l167 lab=vcn}
 C {lab_pin.sym} 120 1400 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 120 1430 0 0 {name=l169 lab=d1r}
-C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RA W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
-T {39 k: 5 uA through it follows the bias devices' Vov, as the input pair's vdsat does over the corners} 320 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1370 0 0 {name=l170 lab=d1r}
-C {lab_pin.sym} 300 1430 0 0 {name=l171 lab=sr1}
-C {lab_pin.sym} 280 1400 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input copy at about a third of the input's density: its lower Vgs adds to M1's room as the pair's Vov grows} 530 1380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1430 0 0 {name=l169 lab=sr1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input copy in two halves on rop and ron, at about a third of the input's density: its lower Vgs adds to M1's room as the pair's Vov grows} 530 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1370 0 0 {name=l173 lab=VDD}
-C {lab_pin.sym} 480 1400 0 0 {name=l174 lab=vcm}
+C {lab_pin.sym} 480 1400 0 0 {name=l174 lab=rcmp}
 C {lab_pin.sym} 520 1400 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 520 1430 0 0 {name=l176 lab=sr1}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1400 0 0 {name=MNs1 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -258,19 +253,21 @@ C {lab_pin.sym} 720 1370 0 0 {name=l177 lab=sr1}
 C {lab_pin.sym} 680 1400 0 0 {name=l178 lab=vbn}
 C {lab_pin.sym} 720 1400 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 720 1430 0 0 {name=l180 lab=VSS}
-T {vcc: the same input copy, RC, and a copy of the cascode on top; cp sits at sr2 plus the RC drop} 80 1520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MN5r W=15 L=0.75 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {vcc: the same input copy, RC, and a dense cascode copy on top} 80 1520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MN5r W=0.6 L=0.5 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode copy, short std device at W/L 1.2: its Vov rises hot as the Vt falls, so the step over vcn grows only as fast as the cells' vdsat} 130 1580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1570 0 0 {name=l181 lab=vcc}
 C {lab_pin.sym} 80 1600 0 0 {name=l182 lab=vcc}
 C {lab_pin.sym} 120 1600 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 120 1630 0 0 {name=l184 lab=c1r}
-C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RC W=0.69 L=96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RC W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
+T {about 16 k, the part of the step that follows the bias current} 320 1580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1570 0 0 {name=l185 lab=c1r}
 C {lab_pin.sym} 300 1630 0 0 {name=l186 lab=sr2}
 C {lab_pin.sym} 280 1600 0 0 {name=l187 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1600 0 0 {name=MN1r2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1600 0 0 {name=MN1r2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l188 lab=VDD}
-C {lab_pin.sym} 480 1600 0 0 {name=l189 lab=vcm}
+C {lab_pin.sym} 480 1600 0 0 {name=l189 lab=rcmp}
 C {lab_pin.sym} 520 1600 0 0 {name=l190 lab=VSS}
 C {lab_pin.sym} 520 1630 0 0 {name=l191 lab=sr2}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1600 0 0 {name=MNs2 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -278,6 +275,37 @@ C {lab_pin.sym} 720 1570 0 0 {name=l192 lab=sr2}
 C {lab_pin.sym} 680 1600 0 0 {name=l193 lab=vbn}
 C {lab_pin.sym} 720 1600 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 720 1630 0 0 {name=l195 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1400 0 0 {name=MN1rn W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 0 {name=l213 lab=VDD}
+C {lab_pin.sym} 880 1400 0 0 {name=l214 lab=rcmn}
+C {lab_pin.sym} 920 1400 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 920 1430 0 0 {name=l216 lab=sr1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MN1r2n W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1570 0 0 {name=l217 lab=VDD}
+C {lab_pin.sym} 880 1600 0 0 {name=l218 lab=rcmn}
+C {lab_pin.sym} 920 1600 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 920 1630 0 0 {name=l220 lab=sr2}
+T {replica outputs, filtered: the level stacks follow them only well below the replica's cmfb loop, because vcn also steers the replica and its cmfb. One filter a side, because a divider between rop and ron stops the op converging at slow} 1100 1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 1400 0 0 {name=Rtp W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
+T {about 470 k, with 1.7 pF a pole near 200 kHz} 1120 1380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 1370 0 0 {name=l221 lab=rop}
+C {lab_pin.sym} 1100 1430 0 0 {name=l222 lab=rcmp}
+C {lab_pin.sym} 1080 1400 0 0 {name=l223 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1300 1400 0 0 {name=Rtn W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1370 0 0 {name=l224 lab=ron}
+C {lab_pin.sym} 1300 1430 0 0 {name=l225 lab=rcmn}
+C {lab_pin.sym} 1280 1400 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=Ctp W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitor, about 1.7 pF} 1530 1380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1370 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 1480 1400 0 0 {name=l228 lab=rcmp}
+C {lab_pin.sym} 1520 1400 0 0 {name=l229 lab=VSS}
+C {lab_pin.sym} 1520 1430 0 0 {name=l230 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=Ctn W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 1680 1400 0 0 {name=l232 lab=rcmn}
+C {lab_pin.sym} 1720 1400 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 1720 1430 0 0 {name=l234 lab=VSS}
 T {vcp: a load copy at 5 uA and the RP drop for the load's drain-source room} 80 1720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1800 0 0 {name=MPd W=11.5 L=1.5 nf=1 mult=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1770 0 0 {name=l196 lab=VDD}
