@@ -236,8 +236,8 @@ C {lab_pin.sym} 680 1200 0 0 {name=l163 lab=pb}
 C {lab_pin.sym} 720 1200 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} 720 1230 0 0 {name=l165 lab=vcc}
 T {vcn: a steering copy on an input copy whose gates read rop and ron. The replica's output common mode falls with beta as the ladder nodes' does, so the levels follow the nodes over the codes} 80 1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3r W=3.5 L=0.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {steering copy, std Vt at W/L 7: its Vgs over the follower's puts dp 50 mV above the input's vdsat at every corner, with less spread than a resistor drop} 130 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {steering copy, std Vt at W/L 6: its Vgs over the follower's puts dp 50 mV above the input's vdsat at every corner, with less spread than a resistor drop} 130 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1370 0 0 {name=l166 lab=vcn}
 C {lab_pin.sym} 80 1400 0 0 {name=l167 lab=vcn}
 C {lab_pin.sym} 120 1400 0 0 {name=l168 lab=VSS}
@@ -253,19 +253,14 @@ C {lab_pin.sym} 720 1370 0 0 {name=l177 lab=sr1}
 C {lab_pin.sym} 680 1400 0 0 {name=l178 lab=vbn}
 C {lab_pin.sym} 720 1400 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 720 1430 0 0 {name=l180 lab=VSS}
-T {vcc: the same input copy, RC, and a dense cascode copy on top} 80 1520 0 0 0.3 0.3 {}
+T {vcc: an input copy at half the density of vcn's, and a dense cascode copy on top} 80 1520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MN5r W=0.6 L=0.5 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode copy, short std device at W/L 1.2: its Vov rises hot as the Vt falls, so the step over vcn grows only as fast as the cells' vdsat} 130 1580 0 0 0.2 0.2 {}
+T {cascode copy, short std device at W/L 1.2: its Vov rises hot as the Vt falls, so vcc - vcn grows only as fast as the cells' vdsat} 130 1580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1570 0 0 {name=l181 lab=vcc}
 C {lab_pin.sym} 80 1600 0 0 {name=l182 lab=vcc}
 C {lab_pin.sym} 120 1600 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 120 1630 0 0 {name=l184 lab=c1r}
-C {sky130_fd_pr/res_high_po.sym} 300 1600 0 0 {name=RC W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
-T {about 16 k, the part of the step that follows the bias current} 320 1580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 1570 0 0 {name=l185 lab=c1r}
-C {lab_pin.sym} 300 1630 0 0 {name=l186 lab=sr2}
-C {lab_pin.sym} 280 1600 0 0 {name=l187 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1600 0 0 {name=MN1r2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 1630 0 0 {name=l184 lab=sr2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1600 0 0 {name=MN1r2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l188 lab=VDD}
 C {lab_pin.sym} 480 1600 0 0 {name=l189 lab=rcmp}
 C {lab_pin.sym} 520 1600 0 0 {name=l190 lab=VSS}
@@ -280,7 +275,7 @@ C {lab_pin.sym} 920 1370 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 880 1400 0 0 {name=l214 lab=rcmn}
 C {lab_pin.sym} 920 1400 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 920 1430 0 0 {name=l216 lab=sr1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MN1r2n W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MN1r2n W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} 880 1600 0 0 {name=l218 lab=rcmn}
 C {lab_pin.sym} 920 1600 0 0 {name=l219 lab=VSS}

@@ -2,9 +2,11 @@
 .subckt summer VDD VSS vcm vbn vcn vcc vtune vcp fb lg ysp ysn x1p x1n x3p x3n x5p x5n
 xc1 VDD VSS x1p x1n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c1} rsk=1
 xc3 VDD VSS x3p x3n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c3} rsk=1
-* c5 is 1 uS. Its devices keep W/L by growing L below the minimum width, and its Rs is 0.35 um wide so
-* the resistor's capacitance to VSS puts no zero near the band; 4 % under k_c5 takes out the long devices' extra gm
-xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={0.96*k_c5} rsk=1 rsw=0.35
+* c5 is 1 uS. It runs at twice its k with three times the Rs scale, so its steering and cascode devices come
+* out at L = 0.5 like the other cells' and share their cascode levels. gm Rs/2 near 3 holds its Gm, and the 4 %
+* under 2 k_c5 takes out the long input device's extra gm. Its Rs is 0.35 um wide so the resistor's capacitance
+* to VSS puts no zero near the band.
+xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={1.92*k_c5} rsk=3.05 rsw=0.35
 * gL reads ys crossed, so it draws current like a resistor of 1/Gm
 xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
 xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
