@@ -243,7 +243,7 @@ C {lab_pin.sym} 80 1400 0 0 {name=l167 lab=vcn}
 C {lab_pin.sym} 120 1400 0 0 {name=l168 lab=VSS}
 C {lab_pin.sym} 120 1430 0 0 {name=l169 lab=sr1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input copy in two halves on rop and ron, at about a third of the input's density: its lower Vgs adds to M1's room as the pair's Vov grows} 530 1380 0 0 0.2 0.2 {}
+T {input copy in two halves, one on each filtered replica output, at about a third of the input's density: its lower Vgs adds to M1's room as the pair's Vov grows} 530 1380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1370 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 480 1400 0 0 {name=l174 lab=rcmp}
 C {lab_pin.sym} 520 1400 0 0 {name=l175 lab=VSS}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 720 1370 0 0 {name=l177 lab=sr1}
 C {lab_pin.sym} 680 1400 0 0 {name=l178 lab=vbn}
 C {lab_pin.sym} 720 1400 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 720 1430 0 0 {name=l180 lab=VSS}
-T {vcc: an input copy at half the density of vcn's, and a dense cascode copy on top} 80 1520 0 0 0.3 0.3 {}
+T {vcc: an input copy in two halves at three quarters of vcn's density, and a dense cascode copy on top} 80 1520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MN5r W=0.6 L=0.5 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {cascode copy, short std device at W/L 1.2: its Vov rises hot as the Vt falls, so vcc - vcn grows only as fast as the cells' vdsat} 130 1580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1570 0 0 {name=l181 lab=vcc}

@@ -2,11 +2,10 @@
 .subckt summer VDD VSS vcm vbn vcn vcc vtune vcp fb lg ysp ysn x1p x1n x3p x3n x5p x5n
 xc1 VDD VSS x1p x1n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c1} rsk=1
 xc3 VDD VSS x3p x3n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c3} rsk=1
-* c5 is 1 uS. It runs at twice its k with three times the Rs scale, so its steering and cascode devices come
-* out at L = 0.5 like the other cells' and share their cascode levels. gm Rs/2 near 3 holds its Gm, and the 4 %
-* under 2 k_c5 takes out the long input device's extra gm. Its Rs is 0.35 um wide so the resistor's capacitance
-* to VSS puts no zero near the band.
-xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={1.92*k_c5} rsk=3.05 rsw=0.35
+* c5 is 1 uS. It runs at twice its k with an Rs scale of 2.82, so its steering and cascode devices come out
+* at L = 0.5 like the other cells' and share their cascode levels; gm Rs/2 near 2.7 holds its Gm. Its Rs is
+* 0.35 um wide so the resistor's capacitance to VSS puts no zero near the band.
+xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={1.92*k_c5} rsk=2.82 rsw=0.35
 * gL reads ys crossed, so it draws current like a resistor of 1/Gm
 xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
 xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
