@@ -67,9 +67,9 @@ moves every cell's M3 and M5 room. The headroom row is judged without mismatch.
 | Change | tt (mV) | slow (mV) | fast (mV) | Run | Notes |
 |---|---|---|---|---|---|
 | First fix above | 46.1 | 31.3 | 24.1 | build/h-head/base | |
-| Followers on rop and ron, MN3r W = 3.5, RA 2 um, MN5r W = 0.6, RC 12 um | 56.7 | 55.7 | 55.8 | build/h-head/h1 | replica cmfb margin 47.8 degrees at fast |
-| The same with a 470 k, 3.4 pF divider filter | 56.7 | fails | 55.8 | build/h-head/headroom | slow op did not converge at code 31 |
-| One filter a side | 56.7 | 55.7 | 55.8 | build/h-head/headroom, stability | function_pass_common_mode -1.067 dB at slow, incm 0.95, vref 0.85 |
+| Followers on rop and ron, MN3r W = 3.5, RA 2 um, MN5r W = 0.6, RC 12 um | 56.7 | 55.7 | 55.8 | build/h-head/h1 | replica cmfb loop 47.8 degrees at fast (that stability run was later overwritten) |
+| The same with a 470 k, 3.4 pF divider filter | 56.7 | fails | 55.8 | build/h-head/stab2 | slow op did not converge at code 31 (headroom run overwritten), cmfb loops 72.2 degrees at fast |
+| One filter a side | 56.7 | 55.7 | 55.8 | build/h-head/headroom, function | function_pass_common_mode -1.067 dB at slow, incm 0.95, vref 0.85 |
 | MN3r W = 3, no RC, MN1r2 halves W = 4, c5 at 2 k | 55.6 | 60.0 | 55.1 | build/h-head/final/headroom | common-mode row -0.90 dB |
 
 The common-mode row failed in the fourth attempt because vcn at slow sat 21 mV lower than before, and the
@@ -81,6 +81,20 @@ stays near 40 mV), so the 14 mV that c5 gave back at fast was spent on vcn at sl
 
 The gmcell bench holds the unit cell's outputs at vcm, while the levels now follow the nodes, which sit up
 to 110 mV higher at fast code 0. In the bench M5 therefore has 110 mV less room than in the filter, and the
-output resistance at fast code 0 fell from 1.41 to 0.67 MOhm (code 31 rose from 3.24 to 6.05 MOhm). At tt it
+output resistance at fast code 0 fell from 1.41 to 0.67 MOhm, while code 31 rose from 3.24 to 6.05 MOhm (before: build/cm1 in /work/main). At tt it
 is 12.5 and 13.0 MOhm at codes 0 and 31, at slow 15.6 and 14.1 MOhm (build/h-head/final/gmcell), against
-40 MOhm. One attempt with more room is recorded below.
+40 MOhm.
+
+We made one attempt at these rows, on copies of the final gmcell runs (build/probe/rout-tt, rout-fast and
+rout-att, not signoff runs):
+
+- With the unit cell's outputs held at the replica's output common mode instead of vcm, so M5 has the room
+  it has in the filter, the output resistance is 14.8 and 13.1 MOhm at tt (codes 0 and 31) and 7.2 and
+  8.6 MOhm at fast.
+- With vcc raised 60 mV at tt (a source in series with MN5r), giving M3 that much more room, it is 14.3 and
+  14.1 MOhm. The largest coefficient error moves from 2.13 to 2.15 %, and HD3 stays at -39.1 and -36.1 dBc
+  (240 and 280 mVpp). That vcc would leave M5 short at fast, so it was not kept.
+
+So the levels are worth about 15 % of output resistance. The 40 MOhm rows need more gm ro from the devices
+themselves (the L = 0.5 steering device, the L = 0.75 lvt cascode and the L = 1.5 loads), which are the
+ladder's drawn sizes and were left alone.
