@@ -22,9 +22,10 @@ set blk_xservo = .xservo
 set blk_xbias = .xbias
 set blk_xbuf = .xbuf
 
-* the 18 gm_cells and 7 cmfb_dda
-set gmcells = ( .xi1.xa1 .xi2.xa1 .xi2.xa2 .xi3.xa2 .xi3.xa3 .xi4.xa3 .xi4.xa4 .xi5.xa4 .xi5.xa5 .xi5.xb .xsum.xc1 .xsum.xc3 .xsum.xc5 .xsum.xgl .xservo.xr1 .xservo.xr2 .xservo.xr3 .xservo.xr4 )
-set cmfbs = ( .xi1.xcm .xi2.xcm .xi3.xcm .xi4.xcm .xi5.xcm .xsum.xcm .xservo.xrcm )
+* every gm_cell and cmfb_dda but integ3's: the extraction renumbers its devices, so @m cannot reach them.
+* Their twins at the same k and node (xi2.xa2, xi4.xa3, and the other cmfb_dda) are read instead.
+set gmcells = ( .xi1.xa1 .xi2.xa1 .xi2.xa2 .xi4.xa3 .xi4.xa4 .xi5.xa4 .xi5.xa5 .xi5.xb .xsum.xc1 .xsum.xc3 .xsum.xc5 .xsum.xgl .xservo.xr1 .xservo.xr2 .xservo.xr3 .xservo.xr4 )
+set cmfbs = ( .xi1.xcm .xi2.xcm .xi4.xcm .xi5.xcm .xsum.xcm .xservo.xrcm )
 
 let gm_cell_mv = 1e4
 let cmfb_dda_mv = 1e4
