@@ -296,3 +296,262 @@ missed as at the sign-off corners, and the HD3 rows are worst at the slow, cold 
      - 45.2
      - 63.62
      - 60.7
+
+Final run, integ3 extracted
+---------------------------
+
+``make crossings JOBS=8`` on commit 140c1e4, with integ3 extracted in every whole-filter bench and the
+cascode levels that follow the replica's output common mode. The function, common-mode, stability,
+start-up, bias core, trim DAC and buffer rows hold at every crossing. The least stopband at 2 MHz is
+45.5 dB at ss, 1.62 V, -40 C, res and cap low, where the three sign-off corners give 53 dB or more, and the
+least pass gain over the common-mode ends is -0.69 dB at the same crossing.
+
+The headroom row now holds at the two cold ss crossings but is still missed at five others. These are
+listed in ``signoff/pending``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - least margin
+     - device, code
+   * - ss_lv_hot_rclow_vcm085
+     - 29.6 mV
+     - replica tail ``xservo.xr2.xmt2``, code 0
+   * - ss_hv_hot_rclow_vcm085
+     - 29.6 mV
+     - replica tail ``xservo.xr2.xmt2``, code 0
+   * - ff_hv_cold_rchigh
+     - 33.0 mV
+     - c5 steering device ``xsum.xc5.xm3p``, code 31
+   * - ff_lv_hot_rchigh
+     - 40.6 mV
+     - c5 steering device ``xsum.xc5.xm3n``, code 31
+   * - ff_lv_hot_rclow
+     - 49.2 mV
+     - servo vcc source ``xservo.xmpcc``, code 0
+
+By estimate, the replica's tails are the first to lose room at vcm 0.85 V because one side of each replica
+input sits V_R/2 (about 40 mV) below vcm, where the ladder's inputs sit at it. The c5 steering device is
+short only where the transistors are fast and the resistors high. Neither cause has been isolated by
+simulation yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss_hv_cold
+     - ff_lv_hot_rclow
+     - ss_lv_hot_rclow_vcm085
+     - ss_hv_hot_rclow_vcm085
+     - ss_lv_cold_rclow
+     - ff_hv_cold_rchigh
+     - ff_lv_hot_rchigh
+   * - function_pass_typical
+     - -0.3409
+     - -0.2101
+     - -0.4143
+     - -0.3216
+     - -0.2836
+     - -0.3866
+     - -0.3988
+   * - function_stop_typical
+     - 56.28
+     - 53.24
+     - 58.57
+     - 58.15
+     - 45.48
+     - 64.92
+     - 61.23
+   * - function_pass
+     - -0.3409
+     - -0.2101
+     - -0.4143
+     - -0.3216
+     - -0.2836
+     - -0.3866
+     - -0.3988
+   * - function_stop
+     - 56.28
+     - 53.24
+     - 58.57
+     - 58.15
+     - 45.48
+     - 64.92
+     - 61.23
+   * - cmfb_stability
+     - 77.47
+     - 72.41
+     - 77.18
+     - 73.6
+     - 75.67
+     - 77.05
+     - 75.65
+   * - servo_stability
+     - 87.9
+     - 78.67
+     - 78.63
+     - 79.22
+     - 84.42
+     - 87.97
+     - 80.8
+   * - startup
+     - 32.4
+     - 25.75
+     - 25.99
+     - 25.61
+     - 33.09
+     - 32.82
+     - 28.12
+   * - startup_late_vcm
+     - 32.4
+     - 25.75
+     - 25.99
+     - 25.61
+     - 33.09
+     - 32.82
+     - 28.12
+   * - startup_slow_ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - startup_forced
+     - 12.37
+     - 8.49
+     - 8.391
+     - 8.92
+     - 9.36
+     - 15.1
+     - 11.78
+   * - gmcell_unit_gm
+     - **43.07 missed**
+     - **45 missed**
+     - **45.75 missed**
+     - **45.78 missed**
+     - **50.88 missed**
+     - **36.73 missed**
+     - **33.69 missed**
+   * - gmcell_degeneration
+     - 0.946
+     - 0.9456
+     - 0.9421
+     - 0.9694
+     - 0.9222
+     - 0.9209
+     - 0.92
+   * - gmcell_coefficients
+     - **2.868 missed**
+     - **1.241 missed**
+     - **1.069 missed**
+     - **1.096 missed**
+     - **2.736 missed**
+     - **3.132 missed**
+     - **1.51 missed**
+   * - gmcell_rout_code0
+     - **14.77 missed**
+     - **1.588 missed**
+     - **4.86 missed**
+     - **2.084 missed**
+     - **12.43 missed**
+     - **11.3 missed**
+     - **2.353 missed**
+   * - gmcell_rout_code31
+     - **14.89 missed**
+     - **5.11 missed**
+     - **8.283 missed**
+     - **10.14 missed**
+     - **10.39 missed**
+     - **14.12 missed**
+     - **8.333 missed**
+   * - gmcell_hd3_240
+     - **-35.69 missed**
+     - **-44.37 missed**
+     - **-43.85 missed**
+     - **-44.92 missed**
+     - **-36.04 missed**
+     - **-34.12 missed**
+     - **-42.36 missed**
+   * - gmcell_hd3_280
+     - **-32.58 missed**
+     - **-41.5 missed**
+     - **-40.96 missed**
+     - **-42.05 missed**
+     - **-32.94 missed**
+     - **-31 missed**
+     - **-39.47 missed**
+   * - headroom
+     - 65.8
+     - **49.19 missed**
+     - **29.55 missed**
+     - **29.61 missed**
+     - 67.35
+     - **32.95 missed**
+     - **40.58 missed**
+   * - bias_core_forced
+     - 0.3975
+     - 0.5067
+     - 0.5395
+     - 0.3708
+     - 0.5051
+     - 0.3311
+     - 0.5857
+   * - bias_core_slow_ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_dac_float
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - trim_dac_step
+     - 1.915
+     - 1.916
+     - 1.916
+     - 1.916
+     - 1.915
+     - 1.916
+     - 1.916
+   * - buffer_bandwidth
+     - 67.43
+     - 68.3
+     - 71.64
+     - 73.32
+     - 76.73
+     - 54.96
+     - 50.87
+   * - buffer_hd3
+     - -80.42
+     - -78.29
+     - -67.04
+     - -66.77
+     - -76.48
+     - -91.8
+     - -87.24
+   * - function_pass_common_mode
+     - -0.5135
+     - -0.3388
+     - -0.6285
+     - -0.4305
+     - -0.6932
+     - -0.427
+     - -0.4841
+   * - function_stop_common_mode
+     - 56.07
+     - 53
+     - 56.84
+     - 57.09
+     - 45.33
+     - 64.55
+     - 61.09

@@ -41,19 +41,15 @@ Serious cases
        devices, and the 15 to 16 step printed on its own. A scratch run of the trim_dac deck over 40 mismatch
        seeds at tt gives bit errors of 0.5 to 1.5 % of an LSB, as the units predict (the cascodes and
        switches add nothing), and a largest step of 2.006 %. The steps that alternated in the whole filter came from the trimdac
-       fit's frequency grid, now 400 points a decade. Open: trim_step_mismatch is 2.29 % with 5 of 10 seeds
-       over 2 %, set by the replica (case 4).
+       fit's frequency grid, now 400 points a decade. Open: trim_step_mismatch is set by the replica (case 4
+       and case A1 below).
      - ``trim_step_mismatch``, ``trim_monotonic_mismatch`` (``trimdac`` at tt, 10 seeds), ``trim_dac``
        bench (step_15_16_pct)
    * - 4
      - Replica offset against a small V_R moves Gm_u like a trim error and eats the trim range.
      - serious
      - Four parallel k = 1 replica cells, V_R near 79 mV (I_D/10 through 24.7 k). Open: the replica's own
-       offset sets the spread. Its steering pairs (W=20 L=0.5 lvt, weak inversion) give an offset that falls
-       as beta rises, which bends the trim law (seed 7 steps from 1.94 to 2.29 %), and its PMOS loads give
-       one that only moves the scale. The code 16 scale spreads by 0.037 sigma over mean against 0.01.
-       Steering pairs of 16 times the area in gm_cell give largest steps of 1.89 to 2.01 % over the same
-       10 seeds in a scratch run.
+       offset sets the spread and bends the trim law. Case A1 below gives the error budget and the figures.
      - ``trim_scale_spread`` and ``trim_step_mismatch`` (``trimdac`` at tt, 10 seeds) and
        ``fscale_trimmed``
    * - 5
@@ -181,8 +177,9 @@ Corners, mismatch and crossings
 
 A review of the first cut on the schematic netlists found the cases below, each in a ``signoff sim`` run
 at the named corner or in a clean-clone CI run. Each fix was made at the cause, and no limit moved. The
-figures after each fix come from the runs named in the last column (``signoff sim`` at tt, slow and fast
-unless it says otherwise).
+figures after each fix come from ``signoff sim`` of every bench at tt, slow and fast on commit 41047ed,
+with integ3 extracted and without mismatch samples, unless the row says otherwise. The mismatch figures come
+from 10 seeds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +195,10 @@ unless it says otherwise).
        code rises, and others alternate between 1.80 and 1.98 %.
      - serious
      - The alternation was the fit's frequency grid, now 400 points a decade. The bend is the replica's
-       steering-pair offset, which falls as beta rises. RESULT_A1
+       steering-pair offset, which falls as beta rises. Six attempts are recorded in the failure note on the replica steering offset. The best kept
+       figure is 2.19 % (3 of 10 seeds over 2 %) and the code 16 spread 0.034, against 0.01. Larger replica
+       inputs and loads cost the servo 18 deg at fast, and longer steering pairs would have to go into every
+       ladder cell as well. Open. The nominal largest step is 1.87, 1.86 and 1.91 % at tt, slow and fast.
      - ``trim_step_mismatch``, ``trim_monotonic_mismatch``, ``trim_scale_spread`` (``trimdac``, 10 seeds
        at tt), ``trim_step`` at every corner
    * - A2
@@ -207,7 +207,7 @@ unless it says otherwise).
      - serious
      - c5 is a plain cell at k = 0.96 k_c5 with devices kept at W/L by a longer L and a narrow Rs. The
        gmcell bench prints every coefficient's error and phase at 1 and 2 MHz. The trimmed stopband floor
-       reads 51.8, 52.2 and 51.7 dB at tt, slow and fast.
+       reads 51.8 dB or more at every corner (worst at fast).
      - ``stopband`` (``trim``, 1.5 to 5 times the fitted edge, trimmed code) and ``gmcell``
    * - A3
      - Devices out of saturation: the cmfb diode's cascode at fast (-0.22 V), the gm_cell steering device
@@ -215,13 +215,17 @@ unless it says otherwise).
      - serious
      - The cascode-level stacks were rebuilt (standard-Vt copies, shorter drops, W/L 8 sources), the cmfb
        diode lost its cascode, and the headroom bench prints the least vds - vdsat of every block with the
-       device's name. RESULT_A3
+       device's name. The levels vcn and vcc now follow the replica's output common mode
+       (filtered), which moves with beta as the ladder nodes do, and c5 runs at twice its k so that its
+       devices share the cells' levels. Least margin 55.6, 60.0 and 55.1 mV at tt, slow and fast. The
+       extracted integ3's devices are renumbered, so the bench reads their twins in integ2 and integ4. The
+       output-resistance rows stay open (one more attempt in the cascode-level note).
      - ``headroom`` (50 mV or more, codes 0, 16 and 31) and ``gmcell`` (rout rows)
    * - A4
      - The pair runs at gm Rs/2 of 1.5 to 2.4, not near 1.
      - serious
-     - 15 uA tails, a W = 12 pair at gm/Id near 20 and Rs for gm Rs/2 = 0.96 at tt (0.90 slow, 0.97 fast).
-       The THD row holds (-49.6, -45.7 and -53.7 dBc). The cell HD3 rows are further from -45 dBc than
+     - 15 uA tails, a W = 12 pair at gm/Id near 20 and Rs for gm Rs/2 from 0.90 to 0.97 over the corners.
+       The THD row holds (-45.8 dBc at slow, the worst). The cell HD3 rows are further from -45 dBc than
        before, because at gm Rs/2 near 1 the pair needs a Vov that the noise row's current does not leave.
      - ``gmcell_degeneration`` (gm_rs_half at tt, printed at every corner), ``thd``, ``gmcell`` HD3 rows
    * - A5
@@ -229,18 +233,18 @@ unless it says otherwise).
        in triode).
      - serious
      - The new gm_cell stack leaves the pair room at either end. The worst pass gain over the four ends is
-       -0.37 dB at tt and -0.81 dB at slow.
+       -0.90 dB, at slow with the inputs at 0.95 V and vcm at 0.85 V, so only 0.1 dB is left there.
      - ``function_pass_common_mode``, ``function_stop_common_mode`` (inputs and vcm at 0.85 and 0.95 V)
    * - A6
      - 390 uVrms of output noise at fast against 400.
      - minor
-     - The smaller cell current (15 uA tails) cuts the partition and load noise. 279, 227 and 354 uVrms at
-       tt, slow and fast; power 1.30 mW at tt and 2.15 mW at fast.
+     - The smaller cell current (15 uA tails) cuts the partition and load noise. 352 uVrms at fast, the worst.
+       Power is 2.15 mW at fast, against 2.2.
      - ``noise`` (worst of codes 0, 16 and 31), ``power``
    * - A7
      - cmfb phase margin 53.5 deg at fast, under the 60 deg target.
      - minor
-     - 220 um sense resistors, and the diode without its cascode node. 75.0 deg at fast.
+     - 220 um sense resistors, and the diode without its cascode node. 71.9 deg at fast, the worst.
      - ``cmfb_stability`` (``stability``)
    * - A8
      - Output offset 32.8 mV sigma against the 5 mV stretch row.
@@ -252,11 +256,15 @@ unless it says otherwise).
      - The specification's ranges allow crossings that the three corners do not visit.
      - serious
      - ``make crossings`` runs each block's shortest bench at seven crossings from a configuration outside
-       ``signoff/``. RESULT_B
-     - ``make crossings``, recorded in ``doc/crossings.rst``
+       ``signoff/``. The first run found the headroom row missed at every crossing and
+       nothing else outside the cell rows. The final run is recorded with it.
+     - ``make crossings``, recorded in the Crossings document
    * - C
      - The trimmed-scale row must hold with the core extracted.
      - serious
-     - RESULT_C
+     - integ3 is drawn by a Magic script from the kit's generators (common-centroid pairs, Cd halves
+       crossed so both sides see the same bottom plate, dummies), with zero DRC errors and an LVS match. Its
+       extraction stands in for the schematic in every whole-filter bench, and the trim and drift benches
+       stop without it. fscale_trimmed reads +0.21, -1.14 and -0.11 % at tt, slow and fast with it.
      - ``signoff/integ3.toml`` (DRC, LVS, extraction, integ3 rows) and ``fscale_trimmed`` with integ3
        extracted
