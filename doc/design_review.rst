@@ -195,8 +195,8 @@ from 10 seeds at tt.
        code rises, and others alternate between 1.80 and 1.98 %.
      - serious
      - The alternation was the fit's frequency grid, now 400 points a decade. The bend is the replica's
-       steering-pair offset, which falls as beta rises. Six attempts are recorded in the failure note on the replica steering offset. The best kept
-       figure is 2.19 % (3 of 10 seeds over 2 %) and the code 16 spread 0.034, against 0.01. Larger replica
+       steering-pair offset, which falls as beta rises. Six attempts are recorded in the failure note on the replica steering offset. The CI run this
+       issue ends with gives 2.17 % (5 of 10 seeds over 2 %) and a code 16 spread of 0.036, against 0.01. Larger replica
        inputs and loads cost the servo 18 deg at fast, and longer steering pairs would have to go into every
        ladder cell as well. Open. The nominal largest step is 1.87, 1.86 and 1.91 % at tt, slow and fast.
      - ``trim_step_mismatch``, ``trim_monotonic_mismatch``, ``trim_scale_spread`` (``trimdac``, 10 seeds
@@ -249,8 +249,8 @@ from 10 seeds at tt.
    * - A8
      - Output offset 32.8 mV sigma against the 5 mV stretch row.
      - minor
-     - One attempt: loads of 4.5 times the area gave 27.7 mV sigma (offset bench, 30 seeds, tt). Open,
-       see the failure note on the output offset.
+     - One attempt: loads of 4.5 times the area gave 27.7 mV sigma (offset bench, 30 seeds, tt), and the
+       CI run this issue ends with gives 24.7 mV. Open, see the failure note on the output offset.
      - ``offset`` (stretch, listed in ``signoff/pending``)
    * - B
      - The specification's ranges allow crossings that the three corners do not visit.

@@ -47,32 +47,39 @@ corners, so the edge follows the code alone once the part is trimmed.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/majlad.toml` (the command CI runs) on the schematic
-netlists, since no block is drawn yet. slow is ss, 1.62 V, -40 C with res and cap high; fast is ff, 1.98 V,
-125 C with res and cap low. Rows marked open are listed in `signoff/pending`.
+Every figure below comes from the clean-clone CI run on commit 1727620 (`.ci/run`, which ends with
+`signoff run signoff/majlad.toml` and `signoff run signoff/integ3.toml`). The whole filter runs with integ3
+extracted and every other block from its schematic. slow is ss, 1.62 V, -40 C with res and cap high; fast is
+ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.27 dB | -0.43 dB | -0.19 dB | met |
-| attenuation at 2 MHz | 40 dB min | 44.1 dB | 43.6 dB | 44.7 dB | met |
-| scale error after the production trim (27 C, 1.8 V) | +-3 % | +0.57 % | +0.10 % | -0.35 % | met on the schematic, open until the core is extracted |
-| scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -5.3..+3.0 % | -4.5..+2.8 % | -5.9..+3.0 % | met |
-| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.36 dB | 0.42 dB | 0.59 dB | met |
-| state RMS spread, trimmed code | 2 dB max | 0.21 dB | 0.23 dB | 0.10 dB | met |
-| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -54.2 dBc | -50.8 dBc | -54.8 dBc | met |
-| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 320 uVrms | 264 uVrms | 390 uVrms | met |
-| power | 2.2 mW max | 1.32 mW | | | met |
-| cmfb / servo phase margin, worst code | 45 deg min | 62 / 72 deg | 64 / 78 deg | 54 / 67 deg | met |
-| start-up settling, worst case and code | 100 us max | 26 us | 32 us | 24 us | met |
-| trim span down / up from code 16 | 25 % min | 25.8 / 32.4 % | 25.7 / 32.1 % | 26.1 / 33.6 % | met |
-| largest trim step | 2 % max | 1.91 % | 1.90 % | 1.99 % | met |
-| largest trim step, 10 mismatch seeds | 2 % max | 1.84..2.30 % | | | open |
-| output offset sigma, 30 seeds (stretch) | 5 mV | 32.8 mV | | | unmet |
+| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.25 dB | -0.48 dB | -0.17 dB | met |
+| same, inputs and vcm at either end of 0.85..0.95 V | -1..1 dB | -0.41 dB | -0.90 dB | -0.26 dB | met |
+| attenuation at 2 MHz | 40 dB min | 56.0 dB | 63.4 dB | 53.3 dB | met |
+| least attenuation from 1.5 to 5 times the edge, trimmed code | 48 dB min | 52.3 dB | 53.0 dB | 51.8 dB | met |
+| scale error after the production trim (27 C, 1.8 V), core extracted | +-3 % | +0.21 % | -1.14 % | +0.19 % | met |
+| scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -6.6..+3.9 % | -6.7..+4.0 % | -6.6..+3.8 % | met |
+| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.27 dB | 0.29 dB | 0.26 dB | met |
+| state RMS spread, trimmed code | 2 dB max | 0.31 dB | 0.35 dB | 0.20 dB | met |
+| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -50.0 dBc | -45.8 dBc | -55.2 dBc | met |
+| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 278 uVrms | 227 uVrms | 352 uVrms | met |
+| power | 2.2 mW max | 1.30 mW | | | met |
+| cmfb / servo phase margin, worst code | 45 deg min | 75 / 83 deg | 79 / 87 deg | 72 / 79 deg | met |
+| start-up settling, worst case and code | 100 us max | 29 us | 43 us | 26 us | met |
+| trim span down / up from code 16 | 25 % min | 25.10 / 31.5 % | 25.07 / 31.4 % | 25.13 / 31.6 % | met |
+| largest trim step | 2 % max | 1.87 % | 1.86 % | 1.91 % | met |
+| largest trim step, 10 mismatch seeds | 2 % max | 1.80..2.17 % | | | open |
+| headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 55.6 mV | 60.0 mV | 55.1 mV | met |
+| output offset sigma, 30 seeds (stretch) | 5 mV | 24.7 mV | | | unmet |
 
 The scale drift, deviation and THD rows hold the code that the production trim picked at 27 C and 1.8 V for
-that process corner (17 at tt, 29 at slow, 2 at fast). The project's own block rows (gm_cell output resistance, coefficient
-accuracy and HD3, bias core, trim DAC and buffer) are in `signoff/majlad.toml`, and their figures come from
-the same run.
+that process corner (16 at tt, 28 at slow, 1 at fast). The project's own block rows (gm_cell output
+resistance, coefficient accuracy and HD3, bias core, trim DAC and buffer) are in `signoff/majlad.toml`, and
+their figures come from the same run. The same run signs off integ3 as drawn (zero DRC errors, LVS match,
+its gain and phase at 500 kHz against the schematic's). It is 133 by 146 um (19,410 um2), and its
+extraction adds 855 fF of wiring capacitance, of which 144 and 135 fF sit on the two integrator nodes.
+The crossings of the specification's ranges are recorded in the Crossings document.
 
 ## Using it
 
