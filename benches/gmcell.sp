@@ -32,7 +32,7 @@ xa5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a5}
 xb vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_b}
 xc1 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c1}
 xc3 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c3}
-xc5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={1.92*k_c5} rsk=2.82 rsw=0.35
+xc5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c5_cell} rsk={rsk_c5} rsw={rsw_c5}
 xgl vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_gl}
 vc0 c0 0 dc {vref}
 

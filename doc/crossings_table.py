@@ -1,10 +1,11 @@
 """Print the crossings table (reStructuredText) from the logs that `make crossings` leaves in build/."""
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = ["ss_hv_cold", "ff_lv_hot_rclow", "ss_lv_hot_rclow_vcm085", "ss_hv_hot_rclow_vcm085",
-           "ss_lv_cold_rclow", "ff_hv_cold_rchigh", "ff_lv_hot_rchigh"]
+with open(Path(__file__).parent.parent / "crossings" / "crossings.toml", "rb") as file:
+    CORNERS = [corner["name"] for corner in tomllib.load(file)["corner"]]
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (\S+)")
 
 

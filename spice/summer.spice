@@ -1,11 +1,15 @@
 * summer: c1 x1 + c3 x3 + c5 x5 into the diode-connected gL cell at ys
+
+* c5 is 1 uS. It runs at twice its k with an Rs scale of 2.82, so its steering and cascode devices come out
+* at L = 0.5 like the other cells' and share their cascode levels; gm Rs/2 near 2.7 holds its Gm. Its Rs is
+* 0.35 um wide so the resistor's capacitance to VSS puts no zero near the band. The gmcell bench reads
+* the same parameters.
+.param k_c5_cell={1.92*k_c5} rsk_c5=2.82 rsw_c5=0.35
+
 .subckt summer VDD VSS vcm vbn vcn vcc vtune vcp fb lg ysp ysn x1p x1n x3p x3n x5p x5n
 xc1 VDD VSS x1p x1n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c1} rsk=1
 xc3 VDD VSS x3p x3n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c3} rsk=1
-* c5 is 1 uS. It runs at twice its k with an Rs scale of 2.82, so its steering and cascode devices come out
-* at L = 0.5 like the other cells' and share their cascode levels; gm Rs/2 near 2.7 holds its Gm. Its Rs is
-* 0.35 um wide so the resistor's capacitance to VSS puts no zero near the band.
-xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={1.92*k_c5} rsk=2.82 rsw=0.35
+xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c5_cell} rsk={rsk_c5} rsw={rsw_c5}
 * gL reads ys crossed, so it draws current like a resistor of 1/Gm
 xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
 xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
