@@ -1,5 +1,10 @@
 # majlad: build and results
-PYTHON ?= python3
+# every bench and test runs in a virtual environment under build/, because a distribution's own Python
+# refuses pip (externally managed); the project's root reaches it through a .pth file with a relative path,
+# so that a copy of the tree and its build (a planted fault's) imports its own majlad
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CELLS := gm_cell cmfb_dda bias_core trim_dac tune_servo buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -14,7 +19,11 @@ setup: build/python.stamp netlists
 
 build/python.stamp: pyproject.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install -q -e . pytest
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy control pytest matplotlib
+	site=$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])'); \
+	  echo "$$($(PYTHON) -c 'import os, sys; print(os.path.relpath(".", sys.argv[1]))' $$site)" >$$site/majlad-root.pth
+	$(PYTHON) -I -c 'import majlad, scipy, control'
 	@touch $@
 
 netlists: $(NETLISTS)
@@ -45,7 +54,7 @@ build/layout/integ3.gds: layout/integ3.tcl
 	@test -s $@
 
 # netgen needs plain numbers, and the estimated wiring gives way to the extraction
-build/lvs/integ3.spice: layout/lvs_netlist.py spice/coefficients.spice spice/integ3.spice \
+build/lvs/integ3.spice: build/python.stamp layout/lvs_netlist.py spice/coefficients.spice spice/integ3.spice \
 	  build/netlist/gm_cell.spice build/netlist/cmfb_dda.spice
 	@mkdir -p $(@D)
 	$(PYTHON) layout/lvs_netlist.py spice/coefficients.spice spice/integ3.spice \

@@ -83,12 +83,14 @@ The crossings of the specification's ranges are recorded in the Crossings docume
 
 ## Using it
 
-The project needs the machine's `signoff` command, ngspice, xschem, Magic, GNU make and Python 3.11 with pip
+The project needs the machine's `signoff` command, ngspice, xschem, Magic, GNU make and Python 3.11 or later with its venv module
 (signoff itself runs KLayout and Netgen for the drawn core's DRC and LVS).
 `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two commands do all the set-up themselves (Python packages, then the netlists from the xschem cells):
+Two commands do all the set-up themselves. They make a virtual environment under `build/venv` with the Python
+packages (numpy, scipy, control, pytest and matplotlib), so they also work where the system's Python refuses
+`pip install`, and then the netlists from the xschem cells. Every bench and test runs in that environment.
 
     make filter     # the main job: the whole filter at tt, from power-up, 100 kHz and 2 MHz tones
     make test       # the Python tests (synthesis, response fit, production trim, measurements)
