@@ -9,9 +9,10 @@ CORNER ?= tt
 CELLS := gm_cell cmfb_dda bias_core trim_dac tune_servo buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := function startup stability trimdac noise power offset headroom trim drift states thd \
-	gmcell bias_core trim_dac buffer
+	model gmcell bias_core trim_dac buffer
 
-.PHONY: all setup netlists coefficients coefficients-check layout test filter signoff crossings clean $(BENCHES)
+.PHONY: all setup netlists coefficients coefficients-check layout test filter signoff crossings model-records \
+	clean $(BENCHES)
 
 all: netlists
 
@@ -101,6 +102,21 @@ crossings: setup
 	    --out build/crossings/$$corner >build/crossings-$$corner.log 2>&1 || status=1; \
 	  grep '^row ' build/crossings-$$corner.log; \
 	done; exit $$status
+
+# records too long for CI, on the model: drift points and linearity, with the code that the production
+# trim picked for each process in the CI run; results in doc/model_records.rst and doc/model-thd.png
+TRIM_CODES := tt:16 slow:28 fast:1
+RECORD_LABEL ?= make model-records on commit $(shell git rev-parse --short HEAD)
+
+model-records: setup
+	@for pair in $(TRIM_CODES); do corner=$${pair%:*}; code=$${pair#*:}; \
+	  signoff sim signoff/majlad.toml model --corner $$corner --at temp=-40,27,125 --at vdd=1.62,1.8,1.98 \
+	    --at code=$$code --samples 0 -j $(JOBS) --out build/model-records/$$corner \
+	    >build/model-records-$$corner.log 2>&1 || exit 1; \
+	  signoff sim signoff/majlad.toml model --corner $$corner --at code=$$code --samples 0 -j 1 \
+	    --out build/model-records/nominal-$$corner >build/model-records-nominal-$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) model/records.py build/model-records "$(RECORD_LABEL)" doc/model_records.rst doc/model-thd.png
 
 clean:
 	rm -rf build

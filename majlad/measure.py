@@ -174,8 +174,8 @@ def trim_dac_figures(scales):
     }
 
 
-def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
-    """THD in dBc of the last whole periods of a transient, harmonics 2 to 'harmonics'.
+def periodic_spectrum(time_s, voltage, f0_hz, periods, harmonics):
+    """Magnitudes of harmonics 0..harmonics of the last whole periods of a transient.
 
     The record is resampled on a uniform grid of whole periods ending at its last point, so each
     harmonic falls on one FFT bin.
@@ -197,11 +197,25 @@ def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
     points = 64 * periods * (harmonics + 1)
     grid = time_s[-1] - span + np.arange(points) * span / points
     spectrum = np.abs(np.fft.rfft(np.interp(grid, time_s, voltage))) / points
-    fundamental = spectrum[periods]
-    if fundamental <= 0:
+    harmonic_levels = spectrum[[k * periods for k in range(harmonics + 1)]]
+    if harmonic_levels[1] <= 0:
         raise ValueError("no fundamental")
-    distortion = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
-    return 10 * math.log10(max(distortion, 1e-30) / fundamental**2)
+    return harmonic_levels
+
+
+def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
+    """THD in dBc of the last whole periods of a transient, harmonics 2 to 'harmonics'."""
+    levels = periodic_spectrum(time_s, voltage, f0_hz, periods, harmonics)
+    distortion = float(np.sum(levels[2:] ** 2))
+    return 10 * math.log10(max(distortion, 1e-30) / levels[1] ** 2)
+
+
+def harmonic_dbc(time_s, voltage, f0_hz, periods, harmonic):
+    """One harmonic's level in dBc over the last whole periods of a transient."""
+    if harmonic < 2:
+        raise ValueError("a harmonic is 2 or higher")
+    levels = periodic_spectrum(time_s, voltage, f0_hz, periods, harmonic)
+    return 20 * math.log10(max(levels[harmonic], 1e-15) / levels[1])
 
 
 def write_readings(path, code, f_hz, gain_db, append=False):
