@@ -12,6 +12,8 @@ TARGET_DENOMINATOR = (1.0, 0.9287, 1.7726, 1.0557, 0.6917, 0.1739)
 
 SCALE_RANGE = (0.5, 2.0)
 SCALE_GRID_POINTS = 1001
+# a best grid point this close to either end of the range may stand for a minimum beyond it
+EDGE_STEPS = 2
 MIN_READINGS = 5
 DEVIATION_START = 10e3
 
@@ -25,6 +27,7 @@ class ScaleFit(NamedTuple):
     gain_db: float
     max_residual_db: float
     rms_residual_db: float
+    inside_range: bool
 
 
 def target_response(f_hz, scale=1.0):
@@ -59,6 +62,10 @@ def checked_readings(f_hz, gain_db, minimum=1):
     return f_hz, gain_db
 
 
+def scale_grid():
+    return np.geomspace(*SCALE_RANGE, SCALE_GRID_POINTS)
+
+
 def fit_residuals(f_hz, gain_db, scale, fit_gain):
     residuals = gain_db - target_db(f_hz, scale)
     gain = float(np.mean(residuals)) if fit_gain else 0.0
@@ -69,7 +76,8 @@ def fit_scale(f_hz, gain_db, fit_gain=False):
     """Least-squares fit in dB of the frequency scale s (and a flat gain if fit_gain).
 
     The passband ripple gives the cost local minima in s, so we search a log grid over
-    SCALE_RANGE first and then refine between the best point's neighbours.
+    SCALE_RANGE first and then refine between the best point's neighbours. inside_range is
+    false when the best grid point lies within EDGE_STEPS of either end.
     """
     f_hz, gain_db = checked_readings(f_hz, gain_db, MIN_READINGS)
 
@@ -77,15 +85,17 @@ def fit_scale(f_hz, gain_db, fit_gain=False):
         residuals, _ = fit_residuals(f_hz, gain_db, scale, fit_gain)
         return float(np.sum(residuals**2))
 
-    grid = np.geomspace(*SCALE_RANGE, SCALE_GRID_POINTS)
+    grid = scale_grid()
     best = int(np.argmin([cost(scale) for scale in grid]))
+    inside = EDGE_STEPS <= best <= len(grid) - 1 - EDGE_STEPS
     low = grid[max(best - 1, 0)]
     high = grid[min(best + 1, len(grid) - 1)]
     refined = minimize_scalar(cost, bounds=(low, high), method="bounded", options={"xatol": 1e-7})
     scale = float(refined.x) if refined.fun <= cost(grid[best]) else float(grid[best])
 
     residuals, gain = fit_residuals(f_hz, gain_db, scale, fit_gain)
-    return ScaleFit(scale, gain, float(np.max(np.abs(residuals))), float(np.sqrt(np.mean(residuals**2))))
+    return ScaleFit(scale, gain, float(np.max(np.abs(residuals))), float(np.sqrt(np.mean(residuals**2))),
+                    inside)
 
 
 def deviation_db(f_hz, gain_db, scale):

@@ -11,12 +11,17 @@ from pathlib import Path
 
 import numpy as np
 
-from majlad.response import FIT_FLOOR_DB, MIN_READINGS, ScaleFit, above_floor, fit_scale, scale_error_pct
+from majlad.response import (FIT_FLOOR_DB, MIN_READINGS, SCALE_RANGE, ScaleFit, above_floor, fit_scale,
+                             scale_error_pct)
 
 HEADER = ("code", "freq_hz", "gain_db")
+COMMENT = "#"
 CODES = range(32)
-MAX_RMS_RESIDUAL_DB = 1.5
 SCALE_LIMIT_PCT = 3.0
+
+# Simulated parts leave 0.10 to 0.13 dB rms and a flat line at least 0.28 dB, because it lacks the
+# 1 dB passband ripple. doc/failures/trim-edge-fit.md gives the runs and the margin for tester noise.
+MAX_RMS_RESIDUAL_DB = 0.25
 
 EXIT_OUT_OF_LIMIT = 1
 EXIT_BAD_READINGS = 2
@@ -48,6 +53,8 @@ def read_readings(path):
         raise ReadingsError(f"{path}: cannot be read ({error})") from None
 
     lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    while lines and lines[0][1].startswith(COMMENT):
+        lines.pop(0)
     if not lines:
         raise ReadingsError(f"{path}: empty")
 
@@ -103,9 +110,25 @@ class CodeFit:
                 f"gain {fit.gain_db:+.2f} dB, residual {fit.rms_residual_db:.2f} dB rms "
                 f"{fit.max_residual_db:.2f} dB max, {self.used} of {self.total} readings")
 
+    def check(self):
+        """ReadingsError unless the fit is one that this filter could give."""
+        fit = self.fit
+        if not fit.inside_range:
+            low, high = SCALE_RANGE
+            raise ReadingsError(f"code {self.code}: scale {fit.scale:.5f} is at the edge of the search range "
+                                f"{low:g}..{high:g} (residual {fit.rms_residual_db:.2f} dB rms), so the "
+                                f"readings do not look like this filter")
+        if fit.rms_residual_db > MAX_RMS_RESIDUAL_DB:
+            raise ReadingsError(f"code {self.code}: fit residual {fit.rms_residual_db:.2f} dB rms at scale "
+                                f"{fit.scale:.5f} is over {MAX_RMS_RESIDUAL_DB:g} dB, so the readings do not "
+                                f"look like this filter")
+
 
 def fit_code(code, f_hz, gain_db):
-    """Scale fit at one code, with a flat gain so that a gain error does not pull the scale."""
+    """Scale fit at one code, with a flat gain so that a gain error does not pull the scale.
+
+    The fit is returned unchecked, so that its line can be printed before CodeFit.check.
+    """
     if len(f_hz) < MIN_READINGS:
         raise ReadingsError(f"code {code}: {len(f_hz)} readings, at least {MIN_READINGS} needed")
 
@@ -114,11 +137,7 @@ def fit_code(code, f_hz, gain_db):
         raise ReadingsError(f"code {code}: {len(used_f)} readings at or above {FIT_FLOOR_DB:g} dB, "
                             f"at least {MIN_READINGS} needed")
 
-    fit = fit_scale(used_f, used_gain, fit_gain=True)
-    if fit.rms_residual_db > MAX_RMS_RESIDUAL_DB:
-        raise ReadingsError(f"code {code}: fit residual {fit.rms_residual_db:.2f} dB rms is over "
-                            f"{MAX_RMS_RESIDUAL_DB} dB, so the readings do not look like this filter")
-    return CodeFit(code, fit, len(used_f), len(f_hz))
+    return CodeFit(code, fit_scale(used_f, used_gain, fit_gain=True), len(used_f), len(f_hz))
 
 
 def choose_code(scales):
@@ -155,15 +174,20 @@ def write_code(path, code):
 def trim(readings_path, out_path, confirm_path=None, stream=None):
     """Run the trim and return the chosen code. Raises ReadingsError or TrimFailure."""
     stream = stream or sys.stdout
-    fits = [fit_code(code, *data) for code, data in read_readings(readings_path).items()]
-    for fit in fits:
+    fits = []
+    for code, data in read_readings(readings_path).items():
+        fit = fit_code(code, *data)
         print(fit.describe(), file=stream)
+        fit.check()
+        fits.append(fit)
 
     code, predicted, misfit_pct = choose_code({fit.code: fit.fit.scale for fit in fits})
+    residual_db = max(fit.fit.rms_residual_db for fit in fits)
     if len(fits) > 1:
         print(f"law fit over {len(fits)} codes: largest misfit {misfit_pct:.2f} %", file=stream)
     error_pct = scale_error_pct(predicted)
-    print(f"chosen code {code}: predicted scale {predicted:.5f} ({error_pct:+.2f} %)", file=stream)
+    print(f"chosen code {code}: predicted scale {predicted:.5f} ({error_pct:+.2f} %), "
+          f"fit residual {residual_db:.2f} dB rms", file=stream)
     if abs(error_pct) > SCALE_LIMIT_PCT:
         raise TrimFailure(f"code {code} leaves a scale error of {error_pct:+.2f} %, "
                           f"beyond +-{SCALE_LIMIT_PCT:g} %")
@@ -174,8 +198,9 @@ def trim(readings_path, out_path, confirm_path=None, stream=None):
             found = ", ".join(str(k) for k in confirmed)
             raise ReadingsError(f"{confirm_path}: readings at code {found}, but the trim chose {code}")
         fit = fit_code(code, *confirmed[code])
-        error_pct = scale_error_pct(fit.fit.scale)
         print(f"confirmed {fit.describe()}", file=stream)
+        fit.check()
+        error_pct = scale_error_pct(fit.fit.scale)
         if abs(error_pct) > SCALE_LIMIT_PCT:
             raise TrimFailure(f"confirmed scale error {error_pct:+.2f} % at code {code} is beyond "
                               f"+-{SCALE_LIMIT_PCT:g} %")
@@ -190,8 +215,9 @@ def main(argv=None):
         prog="python3 -m majlad.trim",
         description="Fit the frequency scale from 27 C readings and write the trim code.",
         epilog="CODE_FILE gets the code as one decimal line, only on success, and any old CODE_FILE is "
-               "removed first. Exit status 2 means the readings cannot be used, 1 that they are good "
-               "but the part misses the +-3 % scale limit.")
+               "removed first. Exit status 2 means the readings cannot be used (garbled, missing, or "
+               "not the shape of this filter), 1 that they are good but the part misses the +-3 % "
+               "scale limit. Lines starting with # before the header are skipped.")
     parser.add_argument("readings", type=Path, metavar="READINGS", help="CSV readings: code,freq_hz,gain_db")
     parser.add_argument("--out", type=Path, required=True, metavar="CODE_FILE",
                         help="file that gets the chosen code")

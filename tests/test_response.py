@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from majlad.response import (above_floor, deviation_db, fit_scale, scale_error_pct, target_db,
-                             target_response)
+from majlad.response import (SCALE_GRID_POINTS, above_floor, deviation_db, fit_scale, scale_error_pct,
+                             scale_grid, target_db, target_response)
 
 TESTER_F = np.array([100e3, 200e3, 400e3, 600e3, 800e3, 900e3, 1.0e6, 1.1e6, 1.2e6, 1.3e6])
 
@@ -35,6 +35,16 @@ def test_fit_scale_across_range(scale):
     fit = fit_scale(TESTER_F * scale, target_db(TESTER_F * scale, scale))
     assert fit.scale == pytest.approx(scale, rel=1e-4)
     assert fit.max_residual_db < 1e-3
+
+
+@pytest.mark.parametrize("index, inside", [(0, False), (1, False), (2, True), (SCALE_GRID_POINTS - 3, True),
+                                           (SCALE_GRID_POINTS - 2, False), (SCALE_GRID_POINTS - 1, False)])
+def test_fit_scale_inside_range(index, inside):
+    scale = scale_grid()[index]
+    f = np.geomspace(50e3, 3e6, 80)
+    fit = fit_scale(*above_floor(f, target_db(f, scale)))
+    assert fit.scale == pytest.approx(scale, rel=1e-5)
+    assert fit.inside_range is inside
 
 
 def test_fit_scale_with_gain():

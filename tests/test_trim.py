@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from majlad.response import target_db
-from majlad.trim import choose_code, dac_law, read_readings, ReadingsError
+from majlad.trim import MAX_RMS_RESIDUAL_DB, choose_code, dac_law, read_readings, ReadingsError
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTER_F = [100e3, 200e3, 400e3, 600e3, 800e3, 900e3, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.6e6, 2.0e6]
@@ -26,22 +26,34 @@ def part_scale(code, scale_at_16):
     return scale_at_16 * dac_law(code) / dac_law(16)
 
 
-def run_trim(tmp_path, readings, confirm=None, stale=True):
-    readings_path = tmp_path / "readings.csv"
-    if readings is not None:
-        readings_path.write_text(readings)
+def wobbled_lines(code, scale, wobble_db):
+    """Readings of T(s) with +-wobble_db on alternate points, which leaves wobble_db rms."""
+    f = np.geomspace(100e3, 1.3e6, 40)
+    gains = target_db(f, scale) + wobble_db * (-1) ** np.arange(len(f))
+    return [f"{code},{f:.0f},{g:.4f}\n" for f, g in zip(f, gains)]
+
+
+def run_command(tmp_path, arguments, stale=True):
     out = tmp_path / "code.txt"
     if stale:
         out.write_text("16\n")
-    command = [sys.executable, "-m", "majlad.trim", str(readings_path), "--out", str(out)]
-    if confirm is not None:
-        confirm_path = tmp_path / "confirm.csv"
-        confirm_path.write_text(confirm)
-        command += ["--confirm", str(confirm_path)]
+    command = [sys.executable, "-m", "majlad.trim", *arguments, "--out", str(out)]
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True,
                             check=False)
     return result, out
+
+
+def run_trim(tmp_path, readings, confirm=None, stale=True):
+    readings_path = tmp_path / "readings.csv"
+    if readings is not None:
+        readings_path.write_text(readings)
+    arguments = [str(readings_path)]
+    if confirm is not None:
+        confirm_path = tmp_path / "confirm.csv"
+        confirm_path.write_text(confirm)
+        arguments += ["--confirm", str(confirm_path)]
+    return run_command(tmp_path, arguments, stale)
 
 
 def test_dac_law():
@@ -163,6 +175,8 @@ GARBLED = {
     "missing file": (None, "no such file"),
     "empty file": ("", "empty"),
     "blank lines only": ("\n\n \n", "empty"),
+    "comments only": ("# trim bench readings\n# more\n", "empty"),
+    "comment before readings only": ("# trim bench readings\n" + HEADER, "no readings"),
     "header only": (HEADER, "no readings"),
     "wrong header": (_good().replace("gain_db", "gain"), "header"),
     "no header": ("".join(reading_lines(16, 1.10)), "header"),
@@ -239,3 +253,59 @@ def test_scale_error_after_trim_is_small():
     for scale in np.geomspace(0.76, 1.32, 25):
         _, predicted, _ = choose_code({16: scale})
         assert abs(math.log(predicted)) <= math.log(1.0192) / 2 + 1e-12
+
+
+def test_reader_skips_leading_comments(tmp_path):
+    path = tmp_path / "readings.csv"
+    path.write_text("# trim bench readings, tt\n\n  # second note\n" + HEADER + "16,1e5,-0.1\n16,2e5,-0.3\n")
+    readings = read_readings(path)
+    assert list(readings) == [16]
+    assert list(readings[16][1]) == [-0.1, -0.3]
+
+
+@pytest.mark.parametrize("name, lines", [
+    ("flat line, high end", [f"16,{f:.0f},0.0\n" for f in TESTER_F]),
+    ("2.5 times the edge", wobbled_lines(16, 2.5, 0.0)),
+    ("0.45 times the edge, low end",
+     [f"16,{f:.0f},{g:.4f}\n" for f, g in zip(np.geomspace(50e3, 1.5e6, 60),
+                                              target_db(np.geomspace(50e3, 1.5e6, 60), 0.45))]),
+])
+def test_fit_at_edge_of_range_is_a_reading_error(tmp_path, name, lines):
+    result, out = run_trim(tmp_path, HEADER + "".join(lines))
+    assert result.returncode == 2, result.stdout
+    assert not out.exists()
+    assert "at the edge of the search range 0.5..2" in result.stderr
+    assert "code 16: scale" in result.stdout
+
+
+@pytest.mark.parametrize("wobble_db, status", [(0.2, 0), (0.3, 2)])
+def test_residual_bound(tmp_path, wobble_db, status):
+    assert 0.2 < MAX_RMS_RESIDUAL_DB < 0.3
+    result, out = run_trim(tmp_path, HEADER + "".join(wobbled_lines(16, 1.10, wobble_db)))
+    assert result.returncode == status, result.stderr
+    assert out.exists() == (status == 0)
+    if status:
+        assert "fit residual 0.30 dB rms" in result.stderr
+    else:
+        assert "chosen code 11: predicted scale" in result.stdout
+        assert "fit residual 0.20 dB rms" in result.stdout
+
+
+@pytest.mark.parametrize("wobbles", [(0.05, 0.15), (0.15, 0.05)])
+def test_chosen_line_carries_worst_residual(tmp_path, wobbles):
+    lines = wobbled_lines(8, part_scale(8, 1.10), wobbles[0])
+    lines += wobbled_lines(24, part_scale(24, 1.10), wobbles[1])
+    result, out = run_trim(tmp_path, HEADER + "".join(lines))
+    assert result.returncode == 0, result.stderr
+    chosen = [line for line in result.stdout.splitlines() if line.startswith("chosen code")]
+    assert chosen == [chosen[0]] and chosen[0].startswith("chosen code 11:")
+    assert chosen[0].endswith("fit residual 0.15 dB rms")
+
+
+def test_confirm_of_another_shape_fails(tmp_path):
+    confirm = HEADER + "".join(f"11,{f:.0f},0.0\n" for f in TESTER_F)
+    result, out = run_trim(tmp_path, _good(), confirm)
+    assert result.returncode == 2
+    assert not out.exists()
+    assert "confirmed code 11: scale" in result.stdout
+    assert "at the edge of the search range" in result.stderr
