@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from majlad.response import target_db
 from majlad.trim import MAX_RMS_RESIDUAL_DB, choose_code, dac_law, read_readings, ReadingsError
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 TESTER_F = [100e3, 200e3, 400e3, 600e3, 800e3, 900e3, 1.0e6, 1.1e6, 1.2e6, 1.3e6, 1.6e6, 2.0e6]
 HEADER = "code,freq_hz,gain_db\n"
 
@@ -300,6 +302,38 @@ def test_chosen_line_carries_worst_residual(tmp_path, wobbles):
     chosen = [line for line in result.stdout.splitlines() if line.startswith("chosen code")]
     assert chosen == [chosen[0]] and chosen[0].startswith("chosen code 11:")
     assert chosen[0].endswith("fit residual 0.15 dB rms")
+
+
+def case_param(case):
+    marks = [pytest.mark.xfail(strict=False, reason=case["miss"])] if "miss" in case else []
+    return pytest.param(case, id=case["file"], marks=marks)
+
+
+CASE_TABLE = tomllib.loads((CASES / "trim_cases.toml").read_text())["case"]
+
+
+@pytest.mark.parametrize("case", [case_param(case) for case in CASE_TABLE])
+def test_case_file(tmp_path, case):
+    result, out = run_command(tmp_path, [str(CASES / case["file"])])
+    assert result.returncode == case["exit"], result.stdout + result.stderr
+    if case["exit"] == 0:
+        assert out.read_text() == f"{case['code']}\n"
+        assert result.stderr == ""
+    else:
+        assert not out.exists(), "stale code file left behind"
+        assert case["message"] in result.stderr
+    if "code" in case:
+        assert f"chosen code {case['code']}: predicted scale" in result.stdout
+        assert "fit residual" in result.stdout
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_simulated_readings_name_their_run_and_code(corner):
+    first = (CASES / f"readings_{corner}.csv").read_text().splitlines()[0]
+    assert first.startswith(f"# trim bench readings, signoff sim at {corner} on commit ")
+    listed = [case for case in CASE_TABLE if case["file"] == f"readings_{corner}.csv"]
+    assert len(listed) == 1
+    assert f", code {listed[0]['code']}, 27 C, 1.8 V" in first
 
 
 def test_confirm_of_another_shape_fails(tmp_path):
