@@ -174,12 +174,8 @@ def trim_dac_figures(scales):
     }
 
 
-def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
-    """THD in dBc of the last whole periods of a transient, harmonics 2 to 'harmonics'.
-
-    The record is resampled on a uniform grid of whole periods ending at its last point, so each
-    harmonic falls on one FFT bin.
-    """
+def _checked_record(time_s, voltage, f0_hz, periods):
+    """Time and voltage as arrays, refused unless they hold the last 'periods' periods of f0_hz."""
     time_s = np.asarray(time_s, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     if time_s.ndim != 1 or time_s.shape != voltage.shape or len(time_s) < 16:
@@ -190,10 +186,19 @@ def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
         raise ValueError("time does not rise")
     if periods < 1 or f0_hz <= 0:
         raise ValueError("need one or more periods of a positive frequency")
-    span = periods / f0_hz
-    if time_s[-1] - time_s[0] < span:
+    if time_s[-1] - time_s[0] < periods / f0_hz:
         raise ValueError(f"record is shorter than {periods} periods")
+    return time_s, voltage
 
+
+def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
+    """THD in dBc of the last whole periods of a transient, harmonics 2 to 'harmonics'.
+
+    The record is resampled on a uniform grid of whole periods ending at its last point, so each
+    harmonic falls on one FFT bin.
+    """
+    time_s, voltage = _checked_record(time_s, voltage, f0_hz, periods)
+    span = periods / f0_hz
     points = 64 * periods * (harmonics + 1)
     grid = time_s[-1] - span + np.arange(points) * span / points
     spectrum = np.abs(np.fft.rfft(np.interp(grid, time_s, voltage))) / points
@@ -202,6 +207,92 @@ def thd_dbc(time_s, voltage, f0_hz, periods, harmonics=9):
         raise ValueError("no fundamental")
     distortion = sum(spectrum[k * periods] ** 2 for k in range(2, harmonics + 1))
     return 10 * math.log10(max(distortion, 1e-30) / fundamental**2)
+
+
+class Tone(NamedTuple):
+    amplitude: float
+    phase: float
+    offset: float
+
+
+def tone_fit(time_s, voltage, f0_hz, periods):
+    """Fundamental of the last whole periods, as amplitude A, phase and offset c of A sin(wt + phase) + c."""
+    time_s, voltage = _checked_record(time_s, voltage, f0_hz, periods)
+    span = periods / f0_hz
+    points = 256 * periods
+    grid = time_s[-1] - span + np.arange(points) * span / points
+    samples = np.interp(grid, time_s, voltage)
+    angle = 2 * math.pi * f0_hz * grid
+    in_phase = 2 * np.mean(samples * np.sin(angle))
+    quadrature = 2 * np.mean(samples * np.cos(angle))
+    return Tone(math.hypot(in_phase, quadrature), math.atan2(quadrature, in_phase), float(np.mean(samples)))
+
+
+class Recovery(NamedTuple):
+    recovery_s: float
+    overload_peak: float
+    steady_peak: float
+    lobes_after_drop: int
+
+
+def overload_recovery(time_s, voltage, f0_hz, drop_s, reference_periods=2, tolerance=0.01):
+    """Recovery of a tone's output after its input amplitude drops at drop_s.
+
+    Each half period of the fundamental (fitted over the last reference_periods) is a lobe, and its
+    peak is the largest excursion of the lobe's own sign. The steady peaks are the means of the
+    positive and of the negative lobes over the reference periods, so an output offset does not
+    count. The recovery is the time from the drop to the peak of the last lobe that starts after the
+    drop and is off its steady peak by more than 'tolerance' of the steady peak, or zero if none is.
+    """
+    time_s, voltage = _checked_record(time_s, voltage, f0_hz, reference_periods)
+    reference_start = time_s[-1] - reference_periods / f0_hz
+    if not time_s[0] < drop_s < reference_start:
+        raise ValueError("the drop must fall inside the record, before the reference periods")
+    if not 0 < tolerance < 1:
+        raise ValueError("tolerance must be a fraction")
+
+    # lobe k starts where w t + phase = k pi, and is positive for even k
+    tone = tone_fit(time_s, voltage, f0_hz, reference_periods)
+    half = 0.5 / f0_hz
+    shift = tone.phase / math.pi
+    lobes = np.arange(math.ceil(time_s[0] / half + shift), math.floor(time_s[-1] / half + shift))
+    starts = (lobes - shift) * half
+    signs = np.where(lobes % 2 == 0, 1.0, -1.0)
+
+    peaks, peak_times = [], []
+    for start, sign in zip(starts, signs):
+        inside = (time_s >= start) & (time_s <= start + half)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError("record too sparse to find a lobe's peak")
+        index = np.argmax(sign * voltage[inside])
+        peaks.append(sign * voltage[inside][index])
+        peak_times.append(time_s[inside][index])
+    peaks, peak_times = np.array(peaks), np.array(peak_times)
+
+    reference = starts >= reference_start - 1e-6 * half
+    steady = {}
+    for sign in (1.0, -1.0):
+        chosen = peaks[reference & (signs == sign)]
+        if len(chosen) == 0:
+            raise ValueError("the reference periods hold no lobe of one sign")
+        steady[sign] = float(np.mean(chosen))
+    steady_peak = (steady[1.0] + steady[-1.0]) / 2
+    if steady_peak <= 0:
+        raise ValueError("no tone at the end of the record")
+
+    # the reference must itself be steady, well inside the band, or the figure means nothing
+    band = tolerance * steady_peak
+    error = np.abs(peaks - np.where(signs > 0, steady[1.0], steady[-1.0]))
+    if np.any(error[reference] > band / 4):
+        raise ValueError("the output is not steady over the reference periods")
+
+    after = (starts >= drop_s) & ~reference
+    if not np.any(after):
+        raise ValueError("no whole lobe between the drop and the reference periods")
+    late = after & (error > band)
+    recovery = float(np.max(peak_times[late]) - drop_s) if np.any(late) else 0.0
+    return Recovery(recovery, float(np.max(np.abs(voltage[time_s < drop_s]))), steady_peak,
+                    int(np.count_nonzero(after)))
 
 
 def write_readings(path, code, f_hz, gain_db, append=False):
