@@ -274,3 +274,99 @@ def test_thd_refuses_bad_records(case):
         v = v[:-1]
     with pytest.raises(ValueError):
         measure.thd_dbc(t, v, 1e5, 4)
+
+
+# overload recovery: 100 kHz output lagging by 0.3 rad, so its lobe peaks fall 2.977 us, 7.977 us,
+# ... after the drop at 40 us, with an excess that decays from the drop
+F0 = 1e5
+DROP = 40e-6
+LAG = 0.3
+
+
+def _overload(tau=None, offset=0.0, rated=0.1, bumps=()):
+    t = np.arange(0, 100e-6, 10e-9)
+    after = np.clip(t - DROP, 0, None)
+    envelope = np.where(t < DROP, 2 * rated, rated)
+    if tau is not None:
+        envelope = envelope + np.where(t < DROP, 0.0, rated * np.exp(-after / tau))
+    v = envelope * np.sin(2 * np.pi * F0 * t - LAG) + offset
+    for where, size in bumps:
+        v = v + size * np.exp(-(((t - where) / 0.5e-6) ** 2))
+    return t, v
+
+
+def test_recovery_of_a_known_decay():
+    # 1 % is reached 15 us after the drop: peaks at 12.98 us (1.9 % over) and 17.98 us (0.4 %)
+    t, v = _overload(tau=15e-6 / math.log(100))
+    figures = measure.overload_recovery(t, v, F0, DROP)
+    assert figures.recovery_s == pytest.approx(12.977e-6, abs=0.05e-6)
+    assert figures.steady_peak == pytest.approx(0.1, rel=1e-4)
+    assert figures.overload_peak == pytest.approx(0.2, rel=1e-3)
+
+    # twice the time constant reads 27.98 us (1.4 % over), not 13 or 26
+    t, v = _overload(tau=30e-6 / math.log(100))
+    assert measure.overload_recovery(t, v, F0, DROP).recovery_s == pytest.approx(27.977e-6, abs=0.05e-6)
+
+
+def test_recovery_at_once_and_with_an_offset():
+    t, v = _overload()
+    assert measure.overload_recovery(t, v, F0, DROP).recovery_s == 0.0
+
+    # a 30 mV offset moves both steady peaks, not the recovery or the peak amplitude
+    t, v = _overload(tau=15e-6 / math.log(100), offset=0.03)
+    figures = measure.overload_recovery(t, v, F0, DROP)
+    assert figures.recovery_s == pytest.approx(12.977e-6, abs=0.05e-6)
+    assert figures.steady_peak == pytest.approx(0.1, rel=1e-4)
+    assert figures.overload_peak == pytest.approx(0.23, rel=1e-3)
+
+
+@pytest.mark.parametrize("lobe, sign", [(2.977e-6, 1.0), (22.977e-6, -1.0), (7.977e-6, -1.0),
+                                        (27.977e-6, 1.0)])
+def test_recovery_takes_a_lone_bad_lobe_of_either_sign(lobe, sign):
+    # a 2 mV bump on one lobe's peak (2 % of it), growing it or shrinking it, early or late
+    t, v = _overload(bumps=[(DROP + lobe, sign * 0.002)])
+    assert measure.overload_recovery(t, v, F0, DROP).recovery_s == pytest.approx(lobe, abs=0.05e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.005, 0.0015), (0.0015, 0.005)])
+def test_recovery_takes_the_last_bad_lobe_not_the_worst(early, late):
+    t, v = _overload(bumps=[(DROP + 2.977e-6, early), (DROP + 22.977e-6, late)])
+    assert measure.overload_recovery(t, v, F0, DROP).recovery_s == pytest.approx(22.977e-6, abs=0.05e-6)
+
+
+def test_recovery_ignores_a_small_bump():
+    t, v = _overload(bumps=[(DROP + 22.977e-6, 0.0005)])
+    assert measure.overload_recovery(t, v, F0, DROP).recovery_s == 0.0
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "backwards", "mismatch", "late drop", "early drop",
+                                  "unsettled", "silent"])
+def test_recovery_refuses_bad_records(case):
+    t, v = _overload()
+    drop = DROP
+    if case == "short":
+        t, v = t[-1000:], v[-1000:]
+    elif case == "nan":
+        v[100] = np.nan
+    elif case == "backwards":
+        t = t[::-1]
+    elif case == "mismatch":
+        v = v[:-1]
+    elif case == "late drop":
+        drop = 85e-6
+    elif case == "early drop":
+        drop = -1e-6
+    elif case == "unsettled":
+        t, v = _overload(tau=40e-6)
+    else:
+        v = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        measure.overload_recovery(t, v, F0, drop)
+
+
+def test_tone_fit():
+    t = np.arange(0, 40e-6, 10e-9)
+    fit = measure.tone_fit(t, 0.07 * np.sin(2 * np.pi * F0 * t - LAG) - 0.01, F0, 2)
+    assert fit.amplitude == pytest.approx(0.07, rel=1e-4)
+    assert fit.phase == pytest.approx(-LAG, abs=1e-3)
+    assert fit.offset == pytest.approx(-0.01, abs=1e-5)
