@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 CELLS := gm_cell cmfb_dda bias_core trim_dac tune_servo buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := function startup stability trimdac noise power offset headroom trim drift states thd \
+BENCHES := function startup stability trimdac noise power offset headroom psrr overload trim drift states thd \
 	gmcell bias_core trim_dac buffer
 
 .PHONY: all setup netlists coefficients coefficients-check layout test filter signoff crossings clean $(BENCHES)
