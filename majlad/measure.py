@@ -232,7 +232,6 @@ class Recovery(NamedTuple):
     recovery_s: float
     overload_peak: float
     steady_peak: float
-    lobes_after_drop: int
 
 
 def overload_recovery(time_s, voltage, f0_hz, drop_s, reference_periods=2, tolerance=0.01):
@@ -291,8 +290,7 @@ def overload_recovery(time_s, voltage, f0_hz, drop_s, reference_periods=2, toler
         raise ValueError("no whole lobe between the drop and the reference periods")
     late = after & (error > band)
     recovery = float(np.max(peak_times[late]) - drop_s) if np.any(late) else 0.0
-    return Recovery(recovery, float(np.max(np.abs(voltage[time_s < drop_s]))), steady_peak,
-                    int(np.count_nonzero(after)))
+    return Recovery(recovery, float(np.max(np.abs(voltage[time_s < drop_s]))), steady_peak)
 
 
 def write_readings(path, code, f_hz, gain_db, append=False):
