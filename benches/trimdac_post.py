@@ -13,6 +13,8 @@ def main():
     for code in range(32):
         f_hz, (gain_db,) = read_wrdata(run / f"trimdac_{code}", 1)
         fit = fit_scale(*above_floor(f_hz, gain_db), fit_gain=True)
+        if not fit.inside_range:
+            raise ValueError(f"code {code}: the scale fit ended at the edge of its search range ({fit.scale:.4f})")
         scales.append(fit.scale)
         print(f"code {code}: scale {fit.scale:.5f}, fit residual {fit.rms_residual_db:.3f} dB rms")
 

@@ -134,6 +134,8 @@ def scale_and_deviation(f_hz, gain_db):
     keeps the gain error, since it measures against the ideal response at the fitted scale.
     """
     fit = fit_scale(*above_floor(f_hz, gain_db), fit_gain=True)
+    if not fit.inside_range:
+        raise ValueError(f"the scale fit ended at the edge of its search range ({fit.scale:.4f})")
     return AcFigures(fit.scale, scale_error_pct(fit.scale), fit.gain_db, fit.rms_residual_db,
                      deviation_db(f_hz, gain_db, fit.scale))
 

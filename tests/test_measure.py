@@ -140,6 +140,14 @@ def test_scale_and_deviation():
     assert shifted.deviation_db == pytest.approx(0.3, abs=1e-3)
 
 
+@pytest.mark.parametrize("scale", [0.45, 2.6])
+def test_scale_and_deviation_refuses_a_fit_at_the_edge(scale):
+    # a filter outside the 0.5..2 search range can only fit at its edge, which is no figure
+    f = np.geomspace(10e3, 3e6, 60)
+    with pytest.raises(ValueError, match="edge"):
+        measure.scale_and_deviation(f, target_db(f, scale))
+
+
 def test_stopband_of_the_target():
     f = np.geomspace(20e3, 10e6, 400)
     assert measure.stopband_atten_db(f, target_db(f, 1.0), 1.0) == pytest.approx(53.78, abs=0.1)

@@ -131,9 +131,9 @@ def test_model_with_ideal_parameters_is_the_target(tmp_path):
 
 
 def test_model_scale_follows_capacitance(tmp_path):
-    # every node at twice its capacitance halves the edge
-    doubled = {f"c_x{i}": 2 * CD for i in range(1, 6)}
-    assert run_model(tmp_path, ideal_params(**doubled)).scale == pytest.approx(0.5, abs=1e-3)
+    # every node at 1.25 times its capacitance moves the edge to 0.8
+    larger = {f"c_x{i}": 1.25 * CD for i in range(1, 6)}
+    assert run_model(tmp_path, ideal_params(**larger)).scale == pytest.approx(0.8, abs=1e-3)
 
 
 def test_model_hd3_follows_the_square_of_the_swing(tmp_path):
