@@ -106,6 +106,7 @@ crossings: setup
 # records too long for CI, on the model: drift points and linearity, with the code that the production
 # trim picked for each process in the CI run; results in doc/model_records.rst and doc/model-thd.png
 TRIM_CODES := tt:16 slow:28 fast:1
+TRIM_CODES_FROM := the clean-clone CI run on commit 1727620
 RECORD_LABEL ?= make model-records on commit $(shell git rev-parse --short HEAD)
 
 model-records: setup
@@ -116,7 +117,8 @@ model-records: setup
 	  signoff sim signoff/majlad.toml model --corner $$corner --at code=$$code --samples 0 -j 1 \
 	    --out build/model-records/nominal-$$corner >build/model-records-nominal-$$corner.log 2>&1 || exit 1; \
 	done
-	$(PYTHON) model/records.py build/model-records "$(RECORD_LABEL)" doc/model_records.rst doc/model-thd.png
+	$(PYTHON) model/records.py build/model-records "$(RECORD_LABEL)" "$(TRIM_CODES_FROM)" \
+	  doc/model_records.rst doc/model-thd.png
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from majlad import measure
+from majlad.ngspice import SimulationError, run_deck
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -71,15 +72,10 @@ class Run:
         deck.write_text(f"majlad {name}\n{header}\n.include {self.netlist}\n"
                         f".include {self.root}/benches/fixture.spice\n{body}\n"
                         f".control\n{control}\n.endc\n.end\n")
-        log = self.folder / f"{name}.log"
-        with log.open("w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, check=False)
-        text = log.read_text()
-        failed = [line for line in text.splitlines() if line.startswith("Error")]
-        if result.returncode != 0 or failed:
-            raise BenchError(f"{name}: ngspice failed ({failed[0] if failed else result.returncode}), see {log}")
-        return text
+        try:
+            return run_deck(deck)
+        except SimulationError as error:
+            raise BenchError(str(error)) from None
 
     def conditions(self, name, log):
         temps = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))

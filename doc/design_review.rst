@@ -195,8 +195,8 @@ from 10 seeds at tt.
        code rises, and others alternate between 1.80 and 1.98 %.
      - serious
      - The alternation was the fit's frequency grid, now 400 points a decade. The bend is the replica's
-       steering-pair offset, which falls as beta rises. Six attempts are recorded in the failure note on the replica steering offset. The CI run this
-       issue ends with gives 2.17 % (5 of 10 seeds over 2 %) and a code 16 spread of 0.036, against 0.01. Larger replica
+       steering-pair offset, which falls as beta rises. Six attempts are recorded in the failure note on the replica steering offset. The clean-clone CI
+       run on commit 1727620 gives 2.17 % (5 of 10 seeds over 2 %) and a code 16 spread of 0.036, against 0.01. Larger replica
        inputs and loads cost the servo 18 deg at fast, and longer steering pairs would have to go into every
        ladder cell as well. Open. The nominal largest step is 1.87, 1.86 and 1.91 % at tt, slow and fast.
      - ``trim_step_mismatch``, ``trim_monotonic_mismatch``, ``trim_scale_spread`` (``trimdac``, 10 seeds
@@ -250,7 +250,7 @@ from 10 seeds at tt.
      - Output offset 32.8 mV sigma against the 5 mV stretch row.
      - minor
      - One attempt: loads of 4.5 times the area gave 27.7 mV sigma (offset bench, 30 seeds, tt), and the
-       CI run this issue ends with gives 24.7 mV. Open, see the failure note on the output offset.
+       clean-clone CI run on commit 1727620 gives 24.7 mV. Open, see the failure note on the output offset.
      - ``offset`` (stretch, listed in ``signoff/pending``)
    * - B
      - The specification's ranges allow crossings that the three corners do not visit.
@@ -265,6 +265,7 @@ from 10 seeds at tt.
      - integ3 is drawn by a Magic script from the kit's generators (common-centroid pairs, Cd halves
        crossed so both sides see the same bottom plate, dummies), with zero DRC errors and an LVS match. Its
        extraction stands in for the schematic in every whole-filter bench, and the trim and drift benches
-       stop without it. fscale_trimmed reads +0.21, -1.14 and -0.11 % at tt, slow and fast with it.
+       stop without it. fscale_trimmed reads +0.21, -1.14 and +0.19 % at tt, slow and fast with it (clean-clone
+       CI run on commit 1727620).
      - ``signoff/integ3.toml`` (DRC, LVS, extraction, integ3 rows) and ``fscale_trimmed`` with integ3
        extracted

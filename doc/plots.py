@@ -29,6 +29,18 @@ def one(pattern_folder, pattern):
     return matches[0]
 
 
+def finish(figure, axes, ylabel, title, path):
+    """Labels, grid and legend of a plot against frequency, then the file."""
+    axes.set_xlabel("frequency, Hz")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def response(spec, label, out):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=120)
     for corner in CORNERS:
@@ -39,14 +51,8 @@ def response(spec, label, out):
     f_hz = np.geomspace(20e3, 10e6, 600)
     axes.semilogx(f_hz, target_db(f_hz), color="black", linestyle="--", linewidth=1, label="T(s)")
     axes.set_ylim(-80, 5)
-    axes.set_xlabel("frequency, Hz")
-    axes.set_ylabel("gain, dB")
-    axes.set_title(f"Response after the production trim, 27 C, 1.8 V\n{label}", fontsize=8)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "response.png")
-    plt.close(figure)
+    finish(figure, axes, "gain, dB", f"Response after the production trim, 27 C, 1.8 V\n{label}",
+           out / "response.png")
 
 
 def noise(spec, label, out):
@@ -54,14 +60,8 @@ def noise(spec, label, out):
     for corner in CORNERS:
         f_hz, (density,) = measure.read_wrdata(one(spec / "noise", corner) / "noise_16", 1)
         axes.loglog(f_hz, density * 1e9, color=COLOURS[corner], label=f"{corner}, code 16")
-    axes.set_xlabel("frequency, Hz")
-    axes.set_ylabel("output noise, nV/sqrt(Hz)")
-    axes.set_title(f"Differential output noise density, 1 kOhm source\n{label}", fontsize=8)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "noise.png")
-    plt.close(figure)
+    finish(figure, axes, "output noise, nV/sqrt(Hz)",
+           f"Differential output noise density, 1 kOhm source\n{label}", out / "noise.png")
 
 
 def scales(post_log):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from majlad.measure import differential_gain_db, read_wrdata
+from majlad.ngspice import SimulationError, run_deck
 
 CELLS = ("a1", "a2", "a3", "a4", "a5", "b", "c1", "c3", "c5", "gl")
 NODES = ("x1", "x2", "x3", "x4", "x5", "ys")
@@ -123,15 +124,10 @@ def simulate(folder, name, params, sources, control):
     deck.write_text(f"majlad model {name}\n{model_card(params)}\n{sources}\n"
                     "nfilter inp inn outp outn majlad_model\n"
                     f".control\npre_osdi majlad.osdi\n{control}\n.endc\n.end\n")
-    log = folder / f"{name}.log"
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                check=False)
-    text = log.read_text()
-    failed = [line for line in text.splitlines() if line.startswith("Error")]
-    if result.returncode != 0 or failed:
-        raise ModelError(f"{name}: ngspice failed ({failed[0] if failed else result.returncode}), see {log}")
-    return text
+    try:
+        return run_deck(deck)
+    except SimulationError as error:
+        raise ModelError(str(error)) from None
 
 
 def ac_response(folder, name, params):

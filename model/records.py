@@ -1,7 +1,7 @@
 """Records too long for CI, on the model: drift over supply and temperature, THD and IM3 against amplitude.
 
 Reads the folders that `make model-records` fills with model bench runs, writes doc/model_records.rst and
-the THD plot. Usage: records.py RUNS_FOLDER LABEL RST PNG
+the THD plot. Usage: records.py RUNS_FOLDER LABEL CODES_FROM RST PNG
 """
 import re
 import sys
@@ -73,7 +73,7 @@ def linearity(runs, work):
         params = read_params(folder)
         code = int(figures(folder)["code"])
         for mvpp in AMPLITUDES_MVPP:
-            peak = mvpp / 1000
+            peak = mvpp / 2000
             time_s, output = model.tone_response(work, f"thd_{process}_{mvpp}", params, [(1e5, peak)], 200e-6)
             thd = measure.thd_dbc(time_s, output, 1e5, 4)
             tones = [(frequency, peak / 2) for frequency in IM3_TONES_HZ]
@@ -93,7 +93,7 @@ def table(headers, rows):
     return "\n".join(lines + [rule])
 
 
-def write_rst(path, label, drift, lines):
+def write_rst(path, label, codes_from, drift, lines):
     drift_table = table(
         ["process", "temp (C)", "vdd (V)", "code", "scale, model", "scale, transistors", "agreement (%)",
          "drift, model (%)", "deviation, model (dB)"],
@@ -111,8 +111,8 @@ def write_rst(path, label, drift, lines):
 
 These records come from {label}. Each model bench run takes the model's parameters from block
 simulations at its own process, temperature and supply, with the code held at the one that the
-production trim picked for that process at 27 C and 1.8 V in the CI run, and prints the model's and the
-transistors' fitted scale there. The drift is the model's scale against its own at 27 C and 1.8 V.
+production trim picked for that process at 27 C and 1.8 V in {codes_from}, and prints the model's and
+the transistors' fitted scale there. The drift is the model's scale against its own at 27 C and 1.8 V.
 
 Response at the drift points
 ----------------------------
@@ -151,10 +151,10 @@ def write_plot(path, label, lines):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 6:
         print(__doc__, file=sys.stderr)
         return 2
-    runs, label, rst, png = Path(argv[1]), argv[2], Path(argv[3]), Path(argv[4])
+    runs, label, codes_from, rst, png = Path(argv[1]), argv[2], argv[3], Path(argv[4]), Path(argv[5])
     work = runs / "linearity"
     work.mkdir(parents=True, exist_ok=True)
     try:
@@ -163,7 +163,7 @@ def main(argv):
     except (ValueError, OSError, model.ModelError) as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 1
-    write_rst(rst, label, drift, lines)
+    write_rst(rst, label, codes_from, drift, lines)
     write_plot(png, label, lines)
     return 0
 
