@@ -330,10 +330,11 @@ def test_case_file(tmp_path, case):
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_simulated_readings_name_their_run_and_code(corner):
     first = (CASES / f"readings_{corner}.csv").read_text().splitlines()[0]
-    assert first.startswith(f"# trim bench readings, signoff sim at {corner} on commit ")
+    assert first.startswith("# trim bench readings at code 16, 27 C, 1.8 V, from signoff sim trim at "
+                            f"{corner} on commit ")
     listed = [case for case in CASE_TABLE if case["file"] == f"readings_{corner}.csv"]
     assert len(listed) == 1
-    assert f", code {listed[0]['code']}, 27 C, 1.8 V" in first
+    assert first.endswith(f", whose trim picked code {listed[0]['code']}")
 
 
 def test_confirm_of_another_shape_fails(tmp_path):
