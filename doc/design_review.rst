@@ -269,3 +269,51 @@ from 10 seeds at tt.
        CI run on commit 1727620).
      - ``signoff/integ3.toml`` (DRC, LVS, extraction, integ3 rows) and ``fscale_trimmed`` with integ3
        extracted
+
+Model, production trim, planted faults and datasheet
+----------------------------------------------------
+
+The model, the hardened production trim and the planted faults brought the cases below. Each names the
+run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - D1
+     - The production trim took readings whose scale fit ended at the edge of its search range as a part
+       to reject (exit 1): T(s) at 2.5 times the edge, a flat line and a first-order rolloff all gave code 0.
+     - serious
+     - A fit counts only two grid steps or more inside the range and with at most 0.25 dB rms residual.
+       Anything else is a reading error (exit 2) and writes no code. See the failure note on the edge fit.
+     - ``tests/cases/`` (simulated readings at tt, slow and fast, and the cases made from them)
+   * - D2
+     - The benches' own scale fits (``scale_and_deviation``, the trim DAC post script) would report an
+       edge fit as a figure.
+     - minor
+     - Both now fail on a fit at the edge of the range.
+     - ``tests/test_measure.py``
+   * - D3
+     - The model's bare cubic turns back beyond 1/sqrt(3 k3), 0.33 V at tt, and stalled the transient at
+       400 mVpp.
+     - minor
+     - Each cell is v_lin tanh(v / v_lin), with the same cubic term. See the failure note.
+     - ``tests/test_model.py``, ``make model-records`` (up to 600 mVpp)
+   * - D4
+     - a5 and gL read their own nodes, so the node admittance carries their Gm. Taking off the Gm measured on
+       a lone cell left -31 nS at x5 at slow, 125 C, 1.98 V, code 28.
+     - minor
+     - The remainder at x5 and ys may be negative, and only the whole admittance must have a positive real
+       part. See the failure note on self-reading cells.
+     - ``model`` bench at every drift point (``make model-records``)
+   * - D5
+     - The model row catches only large coefficient slips. a2 sized with k_a3 (17.6 % high) moves the
+       agreement to -3.0, -3.1 and -2.8 % at tt, slow and fast, just past the 2 % bound.
+     - minor
+     - Smaller slips are for the gmcell coefficient row, which is still open at 3.08 %.
+     - planted fault ``integ2_a2_wrong_k`` (``signoff run --only faults`` on commit af42e4b)
