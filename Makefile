@@ -65,6 +65,21 @@ PYTHON_EXE ?= python3
 doc/integ3-layout.png: build/layout/integ3.gds doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py $< $@ 800
 
+# the datasheet's gm_cell drawing, made by hand and committed (CI does not remake it); it needs xschem,
+# rsvg-convert (librsvg2-bin), ImageMagick's convert and the DejaVu Sans Condensed font. xschem's own SVG
+# export takes the sheet's area in schematic units, because without a display its full zoom leaves the
+# texts out, and the condensed font matches the widths xschem assumes for right-aligned text.
+GM_CELL_AREA := -60 -220 1170 1230
+doc/gm_cell-schematic.png: cells/gm_cell.sch cells/gm_cell.sym cells/xschemrc
+	@mkdir -p build/doc build/xschem-home/.xschem
+	rm -f build/doc/gm_cell-schematic.svg
+	HOME=$(CURDIR)/build/xschem-home xschem -q -x --rcfile cells/xschemrc \
+	  --tcl 'set dark_colorscheme 0; set svg_font_name {DejaVu Sans Condensed}' \
+	  --command 'xschem print svg $(CURDIR)/build/doc/gm_cell-schematic.svg 1000 1178 $(GM_CELL_AREA)' \
+	  cells/gm_cell.sch </dev/null >build/doc/gm_cell-schematic.log 2>&1
+	rsvg-convert -w 1000 -b white build/doc/gm_cell-schematic.svg -o build/doc/gm_cell-schematic.png
+	convert build/doc/gm_cell-schematic.png -strip -colors 64 PNG8:$@
+
 # the gm_cell sizes and capacitors come from the synthesis
 coefficients: build/python.stamp
 	$(PYTHON) -m majlad.synthesis --spice spice/coefficients.spice
