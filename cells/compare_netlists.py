@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Compare the cells' xschem netlists with a saved reference set.
 
-    build/venv/bin/python cells/compare_netlists.py REFERENCE_DIR [NETLIST_DIR] [CELL ...]
+    build/venv/bin/python cells/compare_netlists.py REFERENCE_DIR [--netlists DIR] [CELL ...]
 
 Every line of each netlist is compared after joining '+' continuation lines, in any order, except the
 sch_path comment, which names the schematic's folder. The exit status is 1 on any difference and 2 when a
@@ -57,7 +57,7 @@ def compare(reference_path, netlist_path, cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("reference", type=Path)
-    parser.add_argument("netlists", type=Path, nargs="?", default=Path("build/netlist"))
+    parser.add_argument("--netlists", type=Path, default=Path("build/netlist"))
     parser.add_argument("cells", nargs="*", default=CELLS)
     args = parser.parse_args(argv)
 

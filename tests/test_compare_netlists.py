@@ -25,7 +25,7 @@ def run(tmp_path, reference, netlist, cell="buffer"):
         (tmp_path / folder).mkdir(exist_ok=True)
         if text is not None:
             (tmp_path / folder / f"{cell}.spice").write_text(text)
-    return compare_netlists.main([str(tmp_path / "reference"), str(tmp_path / "netlist"), cell])
+    return compare_netlists.main([str(tmp_path / "reference"), "--netlists", str(tmp_path / "netlist"), cell])
 
 
 def test_same_lines_other_path_and_order_and_wrapping(tmp_path, capsys):
