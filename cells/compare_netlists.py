@@ -59,7 +59,7 @@ def main(argv=None):
     parser.add_argument("reference", type=Path)
     parser.add_argument("--netlists", type=Path, default=Path("build/netlist"))
     parser.add_argument("cells", nargs="*", default=CELLS)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
     status = 0
     for cell in args.cells:
