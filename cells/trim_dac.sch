@@ -4,280 +4,271 @@ K {}
 V {}
 S {}
 E {}
-T {fixed 92 LSB per branch} -40 -560 0 0 0.3 0.3 {}
-T {binary bits 1 2 4 8 16 LSB} 560 -560 0 0 0.3 0.3 {}
-T {A group of n units is one unit-size device with mult=n. The kit bins its models by drawn width,} 560 -520 0 0 0.2 0.2 {}
-T {so one device of n unit widths carries about a quarter less per unit than the unit itself. Its mismatch} 560 -500 0 0 0.2 0.2 {}
-T {term scales with 1/sqrt(W L mult), which gives the group the statistics of n separate units.} 560 -480 0 0 0.2 0.2 {}
-T {unit source W=5 L=20: W/L near 0.06 of the vbp unit gives 0.3 uA, and 100 um2 gives about 0.6 % sigma per unit} 560 -440 0 0 0.2 0.2 {}
-T {lvt unit cascodes W=1 L=1 leave the units about 0.3 V of Vsd} 560 -420 0 0 0.2 0.2 {}
-T {lvt switches, because the pins sit at 0.4..0.9 V} 560 -400 0 0 0.2 0.2 {}
-T {switch drive} 560 140 0 0 0.3 0.3 {}
-T {weak pulls (code 16 when the pins float)} 560 420 0 0 0.3 0.3 {}
-T {about 0.2 uA each, mirrored from vbp} -40 420 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -360 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -320 0 0 {name=p3 lab=vbp}
-C {ipin.sym} -300 -280 0 0 {name=p4 lab=vbpc}
-C {ipin.sym} -300 -240 0 0 {name=p5 lab=trim0}
-C {ipin.sym} -300 -200 0 0 {name=p6 lab=trim1}
-C {ipin.sym} -300 -160 0 0 {name=p7 lab=trim2}
-C {ipin.sym} -300 -120 0 0 {name=p8 lab=trim3}
-C {ipin.sym} -300 -80 0 0 {name=p9 lab=trim4}
-C {opin.sym} -300 -40 0 0 {name=p10 lab=iN}
-C {opin.sym} -300 0 0 0 {name=p11 lab=iD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MSN L=20 W=5 nf=1 mult=92 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=fixed_n}
-C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MCN L=1 W=1 nf=1 mult=92 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -180 0 0 {name=l5 lab=fixed_n}
-C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=vbpc}
-C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=iN}
-C {lab_pin.sym} 20 -150 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MSD L=20 W=5 nf=1 mult=92 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -330 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=vbp}
-C {lab_pin.sym} 320 -270 0 0 {name=l11 lab=fixed_d}
-C {lab_pin.sym} 320 -300 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=MCD L=1 W=1 nf=1 mult=92 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -180 0 0 {name=l13 lab=fixed_d}
-C {lab_pin.sym} 280 -150 0 0 {name=l14 lab=vbpc}
-C {lab_pin.sym} 320 -120 0 0 {name=l15 lab=iD}
-C {lab_pin.sym} 320 -150 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MS0 L=20 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 580 -300 0 0 {name=l18 lab=vbp}
-C {lab_pin.sym} 620 -270 0 0 {name=l19 lab=unit0}
-C {lab_pin.sym} 620 -300 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=MC0 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 0 {name=l21 lab=unit0}
-C {lab_pin.sym} 580 -150 0 0 {name=l22 lab=vbpc}
-C {lab_pin.sym} 620 -120 0 0 {name=l23 lab=bit0}
-C {lab_pin.sym} 620 -150 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MN0 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=bit0}
-C {lab_pin.sym} 580 0 0 0 {name=l26 lab=inv0}
-C {lab_pin.sym} 620 30 0 0 {name=l27 lab=iN}
-C {lab_pin.sym} 620 0 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MD0 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l29 lab=bit0}
-C {lab_pin.sym} 780 0 0 0 {name=l30 lab=buf0}
-C {lab_pin.sym} 820 30 0 0 {name=l31 lab=iD}
-C {lab_pin.sym} 820 0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MS1 L=20 W=5 nf=1 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -330 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 980 -300 0 0 {name=l34 lab=vbp}
-C {lab_pin.sym} 1020 -270 0 0 {name=l35 lab=unit1}
-C {lab_pin.sym} 1020 -300 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=MC1 L=1 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -180 0 0 {name=l37 lab=unit1}
-C {lab_pin.sym} 980 -150 0 0 {name=l38 lab=vbpc}
-C {lab_pin.sym} 1020 -120 0 0 {name=l39 lab=bit1}
-C {lab_pin.sym} 1020 -150 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=bit1}
-C {lab_pin.sym} 980 0 0 0 {name=l42 lab=inv1}
-C {lab_pin.sym} 1020 30 0 0 {name=l43 lab=iN}
-C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MD1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=bit1}
-C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=buf1}
-C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=iD}
-C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MS2 L=20 W=5 nf=1 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -330 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 1380 -300 0 0 {name=l50 lab=vbp}
-C {lab_pin.sym} 1420 -270 0 0 {name=l51 lab=unit2}
-C {lab_pin.sym} 1420 -300 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -150 0 0 {name=MC2 L=1 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 -180 0 0 {name=l53 lab=unit2}
-C {lab_pin.sym} 1380 -150 0 0 {name=l54 lab=vbpc}
-C {lab_pin.sym} 1420 -120 0 0 {name=l55 lab=bit2}
-C {lab_pin.sym} 1420 -150 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l57 lab=bit2}
-C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=inv2}
-C {lab_pin.sym} 1420 30 0 0 {name=l59 lab=iN}
-C {lab_pin.sym} 1420 0 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MD2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l61 lab=bit2}
-C {lab_pin.sym} 1580 0 0 0 {name=l62 lab=buf2}
-C {lab_pin.sym} 1620 30 0 0 {name=l63 lab=iD}
-C {lab_pin.sym} 1620 0 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MS3 L=20 W=5 nf=1 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -330 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 1780 -300 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 1820 -270 0 0 {name=l67 lab=unit3}
-C {lab_pin.sym} 1820 -300 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -150 0 0 {name=MC3 L=1 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -180 0 0 {name=l69 lab=unit3}
-C {lab_pin.sym} 1780 -150 0 0 {name=l70 lab=vbpc}
-C {lab_pin.sym} 1820 -120 0 0 {name=l71 lab=bit3}
-C {lab_pin.sym} 1820 -150 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MN3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l73 lab=bit3}
-C {lab_pin.sym} 1780 0 0 0 {name=l74 lab=inv3}
-C {lab_pin.sym} 1820 30 0 0 {name=l75 lab=iN}
-C {lab_pin.sym} 1820 0 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MD3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l77 lab=bit3}
-C {lab_pin.sym} 1980 0 0 0 {name=l78 lab=buf3}
-C {lab_pin.sym} 2020 30 0 0 {name=l79 lab=iD}
-C {lab_pin.sym} 2020 0 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=MS4 L=20 W=5 nf=1 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 -330 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 2180 -300 0 0 {name=l82 lab=vbp}
-C {lab_pin.sym} 2220 -270 0 0 {name=l83 lab=unit4}
-C {lab_pin.sym} 2220 -300 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -150 0 0 {name=MC4 L=1 W=1 nf=1 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 -180 0 0 {name=l85 lab=unit4}
-C {lab_pin.sym} 2180 -150 0 0 {name=l86 lab=vbpc}
-C {lab_pin.sym} 2220 -120 0 0 {name=l87 lab=bit4}
-C {lab_pin.sym} 2220 -150 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=MN4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 0 {name=l89 lab=bit4}
-C {lab_pin.sym} 2180 0 0 0 {name=l90 lab=inv4}
-C {lab_pin.sym} 2220 30 0 0 {name=l91 lab=iN}
-C {lab_pin.sym} 2220 0 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MD4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l93 lab=bit4}
-C {lab_pin.sym} 2380 0 0 0 {name=l94 lab=buf4}
-C {lab_pin.sym} 2420 30 0 0 {name=l95 lab=iD}
-C {lab_pin.sym} 2420 0 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 580 200 0 0 {name=l98 lab=trim0}
-C {lab_pin.sym} 620 230 0 0 {name=l99 lab=inv0}
-C {lab_pin.sym} 620 200 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MIN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 290 0 0 {name=l101 lab=inv0}
-C {lab_pin.sym} 580 320 0 0 {name=l102 lab=trim0}
-C {lab_pin.sym} 620 350 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 620 320 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MBP0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 780 200 0 0 {name=l106 lab=inv0}
-C {lab_pin.sym} 820 230 0 0 {name=l107 lab=buf0}
-C {lab_pin.sym} 820 200 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 320 0 0 {name=MBN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 290 0 0 {name=l109 lab=buf0}
-C {lab_pin.sym} 780 320 0 0 {name=l110 lab=inv0}
-C {lab_pin.sym} 820 350 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 820 320 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MIP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 980 200 0 0 {name=l114 lab=trim1}
-C {lab_pin.sym} 1020 230 0 0 {name=l115 lab=inv1}
-C {lab_pin.sym} 1020 200 0 0 {name=l116 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 290 0 0 {name=l117 lab=inv1}
-C {lab_pin.sym} 980 320 0 0 {name=l118 lab=trim1}
-C {lab_pin.sym} 1020 350 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1020 320 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MBP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l121 lab=VDD}
-C {lab_pin.sym} 1180 200 0 0 {name=l122 lab=inv1}
-C {lab_pin.sym} 1220 230 0 0 {name=l123 lab=buf1}
-C {lab_pin.sym} 1220 200 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=MBN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 0 {name=l125 lab=buf1}
-C {lab_pin.sym} 1180 320 0 0 {name=l126 lab=inv1}
-C {lab_pin.sym} 1220 350 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 1220 320 0 0 {name=l128 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 0 {name=l129 lab=VDD}
-C {lab_pin.sym} 1380 200 0 0 {name=l130 lab=trim2}
-C {lab_pin.sym} 1420 230 0 0 {name=l131 lab=inv2}
-C {lab_pin.sym} 1420 200 0 0 {name=l132 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 290 0 0 {name=l133 lab=inv2}
-C {lab_pin.sym} 1380 320 0 0 {name=l134 lab=trim2}
-C {lab_pin.sym} 1420 350 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 1420 320 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MBP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l137 lab=VDD}
-C {lab_pin.sym} 1580 200 0 0 {name=l138 lab=inv2}
-C {lab_pin.sym} 1620 230 0 0 {name=l139 lab=buf2}
-C {lab_pin.sym} 1620 200 0 0 {name=l140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MBN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 290 0 0 {name=l141 lab=buf2}
-C {lab_pin.sym} 1580 320 0 0 {name=l142 lab=inv2}
-C {lab_pin.sym} 1620 350 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 1620 320 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MIP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l145 lab=VDD}
-C {lab_pin.sym} 1780 200 0 0 {name=l146 lab=trim3}
-C {lab_pin.sym} 1820 230 0 0 {name=l147 lab=inv3}
-C {lab_pin.sym} 1820 200 0 0 {name=l148 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MIN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 290 0 0 {name=l149 lab=inv3}
-C {lab_pin.sym} 1780 320 0 0 {name=l150 lab=trim3}
-C {lab_pin.sym} 1820 350 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 1820 320 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MBP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 0 {name=l153 lab=VDD}
-C {lab_pin.sym} 1980 200 0 0 {name=l154 lab=inv3}
-C {lab_pin.sym} 2020 230 0 0 {name=l155 lab=buf3}
-C {lab_pin.sym} 2020 200 0 0 {name=l156 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 320 0 0 {name=MBN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 290 0 0 {name=l157 lab=buf3}
-C {lab_pin.sym} 1980 320 0 0 {name=l158 lab=inv3}
-C {lab_pin.sym} 2020 350 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 2020 320 0 0 {name=l160 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=MIP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 2180 200 0 0 {name=l162 lab=trim4}
-C {lab_pin.sym} 2220 230 0 0 {name=l163 lab=inv4}
-C {lab_pin.sym} 2220 200 0 0 {name=l164 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 320 0 0 {name=MIN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 290 0 0 {name=l165 lab=inv4}
-C {lab_pin.sym} 2180 320 0 0 {name=l166 lab=trim4}
-C {lab_pin.sym} 2220 350 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 2220 320 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MBP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 0 {name=l169 lab=VDD}
-C {lab_pin.sym} 2380 200 0 0 {name=l170 lab=inv4}
-C {lab_pin.sym} 2420 230 0 0 {name=l171 lab=buf4}
-C {lab_pin.sym} 2420 200 0 0 {name=l172 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 320 0 0 {name=MBN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 290 0 0 {name=l173 lab=buf4}
-C {lab_pin.sym} 2380 320 0 0 {name=l174 lab=inv4}
-C {lab_pin.sym} 2420 350 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 2420 320 0 0 {name=l176 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPB L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l177 lab=VDD}
-C {lab_pin.sym} -20 480 0 0 {name=l178 lab=vbp}
-C {lab_pin.sym} 20 510 0 0 {name=l179 lab=pulldown}
-C {lab_pin.sym} 20 480 0 0 {name=l180 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MPD L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l181 lab=pulldown}
-C {lab_pin.sym} -20 600 0 0 {name=l182 lab=pulldown}
-C {lab_pin.sym} 20 630 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MP0 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l185 lab=trim0}
-C {lab_pin.sym} 580 600 0 0 {name=l186 lab=pulldown}
-C {lab_pin.sym} 620 630 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 620 600 0 0 {name=l188 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MP1 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l189 lab=trim1}
-C {lab_pin.sym} 980 600 0 0 {name=l190 lab=pulldown}
-C {lab_pin.sym} 1020 630 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 1020 600 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MP2 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 0 {name=l193 lab=trim2}
-C {lab_pin.sym} 1380 600 0 0 {name=l194 lab=pulldown}
-C {lab_pin.sym} 1420 630 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 1420 600 0 0 {name=l196 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MP3 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l197 lab=trim3}
-C {lab_pin.sym} 1780 600 0 0 {name=l198 lab=pulldown}
-C {lab_pin.sym} 1820 630 0 0 {name=l199 lab=VSS}
-C {lab_pin.sym} 1820 600 0 0 {name=l200 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 480 0 0 {name=MP4 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 450 0 0 {name=l201 lab=VDD}
-C {lab_pin.sym} 2180 480 0 0 {name=l202 lab=vbp}
-C {lab_pin.sym} 2220 510 0 0 {name=l203 lab=trim4}
-C {lab_pin.sym} 2220 480 0 0 {name=l204 lab=VDD}
+T {fixed 92 LSB per branch} 160 -150 0 0 0.3 0.3 {}
+T {binary bits 1 2 4 8 16 LSB} 640 -150 0 0 0.3 0.3 {}
+T {A group of n units is one unit-size device with mult=n. The kit bins its models by drawn width,
+so one device of n unit widths carries about a quarter less per unit than the unit itself. Its mismatch
+term scales with 1/sqrt(W L mult), which gives the group the statistics of n separate units.} 640 -115 0 0 0.2 0.2 {}
+T {switch drive} 640 460 0 0 0.3 0.3 {}
+T {weak pulls (code 16 when the pins float)} 20 440 0 0 0.3 0.3 {}
+C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 1180 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 100 0 0 {name=p3 lab=vbp}
+C {ipin.sym} 0 230 0 0 {name=p4 lab=vbpc}
+C {ipin.sym} 0 515 0 0 {name=p5 lab=trim0}
+C {ipin.sym} 0 635 0 0 {name=p6 lab=trim1}
+C {ipin.sym} 0 755 0 0 {name=p7 lab=trim2}
+C {ipin.sym} 0 875 0 0 {name=p8 lab=trim3}
+C {ipin.sym} 0 1125 0 0 {name=p9 lab=trim4}
+C {opin.sym} 2340 430 0 0 {name=p10 lab=iN}
+C {opin.sym} 2340 470 0 0 {name=p11 lab=iD}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 100 0 0 {name=MSN L=20 W=5 nf=1 mult=92 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 230 0 0 {name=MCN L=1 W=1 nf=1 mult=92 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 440 100 0 0 {name=MSD L=20 W=5 nf=1 mult=92 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 440 230 0 0 {name=MCD L=1 W=1 nf=1 mult=92 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 100 0 0 {name=MS0 L=20 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+T {unit source W=5 L=20: W/L near 0.06 of the vbp unit gives 0.3 uA,
+and 100 um2 gives about 0.6 % sigma per unit} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 680 230 0 0 {name=MC0 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+T {lvt unit cascodes W=1 L=1 leave the units about 0.3 V of Vsd} 1180 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 680 380 0 0 {name=MN0 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+T {lvt switches, because the pins sit at 0.4..0.9 V} 1180 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 820 380 0 0 {name=MD0 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 100 0 0 {name=MS1 L=20 W=5 nf=1 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 230 0 0 {name=MC1 L=1 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 380 0 0 {name=MN1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1140 380 0 0 {name=MD1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1320 100 0 0 {name=MS2 L=20 W=5 nf=1 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1320 230 0 0 {name=MC2 L=1 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1320 380 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1460 380 0 0 {name=MD2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 100 0 0 {name=MS3 L=20 W=5 nf=1 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1640 230 0 0 {name=MC3 L=1 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1640 380 0 0 {name=MN3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1780 380 0 0 {name=MD3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 1960 100 0 0 {name=MS4 L=20 W=5 nf=1 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1960 230 0 0 {name=MC4 L=1 W=1 nf=1 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1960 380 0 0 {name=MN4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2100 380 0 0 {name=MD4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 600 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 680 740 0 0 {name=MIN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 820 600 0 0 {name=MBP0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 820 740 0 0 {name=MBN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 600 0 0 {name=MIP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 740 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1140 600 0 0 {name=MBP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1140 740 0 0 {name=MBN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1320 600 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1320 740 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1460 600 0 0 {name=MBP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1460 740 0 0 {name=MBN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 600 0 0 {name=MIP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1640 740 0 0 {name=MIN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1780 600 0 0 {name=MBP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1780 740 0 0 {name=MBN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1960 600 0 0 {name=MIP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 1960 740 0 0 {name=MIN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 600 0 0 {name=MBP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 740 0 0 {name=MBN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 480 640 0 0 {name=MPB L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+T {about 0.2 uA each, mirrored from vbp} 20 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 800 0 0 {name=MPD L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 560 0 1 {name=MP0 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 680 0 1 {name=MP1 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 800 0 1 {name=MP2 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 920 0 1 {name=MP3 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 1080 0 1 {name=MP4 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+N 0 100 180 100 {lab=vbp}
+N 0 230 180 230 {lab=vbpc}
+N 220 70 220 0 {lab=VDD}
+N 220 130 220 200 {lab=fixed_n}
+N 220 260 220 290 {lab=iN}
+N 460 70 460 0 {lab=VDD}
+N 460 130 460 200 {lab=fixed_d}
+N 460 260 460 290 {lab=iD}
+N 700 70 700 0 {lab=VDD}
+N 700 130 700 200 {lab=unit0}
+N 700 260 700 350 {lab=bit0}
+N 700 315 840 315 {lab=bit0}
+N 840 315 840 350 {lab=bit0}
+N 800 380 800 430 {lab=buf0}
+N 700 410 700 430 {lab=iN}
+N 840 410 840 430 {lab=iD}
+N 1020 70 1020 0 {lab=VDD}
+N 1020 130 1020 200 {lab=unit1}
+N 1020 260 1020 350 {lab=bit1}
+N 1020 315 1160 315 {lab=bit1}
+N 1160 315 1160 350 {lab=bit1}
+N 1120 380 1120 430 {lab=buf1}
+N 1020 410 1020 430 {lab=iN}
+N 1160 410 1160 430 {lab=iD}
+N 1340 70 1340 0 {lab=VDD}
+N 1340 130 1340 200 {lab=unit2}
+N 1340 260 1340 350 {lab=bit2}
+N 1340 315 1480 315 {lab=bit2}
+N 1480 315 1480 350 {lab=bit2}
+N 1440 380 1440 430 {lab=buf2}
+N 1340 410 1340 430 {lab=iN}
+N 1480 410 1480 430 {lab=iD}
+N 1660 70 1660 0 {lab=VDD}
+N 1660 130 1660 200 {lab=unit3}
+N 1660 260 1660 350 {lab=bit3}
+N 1660 315 1800 315 {lab=bit3}
+N 1800 315 1800 350 {lab=bit3}
+N 1760 380 1760 430 {lab=buf3}
+N 1660 410 1660 430 {lab=iN}
+N 1800 410 1800 430 {lab=iD}
+N 1980 70 1980 0 {lab=VDD}
+N 1980 130 1980 200 {lab=unit4}
+N 1980 260 1980 350 {lab=bit4}
+N 1980 315 2120 315 {lab=bit4}
+N 2120 315 2120 350 {lab=bit4}
+N 2080 380 2080 430 {lab=buf4}
+N 1980 410 1980 430 {lab=iN}
+N 2120 410 2120 430 {lab=iD}
+N 620 520 2260 520 {lab=VDD}
+N 2260 0 2260 520 {lab=VDD}
+N 0 0 2260 0 {lab=VDD}
+N 700 570 700 520 {lab=VDD}
+N 700 770 700 1180 {lab=VSS}
+N 660 600 660 740 {lab=x}
+N 840 570 840 520 {lab=VDD}
+N 840 770 840 1180 {lab=VSS}
+N 800 600 800 740 {lab=x}
+N 700 630 700 710 {lab=inv0}
+N 700 670 800 670 {lab=inv0}
+N 840 630 840 710 {lab=buf0}
+N 1020 570 1020 520 {lab=VDD}
+N 1020 770 1020 1180 {lab=VSS}
+N 980 600 980 740 {lab=x}
+N 1160 570 1160 520 {lab=VDD}
+N 1160 770 1160 1180 {lab=VSS}
+N 1120 600 1120 740 {lab=x}
+N 1020 630 1020 710 {lab=inv1}
+N 1020 670 1120 670 {lab=inv1}
+N 1160 630 1160 710 {lab=buf1}
+N 1340 570 1340 520 {lab=VDD}
+N 1340 770 1340 1180 {lab=VSS}
+N 1300 600 1300 740 {lab=x}
+N 1480 570 1480 520 {lab=VDD}
+N 1480 770 1480 1180 {lab=VSS}
+N 1440 600 1440 740 {lab=x}
+N 1340 630 1340 710 {lab=inv2}
+N 1340 670 1440 670 {lab=inv2}
+N 1480 630 1480 710 {lab=buf2}
+N 1660 570 1660 520 {lab=VDD}
+N 1660 770 1660 1180 {lab=VSS}
+N 1620 600 1620 740 {lab=x}
+N 1800 570 1800 520 {lab=VDD}
+N 1800 770 1800 1180 {lab=VSS}
+N 1760 600 1760 740 {lab=x}
+N 1660 630 1660 710 {lab=inv3}
+N 1660 670 1760 670 {lab=inv3}
+N 1800 630 1800 710 {lab=buf3}
+N 1980 570 1980 520 {lab=VDD}
+N 1980 770 1980 1180 {lab=VSS}
+N 1940 600 1940 740 {lab=x}
+N 2120 570 2120 520 {lab=VDD}
+N 2120 770 2120 1180 {lab=VSS}
+N 2080 600 2080 740 {lab=x}
+N 1980 630 1980 710 {lab=inv4}
+N 1980 670 2080 670 {lab=inv4}
+N 2120 630 2120 710 {lab=buf4}
+N 0 515 300 515 {lab=trim0}
+N 300 515 300 530 {lab=trim0}
+N 300 590 300 605 {lab=VSS}
+N 300 605 260 605 {lab=VSS}
+N 0 635 300 635 {lab=trim1}
+N 300 635 300 650 {lab=trim1}
+N 300 710 300 725 {lab=VSS}
+N 300 725 260 725 {lab=VSS}
+N 0 755 300 755 {lab=trim2}
+N 300 755 300 770 {lab=trim2}
+N 300 830 300 845 {lab=VSS}
+N 300 845 260 845 {lab=VSS}
+N 0 875 300 875 {lab=trim3}
+N 300 875 300 890 {lab=trim3}
+N 300 950 300 965 {lab=VSS}
+N 300 965 260 965 {lab=VSS}
+N 340 560 340 920 {lab=pulldown}
+N 500 610 500 590 {lab=VDD}
+N 500 670 500 770 {lab=pulldown}
+N 460 800 460 740 {lab=pulldown}
+N 460 740 500 740 {lab=pulldown}
+N 340 800 460 800 {lab=pulldown}
+N 500 830 500 1180 {lab=VSS}
+N 0 1125 300 1125 {lab=trim4}
+N 300 1125 300 1110 {lab=trim4}
+N 300 1050 300 1035 {lab=VDD}
+N 300 1035 260 1035 {lab=VDD}
+N 0 1180 2120 1180 {lab=VSS}
+C {lab_pin.sym} 420 100 0 0 {name=l1 lab=vbp}
+C {lab_pin.sym} 420 230 0 0 {name=l2 lab=vbpc}
+C {lab_pin.sym} 220 165 0 1 {name=l3 lab=fixed_n}
+C {lab_pin.sym} 220 290 0 1 {name=l4 lab=iN}
+C {lab_pin.sym} 460 165 0 1 {name=l5 lab=fixed_d}
+C {lab_pin.sym} 460 290 0 1 {name=l6 lab=iD}
+C {lab_pin.sym} 660 100 0 0 {name=l7 lab=vbp}
+C {lab_pin.sym} 660 230 0 0 {name=l8 lab=vbpc}
+C {lab_pin.sym} 700 165 0 1 {name=l9 lab=unit0}
+C {lab_pin.sym} 700 285 0 1 {name=l10 lab=bit0}
+C {lab_pin.sym} 660 380 0 0 {name=l11 lab=inv0}
+C {lab_pin.sym} 800 430 0 0 {name=l12 lab=buf0}
+C {lab_pin.sym} 700 430 0 1 {name=l13 lab=iN}
+C {lab_pin.sym} 840 430 0 1 {name=l14 lab=iD}
+C {lab_pin.sym} 980 100 0 0 {name=l15 lab=vbp}
+C {lab_pin.sym} 980 230 0 0 {name=l16 lab=vbpc}
+C {lab_pin.sym} 1020 165 0 1 {name=l17 lab=unit1}
+C {lab_pin.sym} 1020 285 0 1 {name=l18 lab=bit1}
+C {lab_pin.sym} 980 380 0 0 {name=l19 lab=inv1}
+C {lab_pin.sym} 1120 430 0 0 {name=l20 lab=buf1}
+C {lab_pin.sym} 1020 430 0 1 {name=l21 lab=iN}
+C {lab_pin.sym} 1160 430 0 1 {name=l22 lab=iD}
+C {lab_pin.sym} 1300 100 0 0 {name=l23 lab=vbp}
+C {lab_pin.sym} 1300 230 0 0 {name=l24 lab=vbpc}
+C {lab_pin.sym} 1340 165 0 1 {name=l25 lab=unit2}
+C {lab_pin.sym} 1340 285 0 1 {name=l26 lab=bit2}
+C {lab_pin.sym} 1300 380 0 0 {name=l27 lab=inv2}
+C {lab_pin.sym} 1440 430 0 0 {name=l28 lab=buf2}
+C {lab_pin.sym} 1340 430 0 1 {name=l29 lab=iN}
+C {lab_pin.sym} 1480 430 0 1 {name=l30 lab=iD}
+C {lab_pin.sym} 1620 100 0 0 {name=l31 lab=vbp}
+C {lab_pin.sym} 1620 230 0 0 {name=l32 lab=vbpc}
+C {lab_pin.sym} 1660 165 0 1 {name=l33 lab=unit3}
+C {lab_pin.sym} 1660 285 0 1 {name=l34 lab=bit3}
+C {lab_pin.sym} 1620 380 0 0 {name=l35 lab=inv3}
+C {lab_pin.sym} 1760 430 0 0 {name=l36 lab=buf3}
+C {lab_pin.sym} 1660 430 0 1 {name=l37 lab=iN}
+C {lab_pin.sym} 1800 430 0 1 {name=l38 lab=iD}
+C {lab_pin.sym} 1940 100 0 0 {name=l39 lab=vbp}
+C {lab_pin.sym} 1940 230 0 0 {name=l40 lab=vbpc}
+C {lab_pin.sym} 1980 165 0 1 {name=l41 lab=unit4}
+C {lab_pin.sym} 1980 285 0 1 {name=l42 lab=bit4}
+C {lab_pin.sym} 1940 380 0 0 {name=l43 lab=inv4}
+C {lab_pin.sym} 2080 430 0 0 {name=l44 lab=buf4}
+C {lab_pin.sym} 1980 430 0 1 {name=l45 lab=iN}
+C {lab_pin.sym} 2120 430 0 1 {name=l46 lab=iD}
+C {lab_pin.sym} 660 670 0 0 {name=l47 lab=trim0}
+C {lab_wire.sym} 750 670 0 0 {name=l48 lab=inv0}
+C {lab_pin.sym} 840 670 0 1 {name=l49 lab=buf0}
+C {lab_pin.sym} 980 670 0 0 {name=l50 lab=trim1}
+C {lab_wire.sym} 1070 670 0 0 {name=l51 lab=inv1}
+C {lab_pin.sym} 1160 670 0 1 {name=l52 lab=buf1}
+C {lab_pin.sym} 1300 670 0 0 {name=l53 lab=trim2}
+C {lab_wire.sym} 1390 670 0 0 {name=l54 lab=inv2}
+C {lab_pin.sym} 1480 670 0 1 {name=l55 lab=buf2}
+C {lab_pin.sym} 1620 670 0 0 {name=l56 lab=trim3}
+C {lab_wire.sym} 1710 670 0 0 {name=l57 lab=inv3}
+C {lab_pin.sym} 1800 670 0 1 {name=l58 lab=buf3}
+C {lab_pin.sym} 1940 670 0 0 {name=l59 lab=trim4}
+C {lab_wire.sym} 2030 670 0 0 {name=l60 lab=inv4}
+C {lab_pin.sym} 2120 670 0 1 {name=l61 lab=buf4}
+C {lab_pin.sym} 260 605 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 260 725 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 260 845 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 260 965 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 460 640 0 0 {name=l66 lab=vbp}
+C {lab_pin.sym} 500 590 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 500 705 0 1 {name=l68 lab=pulldown}
+C {lab_pin.sym} 340 1080 0 1 {name=l69 lab=vbp}
+C {lab_pin.sym} 260 1035 0 0 {name=l70 lab=VDD}
