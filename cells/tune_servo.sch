@@ -7,319 +7,420 @@ E {}
 T {Gm_u servo. R_ref carries I_D/10 and puts V_R near 80 mV across a replica of four k = 1 cells;
 the error amplifier moves vtune until the replica's current equals I_N/2.5, so Gm_u = (I_N/I_D)/R_ref.
 The vcn and vcc stacks copy the cell's input and steering devices, so the cell's inner nodes keep
-their headroom as the thresholds move.} -40 -500 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -340 0 0 {name=p3 lab=vcm}
-C {ipin.sym} -300 -310 0 0 {name=p4 lab=vbn}
-C {ipin.sym} -300 -280 0 0 {name=p5 lab=iN}
-C {ipin.sym} -300 -250 0 0 {name=p6 lab=iD}
-C {opin.sym} -300 -220 0 0 {name=p7 lab=vtune}
-C {ipin.sym} -300 -190 0 0 {name=p8 lab=vloop}
-C {opin.sym} -300 -160 0 0 {name=p9 lab=rfb}
-C {ipin.sym} -300 -130 0 0 {name=p10 lab=rlg}
-C {opin.sym} -300 -100 0 0 {name=p11 lab=vcn}
-C {opin.sym} -300 -70 0 0 {name=p12 lab=vcc}
-C {opin.sym} -300 -40 0 0 {name=p13 lab=vcp}
-T {DAC inputs} 80 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MdN W=52 L=8 nf=5 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {I_N diode, 32 uA at code 16; fingers match the 2/5 copies, L=8 for matching} 130 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=iN}
-C {lab_pin.sym} 80 0 0 0 {name=l2 lab=iN}
-C {lab_pin.sym} 120 0 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 120 30 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MdD W=52 L=8 nf=10 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {I_D diode, ten fingers of the I_D/10 copies} 330 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=iD}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=iD}
-C {lab_pin.sym} 320 0 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 30 0 0 {name=l8 lab=VSS}
-T {V_R: I_D/10 in at rinp, out at rinn, through the two R_ref halves; long mirrors, because their mismatch moves Gm_u like a trim error} 480 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MsD1 W=5.2 L=8 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {I_D/10 sink} 530 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=rinn}
-C {lab_pin.sym} 480 0 0 0 {name=l10 lab=iD}
-C {lab_pin.sym} 520 0 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 520 30 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MsD2 W=5.2 L=8 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=pd1}
-C {lab_pin.sym} 680 0 0 0 {name=l14 lab=iD}
-C {lab_pin.sym} 720 0 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 720 30 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MpD1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 880 0 0 0 {name=l18 lab=pd1}
-C {lab_pin.sym} 920 0 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 920 30 0 0 {name=l20 lab=pd1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MpD2 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {I_D/10 source} 1130 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 -30 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 1080 0 0 0 {name=l22 lab=pd1}
-C {lab_pin.sym} 1120 0 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 1120 30 0 0 {name=l24 lab=rinp}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=Rr1 W=2 L=75 model=res_high_po spiceprefix=X mult=1}
-T {R_ref half, 12.4 k, as wide as Rs so both track} 1320 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1300 -30 0 0 {name=l25 lab=rinp}
-C {lab_pin.sym} 1300 30 0 0 {name=l26 lab=rc}
-C {lab_pin.sym} 1280 0 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=Rr2 W=2 L=75 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l28 lab=rc}
-C {lab_pin.sym} 1500 30 0 0 {name=l29 lab=rinn}
-C {lab_pin.sym} 1480 0 0 0 {name=l30 lab=VSS}
-T {vcm follower for the R_ref midpoint: it carries only the source-sink mismatch, so vcm stays gates only} 80 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MF1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 170 0 0 {name=l31 lab=pf1}
-C {lab_pin.sym} 80 200 0 0 {name=l32 lab=vcm}
-C {lab_pin.sym} 120 200 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 120 230 0 0 {name=l34 lab=sf}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=MF2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=l35 lab=rc}
-C {lab_pin.sym} 280 200 0 0 {name=l36 lab=rc}
-C {lab_pin.sym} 320 200 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 320 230 0 0 {name=l38 lab=sf}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MFT W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=l39 lab=sf}
-C {lab_pin.sym} 480 200 0 0 {name=l40 lab=vbn}
-C {lab_pin.sym} 520 200 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 520 230 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MFP1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 170 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 680 200 0 0 {name=l44 lab=pf1}
-C {lab_pin.sym} 720 200 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 720 230 0 0 {name=l46 lab=pf1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MFP2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 170 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 880 200 0 0 {name=l48 lab=pf1}
-C {lab_pin.sym} 920 200 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 920 230 0 0 {name=l50 lab=rc}
-T {I_N/2.5 taken from rop and given to ron, so it only moves the difference} 80 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MsN1 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 370 0 0 {name=l51 lab=rop}
-C {lab_pin.sym} 80 400 0 0 {name=l52 lab=iN}
-C {lab_pin.sym} 120 400 0 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 120 430 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MsN2 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l55 lab=pn1}
-C {lab_pin.sym} 280 400 0 0 {name=l56 lab=iN}
-C {lab_pin.sym} 320 400 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 320 430 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MpN1 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 370 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 480 400 0 0 {name=l60 lab=pn1}
-C {lab_pin.sym} 520 400 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 520 430 0 0 {name=l62 lab=pn1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MpN2 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 370 0 0 {name=l63 lab=VDD}
-C {lab_pin.sym} 680 400 0 0 {name=l64 lab=pn1}
-C {lab_pin.sym} 720 400 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 720 430 0 0 {name=l66 lab=ron}
-T {replica: four k = 1 cells, their own cmfb, and R_L to turn the current error into a voltage} 80 520 0 0 0.3 0.3 {}
-C {gm_cell.sym} 200 700 0 0 {name=xr1 k=1 rsk=1}
-C {lab_pin.sym} 200 620 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 200 780 0 0 {name=l68 lab=VSS}
-C {lab_pin.sym} 140 660 0 0 {name=l69 lab=rinp}
-C {lab_pin.sym} 140 680 0 0 {name=l70 lab=rinn}
-C {lab_pin.sym} 260 660 0 0 {name=l71 lab=rop}
-C {lab_pin.sym} 260 680 0 0 {name=l72 lab=ron}
-C {lab_pin.sym} 140 720 0 0 {name=l73 lab=vbn}
-C {lab_pin.sym} 140 740 0 0 {name=l74 lab=vcn}
-C {lab_pin.sym} 140 760 0 0 {name=l75 lab=vcc}
-C {lab_pin.sym} 260 720 0 0 {name=l76 lab=vloop}
-C {lab_pin.sym} 260 740 0 0 {name=l77 lab=vcp}
-C {lab_pin.sym} 260 760 0 0 {name=l78 lab=rlg}
-C {gm_cell.sym} 500 700 0 0 {name=xr2 k=1 rsk=1}
-C {lab_pin.sym} 500 620 0 0 {name=l79 lab=VDD}
-C {lab_pin.sym} 500 780 0 0 {name=l80 lab=VSS}
-C {lab_pin.sym} 440 660 0 0 {name=l81 lab=rinp}
-C {lab_pin.sym} 440 680 0 0 {name=l82 lab=rinn}
-C {lab_pin.sym} 560 660 0 0 {name=l83 lab=rop}
-C {lab_pin.sym} 560 680 0 0 {name=l84 lab=ron}
-C {lab_pin.sym} 440 720 0 0 {name=l85 lab=vbn}
-C {lab_pin.sym} 440 740 0 0 {name=l86 lab=vcn}
-C {lab_pin.sym} 440 760 0 0 {name=l87 lab=vcc}
-C {lab_pin.sym} 560 720 0 0 {name=l88 lab=vloop}
-C {lab_pin.sym} 560 740 0 0 {name=l89 lab=vcp}
-C {lab_pin.sym} 560 760 0 0 {name=l90 lab=rlg}
-C {gm_cell.sym} 800 700 0 0 {name=xr3 k=1 rsk=1}
-C {lab_pin.sym} 800 620 0 0 {name=l91 lab=VDD}
-C {lab_pin.sym} 800 780 0 0 {name=l92 lab=VSS}
-C {lab_pin.sym} 740 660 0 0 {name=l93 lab=rinp}
-C {lab_pin.sym} 740 680 0 0 {name=l94 lab=rinn}
-C {lab_pin.sym} 860 660 0 0 {name=l95 lab=rop}
-C {lab_pin.sym} 860 680 0 0 {name=l96 lab=ron}
-C {lab_pin.sym} 740 720 0 0 {name=l97 lab=vbn}
-C {lab_pin.sym} 740 740 0 0 {name=l98 lab=vcn}
-C {lab_pin.sym} 740 760 0 0 {name=l99 lab=vcc}
-C {lab_pin.sym} 860 720 0 0 {name=l100 lab=vloop}
-C {lab_pin.sym} 860 740 0 0 {name=l101 lab=vcp}
-C {lab_pin.sym} 860 760 0 0 {name=l102 lab=rlg}
-C {gm_cell.sym} 1100 700 0 0 {name=xr4 k=1 rsk=1}
-C {lab_pin.sym} 1100 620 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 1100 780 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 1040 660 0 0 {name=l105 lab=rinp}
-C {lab_pin.sym} 1040 680 0 0 {name=l106 lab=rinn}
-C {lab_pin.sym} 1160 660 0 0 {name=l107 lab=rop}
-C {lab_pin.sym} 1160 680 0 0 {name=l108 lab=ron}
-C {lab_pin.sym} 1040 720 0 0 {name=l109 lab=vbn}
-C {lab_pin.sym} 1040 740 0 0 {name=l110 lab=vcn}
-C {lab_pin.sym} 1040 760 0 0 {name=l111 lab=vcc}
-C {lab_pin.sym} 1160 720 0 0 {name=l112 lab=vloop}
-C {lab_pin.sym} 1160 740 0 0 {name=l113 lab=vcp}
-C {lab_pin.sym} 1160 760 0 0 {name=l114 lab=rlg}
-C {cmfb_dda.sym} 1400 700 0 0 {name=xrcm}
-C {lab_pin.sym} 1400 640 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 1400 760 0 0 {name=l116 lab=VSS}
-C {lab_pin.sym} 1340 660 0 0 {name=l117 lab=rop}
-C {lab_pin.sym} 1340 680 0 0 {name=l118 lab=ron}
-C {lab_pin.sym} 1340 700 0 0 {name=l119 lab=vcm}
-C {lab_pin.sym} 1340 720 0 0 {name=l120 lab=vbn}
-C {lab_pin.sym} 1340 740 0 0 {name=l121 lab=vcn}
-C {lab_pin.sym} 1460 720 0 0 {name=l207 lab=vloop}
-C {lab_pin.sym} 1460 740 0 0 {name=l208 lab=vcp}
-C {lab_pin.sym} 1460 700 0 0 {name=l122 lab=rfb}
-C {sky130_fd_pr/res_high_po.sym} 1600 700 0 0 {name=RL W=1 L=76 model=res_high_po spiceprefix=X mult=1}
-T {R_L, 25 k: keeps the replica pole near 12 MHz, well above the loop crossover} 1620 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 670 0 0 {name=l123 lab=rop}
-C {lab_pin.sym} 1600 730 0 0 {name=l124 lab=ron}
-C {lab_pin.sym} 1580 700 0 0 {name=l125 lab=VSS}
-T {error amplifier, vtune rises with rop - ron; 1 uA tail keeps its gm low, and 32 um2 pairs keep its offset under 1 mV} 80 880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1000 0 0 {name=ME1 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 970 0 0 {name=l126 lab=pe1}
-C {lab_pin.sym} 80 1000 0 0 {name=l127 lab=rop}
-C {lab_pin.sym} 120 1000 0 0 {name=l128 lab=VSS}
-C {lab_pin.sym} 120 1030 0 0 {name=l129 lab=se}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=ME2 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l130 lab=vtune}
-C {lab_pin.sym} 280 1000 0 0 {name=l131 lab=ron}
-C {lab_pin.sym} 320 1000 0 0 {name=l132 lab=VSS}
-C {lab_pin.sym} 320 1030 0 0 {name=l133 lab=se}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MET W=0.8 L=2 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 970 0 0 {name=l134 lab=se}
-C {lab_pin.sym} 480 1000 0 0 {name=l135 lab=vbn}
-C {lab_pin.sym} 520 1000 0 0 {name=l136 lab=VSS}
-C {lab_pin.sym} 520 1030 0 0 {name=l137 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1000 0 0 {name=MEP1 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 970 0 0 {name=l138 lab=VDD}
-C {lab_pin.sym} 680 1000 0 0 {name=l139 lab=pe1}
-C {lab_pin.sym} 720 1000 0 0 {name=l140 lab=VDD}
-C {lab_pin.sym} 720 1030 0 0 {name=l141 lab=pe1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MEP2 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l142 lab=VDD}
-C {lab_pin.sym} 880 1000 0 0 {name=l143 lab=pe1}
-C {lab_pin.sym} 920 1000 0 0 {name=l144 lab=VDD}
-C {lab_pin.sym} 920 1030 0 0 {name=l145 lab=vtune}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=MCt W=20 L=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {gate capacitor, about 3.4 pF: the loop's dominant pole} 1130 980 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 970 0 0 {name=l146 lab=VSS}
-C {lab_pin.sym} 1080 1000 0 0 {name=l147 lab=vtune}
-C {lab_pin.sym} 1120 1000 0 0 {name=l148 lab=VSS}
-C {lab_pin.sym} 1120 1030 0 0 {name=l149 lab=VSS}
-T {cascode levels: 5 uA sources from a local PMOS diode, W/L 8 so the sources keep their room at 1.62 V and 125 C} 80 1120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MNb0 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1170 0 0 {name=l150 lab=pb}
-C {lab_pin.sym} 80 1200 0 0 {name=l151 lab=vbn}
-C {lab_pin.sym} 120 1200 0 0 {name=l152 lab=VSS}
-C {lab_pin.sym} 120 1230 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=MPb0 W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=l154 lab=VDD}
-C {lab_pin.sym} 280 1200 0 0 {name=l155 lab=pb}
-C {lab_pin.sym} 320 1200 0 0 {name=l156 lab=VDD}
-C {lab_pin.sym} 320 1230 0 0 {name=l157 lab=pb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MPcn W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 0 {name=l158 lab=VDD}
-C {lab_pin.sym} 480 1200 0 0 {name=l159 lab=pb}
-C {lab_pin.sym} 520 1200 0 0 {name=l160 lab=VDD}
-C {lab_pin.sym} 520 1230 0 0 {name=l161 lab=vcn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MPcc W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 0 {name=l162 lab=VDD}
-C {lab_pin.sym} 680 1200 0 0 {name=l163 lab=pb}
-C {lab_pin.sym} 720 1200 0 0 {name=l164 lab=VDD}
-C {lab_pin.sym} 720 1230 0 0 {name=l165 lab=vcc}
-T {vcn: a steering copy on an input copy whose gates read rop and ron. The replica's output common mode falls with beta as the ladder nodes' does, so the levels follow the nodes over the codes} 80 1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=MN3r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {steering copy, std Vt at W/L 6: its Vgs over the follower's puts dp 50 mV above the input's vdsat at every corner, with less spread than a resistor drop} 130 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 1370 0 0 {name=l166 lab=vcn}
-C {lab_pin.sym} 80 1400 0 0 {name=l167 lab=vcn}
-C {lab_pin.sym} 120 1400 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 120 1430 0 0 {name=l169 lab=sr1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=MN1r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input copy in two halves, one on each filtered replica output, at about a third of the input's density: its lower Vgs adds to M1's room as the pair's Vov grows} 530 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 1370 0 0 {name=l173 lab=VDD}
-C {lab_pin.sym} 480 1400 0 0 {name=l174 lab=rcmp}
-C {lab_pin.sym} 520 1400 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 520 1430 0 0 {name=l176 lab=sr1}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1400 0 0 {name=MNs1 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 1370 0 0 {name=l177 lab=sr1}
-C {lab_pin.sym} 680 1400 0 0 {name=l178 lab=vbn}
-C {lab_pin.sym} 720 1400 0 0 {name=l179 lab=VSS}
-C {lab_pin.sym} 720 1430 0 0 {name=l180 lab=VSS}
-T {vcc: an input copy in two halves at three quarters of vcn's density, and a dense cascode copy on top} 80 1520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1600 0 0 {name=MN5r W=0.6 L=0.5 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode copy, short std device at W/L 1.2: its Vov rises hot as the Vt falls, so vcc - vcn grows only as fast as the cells' vdsat} 130 1580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 1570 0 0 {name=l181 lab=vcc}
-C {lab_pin.sym} 80 1600 0 0 {name=l182 lab=vcc}
-C {lab_pin.sym} 120 1600 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 120 1630 0 0 {name=l184 lab=sr2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1600 0 0 {name=MN1r2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 1570 0 0 {name=l188 lab=VDD}
-C {lab_pin.sym} 480 1600 0 0 {name=l189 lab=rcmp}
-C {lab_pin.sym} 520 1600 0 0 {name=l190 lab=VSS}
-C {lab_pin.sym} 520 1630 0 0 {name=l191 lab=sr2}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1600 0 0 {name=MNs2 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 1570 0 0 {name=l192 lab=sr2}
-C {lab_pin.sym} 680 1600 0 0 {name=l193 lab=vbn}
-C {lab_pin.sym} 720 1600 0 0 {name=l194 lab=VSS}
-C {lab_pin.sym} 720 1630 0 0 {name=l195 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1400 0 0 {name=MN1rn W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1370 0 0 {name=l213 lab=VDD}
-C {lab_pin.sym} 880 1400 0 0 {name=l214 lab=rcmn}
-C {lab_pin.sym} 920 1400 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 920 1430 0 0 {name=l216 lab=sr1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MN1r2n W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1570 0 0 {name=l217 lab=VDD}
-C {lab_pin.sym} 880 1600 0 0 {name=l218 lab=rcmn}
-C {lab_pin.sym} 920 1600 0 0 {name=l219 lab=VSS}
-C {lab_pin.sym} 920 1630 0 0 {name=l220 lab=sr2}
-T {replica outputs, filtered: the level stacks follow them only well below the replica's cmfb loop, because vcn also steers the replica and its cmfb. One filter a side, because a divider between rop and ron stops the op converging at slow} 1100 1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 1400 0 0 {name=Rtp W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
-T {about 470 k, with 1.7 pF a pole near 200 kHz} 1120 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 1370 0 0 {name=l221 lab=rop}
-C {lab_pin.sym} 1100 1430 0 0 {name=l222 lab=rcmp}
-C {lab_pin.sym} 1080 1400 0 0 {name=l223 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 1400 0 0 {name=Rtn W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 1370 0 0 {name=l224 lab=ron}
-C {lab_pin.sym} 1300 1430 0 0 {name=l225 lab=rcmn}
-C {lab_pin.sym} 1280 1400 0 0 {name=l226 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=Ctp W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {gate capacitor, about 1.7 pF} 1530 1380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 1370 0 0 {name=l227 lab=VSS}
-C {lab_pin.sym} 1480 1400 0 0 {name=l228 lab=rcmp}
-C {lab_pin.sym} 1520 1400 0 0 {name=l229 lab=VSS}
-C {lab_pin.sym} 1520 1430 0 0 {name=l230 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=Ctn W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1370 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} 1680 1400 0 0 {name=l232 lab=rcmn}
-C {lab_pin.sym} 1720 1400 0 0 {name=l233 lab=VSS}
-C {lab_pin.sym} 1720 1430 0 0 {name=l234 lab=VSS}
-T {vcp: a load copy at 5 uA and the RP drop for the load's drain-source room} 80 1720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1800 0 0 {name=MPd W=11.5 L=1.5 nf=1 mult=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 1770 0 0 {name=l196 lab=VDD}
-C {lab_pin.sym} 80 1800 0 0 {name=l197 lab=np1}
-C {lab_pin.sym} 120 1800 0 0 {name=l198 lab=VDD}
-C {lab_pin.sym} 120 1830 0 0 {name=l199 lab=np1}
-C {sky130_fd_pr/res_high_po.sym} 300 1800 0 0 {name=RP W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1770 0 0 {name=l200 lab=np1}
-C {lab_pin.sym} 300 1830 0 0 {name=l201 lab=vcp}
-C {lab_pin.sym} 280 1800 0 0 {name=l202 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=MNs3 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1770 0 0 {name=l203 lab=vcp}
-C {lab_pin.sym} 480 1800 0 0 {name=l204 lab=vbn}
-C {lab_pin.sym} 520 1800 0 0 {name=l205 lab=VSS}
-C {lab_pin.sym} 520 1830 0 0 {name=l206 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 700 0 0 {name=CGr1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-T {1 pF per side: the replica node carries four units of load, so twice the integrator nodes. grounded C} 1820 680 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1800 670 0 0 {name=l209 lab=rop}
-C {lab_pin.sym} 1800 730 0 0 {name=l210 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=CGr2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 670 0 0 {name=l211 lab=ron}
-C {lab_pin.sym} 2000 730 0 0 {name=l212 lab=VSS}
+their headroom as the thresholds move.} 0 -240 0 0 0.3 0.3 {}
+T {DAC inputs} 60 -60 0 0 0.3 0.3 {}
+T {V_R: I_D/10 in at rinp, out at rinn, through the two
+R_ref halves; long mirrors, because their mismatch
+moves Gm_u like a trim error} 540 -120 0 0 0.3 0.3 {}
+T {vcm follower for the R_ref midpoint: it carries only
+the source-sink mismatch, so vcm stays gates only} 1000 -120 0 0 0.3 0.3 {}
+T {replica: four k = 1 cells, their own cmfb, and R_L to turn
+the current error into a voltage} 1480 -120 0 0 0.3 0.3 {}
+T {I_N/2.5 taken from rop and given to ron, so it
+only moves the difference} 2480 -120 0 0 0.3 0.3 {}
+T {error amplifier, vtune rises with rop - ron; 1 uA tail keeps
+its gm low, and 32 um2 pairs keep its offset under 1 mV} 3600 -120 0 0 0.3 0.3 {}
+T {vcn: a steering copy on an input copy whose gates read rop
+and ron. The replica's output common mode falls with beta as
+the ladder nodes' does, so the levels follow the nodes over
+the codes} 60 670 0 0 0.3 0.3 {}
+T {cascode levels: 5 uA sources from a
+local PMOS diode, W/L 8 so the sources
+keep their room at 1.62 V and 125 C} 640 860 0 0 0.3 0.3 {}
+T {vcc: an input copy in two halves at three
+quarters of vcn's density, and a dense cascode
+copy on top} 900 670 0 0 0.3 0.3 {}
+T {replica outputs, filtered: the level stacks follow them only
+well below the replica's cmfb loop, because vcn also steers
+the replica and its cmfb. One filter a side, because a
+divider between rop and ron stops the op converging at slow} 1480 670 0 0 0.3 0.3 {}
+T {vcp: a load copy at 5 uA and
+the RP drop for the load's
+drain-source room} 2000 860 0 0 0.3 0.3 {}
+C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 600 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 470 0 0 {name=p3 lab=vcm}
+C {ipin.sym} 0 520 0 0 {name=p4 lab=vbn}
+C {ipin.sym} 0 330 0 0 {name=p5 lab=iN}
+C {ipin.sym} 0 260 0 0 {name=p6 lab=iD}
+C {opin.sym} 4220 240 0 0 {name=p7 lab=vtune}
+C {ipin.sym} 4220 320 0 1 {name=p8 lab=vloop}
+C {opin.sym} 4220 400 0 0 {name=p9 lab=rfb}
+C {ipin.sym} 4220 360 0 1 {name=p10 lab=rlg}
+C {opin.sym} 4220 1270 0 0 {name=p11 lab=vcn}
+C {opin.sym} 4220 1310 0 0 {name=p12 lab=vcc}
+C {opin.sym} 4220 1230 0 0 {name=p13 lab=vcp}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 420 0 0 {name=MdN W=52 L=8 nf=5 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {I_N diode, 32 uA at code 16;
+fingers match the 2/5 copies,
+L=8 for matching} 231 448 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 420 0 0 {name=MdD W=52 L=8 nf=10 mult=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {I_D diode, ten fingers
+of the I_D/10 copies} 431 448 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 460 0 0 {name=MsD1 W=5.2 L=8 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {I_D/10 sink} 831 488 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 420 0 0 {name=MsD2 W=5.2 L=8 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 100 0 0 {name=MpD1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 100 0 0 {name=MpD2 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+T {I_D/10 source} 831 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 220 0 0 {name=Rr1 W=2 L=75 model=res_high_po spiceprefix=X mult=1}
+T {R_ref half, 12.4 k, as
+wide as Rs so both track} 870 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 330 0 0 {name=Rr2 W=2 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 330 0 1 {name=MF1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1300 330 0 0 {name=MF2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 470 0 0 {name=MFT W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 100 0 1 {name=MFP1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1300 100 0 0 {name=MFP2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 2700 480 0 0 {name=MsN1 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 2540 460 0 0 {name=MsN2 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2540 100 0 0 {name=MpN1 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2700 100 0 0 {name=MpN2 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {gm_cell.sym} 1560 300 0 0 {name=xr1 k=1 rsk=1}
+C {gm_cell.sym} 1800 300 0 0 {name=xr2 k=1 rsk=1}
+C {gm_cell.sym} 2040 300 0 0 {name=xr3 k=1 rsk=1}
+C {gm_cell.sym} 2280 300 0 0 {name=xr4 k=1 rsk=1}
+C {cmfb_dda.sym} 3420 300 0 0 {name=xrcm}
+C {sky130_fd_pr/res_high_po.sym} 2840 300 2 1 {name=RL W=1 L=76 model=res_high_po spiceprefix=X mult=1}
+T {R_L, 25 k: keeps the replica
+pole near 12 MHz, well above
+the loop crossover} 2830 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3660 380 0 0 {name=ME1 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3900 380 0 1 {name=ME2 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 3740 500 0 0 {name=MET W=0.8 L=2 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3660 100 0 0 {name=MEP1 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3860 100 0 0 {name=MEP2 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 4060 380 0 0 {name=MCt W=20 L=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {gate capacitor, about
+3.4 pF: the loop's
+dominant pole} 4091 408 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 1320 0 0 {name=MNb0 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 1050 0 0 {name=MPb0 W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1050 0 1 {name=MPcn W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 880 1050 0 0 {name=MPcc W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 1150 0 0 {name=MN3r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {steering copy, std Vt at W/L 6:
+its Vgs over the follower's puts
+dp 50 mV above the input's vdsat
+at every corner, with less
+spread than a resistor drop} 531 1178 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 340 1150 0 0 {name=MN1r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+T {input copy in two halves, one on
+each filtered replica output, at
+about a third of the input's
+density: its lower Vgs adds to M1's
+room as the pair's Vov grows} 60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 1320 0 0 {name=MNs1 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 1150 0 0 {name=MN5r W=0.6 L=0.5 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {cascode copy, short std device at
+W/L 1.2: its Vov rises hot as the Vt
+falls, so vcc - vcn grows only as
+fast as the cells' vdsat} 911 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1080 1150 0 0 {name=MN1r2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1080 1320 0 0 {name=MNs2 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 140 1150 0 0 {name=MN1rn W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1280 1150 0 0 {name=MN1r2n W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 1100 0 0 {name=Rtp W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
+T {about 470 k, with 1.7 pF a
+pole near 200 kHz} 1515 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 1100 0 0 {name=Rtn W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 1300 0 0 {name=Ctp W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {gate capacitor, about 1.7 pF} 1591 1328 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1820 1300 0 0 {name=Ctn W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2100 1050 0 0 {name=MPd W=11.5 L=1.5 nf=1 mult=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2120 1160 0 0 {name=RP W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet3_01v8.sym} 2100 1320 0 0 {name=MNs3 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 470 0 0 {name=CGr1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {1 pF per side: the replica node
+carries four units of load, so
+twice the integrator nodes.
+grounded C} 3100 515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 260 0 0 {name=CGr2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N 0 0 3880 0 {lab=VDD}
+N 0 600 4080 600 {lab=VSS}
+N 0 330 220 330 {lab=iN}
+N 220 330 220 390 {lab=iN}
+N 180 420 180 330 {lab=iN}
+N 220 450 220 600 {lab=VSS}
+N 0 260 420 260 {lab=iD}
+N 420 260 420 390 {lab=iD}
+N 380 420 380 260 {lab=iD}
+N 420 450 420 600 {lab=VSS}
+N 620 130 620 390 {lab=pd1}
+N 580 100 580 170 {lab=pd1}
+N 580 170 620 170 {lab=pd1}
+N 620 200 740 200 {lab=pd1}
+N 740 200 740 100 {lab=pd1}
+N 740 100 780 100 {lab=pd1}
+N 820 130 820 190 {lab=rinp}
+N 820 250 820 300 {lab=rc}
+N 820 275 880 275 {lab=rc}
+N 820 360 820 430 {lab=rinn}
+N 620 70 620 0 {lab=VDD}
+N 820 70 820 0 {lab=VDD}
+N 820 490 820 600 {lab=VSS}
+N 620 450 620 600 {lab=VSS}
+N 1080 130 1080 300 {lab=pf1}
+N 1120 100 1280 100 {lab=pf1}
+N 1140 100 1140 170 {lab=pf1}
+N 1140 170 1080 170 {lab=pf1}
+N 1320 130 1320 300 {lab=rc}
+N 1280 330 1280 260 {lab=rc}
+N 1280 260 1320 260 {lab=rc}
+N 1080 360 1080 400 {lab=sf}
+N 1080 400 1320 400 {lab=sf}
+N 1320 400 1320 360 {lab=sf}
+N 1200 440 1200 400 {lab=sf}
+N 1080 70 1080 0 {lab=VDD}
+N 1320 70 1320 0 {lab=VDD}
+N 1200 500 1200 600 {lab=VSS}
+N 1560 220 1560 0 {lab=VDD}
+N 1560 380 1560 600 {lab=VSS}
+N 1500 260 1490 260 {lab=rinp}
+N 1500 280 1490 280 {lab=rinn}
+N 1500 320 1490 320 {lab=vbn}
+N 1500 340 1490 340 {lab=vcn}
+N 1500 360 1490 360 {lab=vcc}
+N 1620 260 1630 260 {lab=rop}
+N 1620 280 1630 280 {lab=ron}
+N 1620 320 1630 320 {lab=vloop}
+N 1620 340 1630 340 {lab=vcp}
+N 1620 360 1630 360 {lab=rlg}
+N 1800 220 1800 0 {lab=VDD}
+N 1800 380 1800 600 {lab=VSS}
+N 1740 260 1730 260 {lab=rinp}
+N 1740 280 1730 280 {lab=rinn}
+N 1740 320 1730 320 {lab=vbn}
+N 1740 340 1730 340 {lab=vcn}
+N 1740 360 1730 360 {lab=vcc}
+N 1860 260 1870 260 {lab=rop}
+N 1860 280 1870 280 {lab=ron}
+N 1860 320 1870 320 {lab=vloop}
+N 1860 340 1870 340 {lab=vcp}
+N 1860 360 1870 360 {lab=rlg}
+N 2040 220 2040 0 {lab=VDD}
+N 2040 380 2040 600 {lab=VSS}
+N 1980 260 1970 260 {lab=rinp}
+N 1980 280 1970 280 {lab=rinn}
+N 1980 320 1970 320 {lab=vbn}
+N 1980 340 1970 340 {lab=vcn}
+N 1980 360 1970 360 {lab=vcc}
+N 2100 260 2110 260 {lab=rop}
+N 2100 280 2110 280 {lab=ron}
+N 2100 320 2110 320 {lab=vloop}
+N 2100 340 2110 340 {lab=vcp}
+N 2100 360 2110 360 {lab=rlg}
+N 2280 220 2280 0 {lab=VDD}
+N 2280 380 2280 600 {lab=VSS}
+N 2220 260 2210 260 {lab=rinp}
+N 2220 280 2210 280 {lab=rinn}
+N 2220 320 2210 320 {lab=vbn}
+N 2220 340 2210 340 {lab=vcn}
+N 2220 360 2210 360 {lab=vcc}
+N 2340 260 2350 260 {lab=rop}
+N 2340 280 2350 280 {lab=ron}
+N 2340 320 2350 320 {lab=vloop}
+N 2340 340 2350 340 {lab=vcp}
+N 2340 360 2350 360 {lab=rlg}
+N 2560 130 2560 430 {lab=pn1}
+N 2520 100 2520 160 {lab=pn1}
+N 2520 160 2560 160 {lab=pn1}
+N 2560 180 2640 180 {lab=pn1}
+N 2640 180 2640 100 {lab=pn1}
+N 2640 100 2680 100 {lab=pn1}
+N 2560 70 2560 0 {lab=VDD}
+N 2720 70 2720 0 {lab=VDD}
+N 2720 510 2720 600 {lab=VSS}
+N 2560 490 2560 600 {lab=VSS}
+N 2720 130 2720 200 {lab=ron}
+N 2720 200 3200 200 {lab=ron}
+N 2720 450 2720 400 {lab=rop}
+N 2720 400 3200 400 {lab=rop}
+N 2840 330 2840 400 {lab=rop}
+N 2840 270 2840 200 {lab=ron}
+N 3080 440 3080 400 {lab=rop}
+N 3080 500 3080 600 {lab=VSS}
+N 3080 230 3080 200 {lab=ron}
+N 3080 290 3080 305 {lab=VSS}
+N 3420 240 3420 0 {lab=VDD}
+N 3420 360 3420 600 {lab=VSS}
+N 3360 260 3350 260 {lab=rop}
+N 3360 280 3350 280 {lab=ron}
+N 3360 300 3350 300 {lab=vcm}
+N 3360 320 3350 320 {lab=vbn}
+N 3360 340 3350 340 {lab=vcn}
+N 3480 320 3490 320 {lab=vloop}
+N 3480 340 3490 340 {lab=vcp}
+N 3480 300 3490 300 {lab=rfb}
+N 3680 130 3680 350 {lab=pe1}
+N 3640 100 3640 170 {lab=pe1}
+N 3640 170 3680 170 {lab=pe1}
+N 3680 200 3790 200 {lab=pe1}
+N 3790 200 3790 100 {lab=pe1}
+N 3790 100 3840 100 {lab=pe1}
+N 3880 130 3880 350 {lab=vtune}
+N 3880 240 4220 240 {lab=vtune}
+N 4000 240 4000 380 {lab=vtune}
+N 4000 380 4040 380 {lab=vtune}
+N 3680 410 3680 440 {lab=se}
+N 3680 440 3880 440 {lab=se}
+N 3880 440 3880 410 {lab=se}
+N 3760 470 3760 440 {lab=se}
+N 4080 350 4080 335 {lab=VSS}
+N 3680 70 3680 0 {lab=VDD}
+N 3880 70 3880 0 {lab=VDD}
+N 3760 530 3760 600 {lab=VSS}
+N 4080 410 4080 600 {lab=VSS}
+N 40 1000 2020 1000 {lab=VDD}
+N 40 1500 2020 1500 {lab=VSS}
+N 480 1150 480 1090 {lab=vcn}
+N 480 1090 520 1090 {lab=vcn}
+N 160 1180 160 1220 {lab=sr1}
+N 160 1220 520 1220 {lab=sr1}
+N 520 1220 520 1180 {lab=sr1}
+N 360 1180 360 1220 {lab=sr1}
+N 360 1220 360 1290 {lab=sr1}
+N 360 1350 360 1500 {lab=VSS}
+N 360 1120 360 1000 {lab=VDD}
+N 160 1120 160 1000 {lab=VDD}
+N 720 1080 720 1290 {lab=pb}
+N 560 1050 680 1050 {lab=pb}
+N 680 1050 680 1120 {lab=pb}
+N 680 1120 720 1120 {lab=pb}
+N 720 1140 815 1140 {lab=pb}
+N 815 1140 815 1050 {lab=pb}
+N 815 1050 860 1050 {lab=pb}
+N 720 1350 720 1500 {lab=VSS}
+N 520 1020 520 1000 {lab=VDD}
+N 720 1020 720 1000 {lab=VDD}
+N 900 1020 900 1000 {lab=VDD}
+N 520 1080 520 1120 {lab=vcn}
+N 900 1080 900 1120 {lab=vcc}
+N 860 1150 860 1090 {lab=vcc}
+N 860 1090 900 1090 {lab=vcc}
+N 900 1180 900 1220 {lab=sr2}
+N 900 1220 1300 1220 {lab=sr2}
+N 1300 1220 1300 1180 {lab=sr2}
+N 1100 1180 1100 1220 {lab=sr2}
+N 1100 1220 1100 1290 {lab=sr2}
+N 1100 1350 1100 1500 {lab=VSS}
+N 1100 1120 1100 1000 {lab=VDD}
+N 1300 1120 1300 1000 {lab=VDD}
+N 1500 1070 1500 1050 {lab=rop}
+N 1500 1130 1500 1300 {lab=rcmp}
+N 1500 1300 1540 1300 {lab=rcmp}
+N 1580 1270 1580 1255 {lab=VSS}
+N 1580 1330 1580 1500 {lab=VSS}
+N 1760 1070 1760 1050 {lab=ron}
+N 1760 1130 1760 1300 {lab=rcmn}
+N 1760 1300 1800 1300 {lab=rcmn}
+N 1840 1270 1840 1255 {lab=VSS}
+N 1840 1330 1840 1500 {lab=VSS}
+N 2120 1020 2120 1000 {lab=VDD}
+N 2080 1050 2080 1100 {lab=np1}
+N 2080 1100 2120 1100 {lab=np1}
+N 2120 1080 2120 1130 {lab=np1}
+N 2120 1190 2120 1290 {lab=vcp}
+N 2120 1230 4220 1230 {lab=vcp}
+N 2120 1350 2120 1500 {lab=VSS}
+N 2020 1000 2120 1000 {lab=VDD}
+N 2020 1500 2120 1500 {lab=VSS}
+C {lab_pin.sym} 780 460 0 0 {name=l1 lab=iD}
+C {lab_pin.sym} 580 420 0 0 {name=l2 lab=iD}
+C {lab_pin.sym} 620 300 0 1 {name=l3 lab=pd1}
+C {lab_pin.sym} 820 160 0 0 {name=l4 lab=rinp}
+C {lab_pin.sym} 880 275 0 1 {name=l5 lab=rc}
+C {lab_pin.sym} 820 395 0 0 {name=l6 lab=rinn}
+C {lab_pin.sym} 800 220 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 800 330 0 0 {name=l8 lab=VSS}
+C {lab_pin.sym} 1080 250 0 0 {name=l9 lab=pf1}
+C {lab_pin.sym} 1320 200 0 1 {name=l10 lab=rc}
+C {lab_pin.sym} 1120 330 0 1 {name=l11 lab=vcm}
+C {lab_wire.sym} 1140 400 0 0 {name=l12 lab=sf}
+C {lab_pin.sym} 1160 470 0 0 {name=l13 lab=vbn}
+C {lab_pin.sym} 1490 260 0 0 {name=l14 lab=rinp}
+C {lab_pin.sym} 1490 280 0 0 {name=l15 lab=rinn}
+C {lab_pin.sym} 1490 320 0 0 {name=l16 lab=vbn}
+C {lab_pin.sym} 1490 340 0 0 {name=l17 lab=vcn}
+C {lab_pin.sym} 1490 360 0 0 {name=l18 lab=vcc}
+C {lab_pin.sym} 1630 260 0 1 {name=l19 lab=rop}
+C {lab_pin.sym} 1630 280 0 1 {name=l20 lab=ron}
+C {lab_pin.sym} 1630 320 0 1 {name=l21 lab=vloop}
+C {lab_pin.sym} 1630 340 0 1 {name=l22 lab=vcp}
+C {lab_pin.sym} 1630 360 0 1 {name=l23 lab=rlg}
+C {lab_pin.sym} 1730 260 0 0 {name=l24 lab=rinp}
+C {lab_pin.sym} 1730 280 0 0 {name=l25 lab=rinn}
+C {lab_pin.sym} 1730 320 0 0 {name=l26 lab=vbn}
+C {lab_pin.sym} 1730 340 0 0 {name=l27 lab=vcn}
+C {lab_pin.sym} 1730 360 0 0 {name=l28 lab=vcc}
+C {lab_pin.sym} 1870 260 0 1 {name=l29 lab=rop}
+C {lab_pin.sym} 1870 280 0 1 {name=l30 lab=ron}
+C {lab_pin.sym} 1870 320 0 1 {name=l31 lab=vloop}
+C {lab_pin.sym} 1870 340 0 1 {name=l32 lab=vcp}
+C {lab_pin.sym} 1870 360 0 1 {name=l33 lab=rlg}
+C {lab_pin.sym} 1970 260 0 0 {name=l34 lab=rinp}
+C {lab_pin.sym} 1970 280 0 0 {name=l35 lab=rinn}
+C {lab_pin.sym} 1970 320 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 1970 340 0 0 {name=l37 lab=vcn}
+C {lab_pin.sym} 1970 360 0 0 {name=l38 lab=vcc}
+C {lab_pin.sym} 2110 260 0 1 {name=l39 lab=rop}
+C {lab_pin.sym} 2110 280 0 1 {name=l40 lab=ron}
+C {lab_pin.sym} 2110 320 0 1 {name=l41 lab=vloop}
+C {lab_pin.sym} 2110 340 0 1 {name=l42 lab=vcp}
+C {lab_pin.sym} 2110 360 0 1 {name=l43 lab=rlg}
+C {lab_pin.sym} 2210 260 0 0 {name=l44 lab=rinp}
+C {lab_pin.sym} 2210 280 0 0 {name=l45 lab=rinn}
+C {lab_pin.sym} 2210 320 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} 2210 340 0 0 {name=l47 lab=vcn}
+C {lab_pin.sym} 2210 360 0 0 {name=l48 lab=vcc}
+C {lab_pin.sym} 2350 260 0 1 {name=l49 lab=rop}
+C {lab_pin.sym} 2350 280 0 1 {name=l50 lab=ron}
+C {lab_pin.sym} 2350 320 0 1 {name=l51 lab=vloop}
+C {lab_pin.sym} 2350 340 0 1 {name=l52 lab=vcp}
+C {lab_pin.sym} 2350 360 0 1 {name=l53 lab=rlg}
+C {lab_pin.sym} 2560 300 0 1 {name=l54 lab=pn1}
+C {lab_pin.sym} 2520 460 0 0 {name=l55 lab=iN}
+C {lab_pin.sym} 2680 480 0 0 {name=l56 lab=iN}
+C {lab_pin.sym} 3200 200 0 1 {name=l57 lab=ron}
+C {lab_pin.sym} 3200 400 0 1 {name=l58 lab=rop}
+C {lab_pin.sym} 2820 300 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 3080 305 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 3350 260 0 0 {name=l61 lab=rop}
+C {lab_pin.sym} 3350 280 0 0 {name=l62 lab=ron}
+C {lab_pin.sym} 3350 300 0 0 {name=l63 lab=vcm}
+C {lab_pin.sym} 3350 320 0 0 {name=l64 lab=vbn}
+C {lab_pin.sym} 3350 340 0 0 {name=l65 lab=vcn}
+C {lab_pin.sym} 3490 320 0 1 {name=l66 lab=vloop}
+C {lab_pin.sym} 3490 340 0 1 {name=l67 lab=vcp}
+C {lab_pin.sym} 3490 300 0 1 {name=l68 lab=rfb}
+C {lab_pin.sym} 3640 380 0 0 {name=l69 lab=rop}
+C {lab_pin.sym} 3920 380 0 1 {name=l70 lab=ron}
+C {lab_pin.sym} 3680 280 0 1 {name=l71 lab=pe1}
+C {lab_wire.sym} 3820 440 0 0 {name=l72 lab=se}
+C {lab_pin.sym} 3720 500 0 0 {name=l73 lab=vbn}
+C {lab_pin.sym} 4080 335 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 40 1000 0 0 {name=l75 lab=VDD}
+C {lab_pin.sym} 40 1500 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 320 1150 0 0 {name=l77 lab=rcmp}
+C {lab_pin.sym} 120 1150 0 0 {name=l78 lab=rcmn}
+C {lab_wire.sym} 440 1220 0 0 {name=l79 lab=sr1}
+C {lab_pin.sym} 320 1320 0 0 {name=l80 lab=vbn}
+C {lab_pin.sym} 720 1200 0 1 {name=l81 lab=pb}
+C {lab_pin.sym} 680 1320 0 0 {name=l82 lab=vbn}
+C {lab_pin.sym} 520 1100 0 0 {name=l83 lab=vcn}
+C {lab_pin.sym} 1060 1150 0 0 {name=l84 lab=rcmp}
+C {lab_pin.sym} 1260 1150 0 0 {name=l85 lab=rcmn}
+C {lab_pin.sym} 900 1105 0 1 {name=l86 lab=vcc}
+C {lab_wire.sym} 1000 1220 0 0 {name=l87 lab=sr2}
+C {lab_pin.sym} 1060 1320 0 0 {name=l88 lab=vbn}
+C {lab_pin.sym} 1500 1050 0 1 {name=l89 lab=rop}
+C {lab_pin.sym} 1480 1100 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1500 1200 0 0 {name=l91 lab=rcmp}
+C {lab_pin.sym} 1580 1255 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1760 1050 0 1 {name=l93 lab=ron}
+C {lab_pin.sym} 1740 1100 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1760 1200 0 0 {name=l95 lab=rcmn}
+C {lab_pin.sym} 1840 1255 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 2120 1115 0 1 {name=l97 lab=np1}
+C {lab_pin.sym} 2100 1160 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 2080 1320 0 0 {name=l99 lab=vbn}
