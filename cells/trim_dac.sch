@@ -126,51 +126,51 @@ N 2120 315 2120 350 {lab=bit4}
 N 2080 380 2080 430 {lab=buf4}
 N 1980 410 1980 430 {lab=iN}
 N 2120 410 2120 430 {lab=iD}
-N 620 520 2260 520 {lab=VDD}
+N 700 520 2260 520 {lab=VDD}
 N 2260 0 2260 520 {lab=VDD}
 N 0 0 2260 0 {lab=VDD}
 N 700 570 700 520 {lab=VDD}
 N 700 770 700 1180 {lab=VSS}
-N 660 600 660 740 {lab=x}
+N 660 600 660 740 {lab=trim0}
 N 840 570 840 520 {lab=VDD}
 N 840 770 840 1180 {lab=VSS}
-N 800 600 800 740 {lab=x}
+N 800 600 800 740 {lab=inv0}
 N 700 630 700 710 {lab=inv0}
 N 700 670 800 670 {lab=inv0}
 N 840 630 840 710 {lab=buf0}
 N 1020 570 1020 520 {lab=VDD}
 N 1020 770 1020 1180 {lab=VSS}
-N 980 600 980 740 {lab=x}
+N 980 600 980 740 {lab=trim1}
 N 1160 570 1160 520 {lab=VDD}
 N 1160 770 1160 1180 {lab=VSS}
-N 1120 600 1120 740 {lab=x}
+N 1120 600 1120 740 {lab=inv1}
 N 1020 630 1020 710 {lab=inv1}
 N 1020 670 1120 670 {lab=inv1}
 N 1160 630 1160 710 {lab=buf1}
 N 1340 570 1340 520 {lab=VDD}
 N 1340 770 1340 1180 {lab=VSS}
-N 1300 600 1300 740 {lab=x}
+N 1300 600 1300 740 {lab=trim2}
 N 1480 570 1480 520 {lab=VDD}
 N 1480 770 1480 1180 {lab=VSS}
-N 1440 600 1440 740 {lab=x}
+N 1440 600 1440 740 {lab=inv2}
 N 1340 630 1340 710 {lab=inv2}
 N 1340 670 1440 670 {lab=inv2}
 N 1480 630 1480 710 {lab=buf2}
 N 1660 570 1660 520 {lab=VDD}
 N 1660 770 1660 1180 {lab=VSS}
-N 1620 600 1620 740 {lab=x}
+N 1620 600 1620 740 {lab=trim3}
 N 1800 570 1800 520 {lab=VDD}
 N 1800 770 1800 1180 {lab=VSS}
-N 1760 600 1760 740 {lab=x}
+N 1760 600 1760 740 {lab=inv3}
 N 1660 630 1660 710 {lab=inv3}
 N 1660 670 1760 670 {lab=inv3}
 N 1800 630 1800 710 {lab=buf3}
 N 1980 570 1980 520 {lab=VDD}
 N 1980 770 1980 1180 {lab=VSS}
-N 1940 600 1940 740 {lab=x}
+N 1940 600 1940 740 {lab=trim4}
 N 2120 570 2120 520 {lab=VDD}
 N 2120 770 2120 1180 {lab=VSS}
-N 2080 600 2080 740 {lab=x}
+N 2080 600 2080 740 {lab=inv4}
 N 1980 630 1980 710 {lab=inv4}
 N 1980 670 2080 670 {lab=inv4}
 N 2120 630 2120 710 {lab=buf4}
@@ -190,7 +190,9 @@ N 0 875 300 875 {lab=trim3}
 N 300 875 300 890 {lab=trim3}
 N 300 950 300 965 {lab=VSS}
 N 300 965 260 965 {lab=VSS}
-N 340 560 340 920 {lab=pulldown}
+N 340 560 340 680 {lab=pulldown}
+N 340 680 340 800 {lab=pulldown}
+N 340 800 340 920 {lab=pulldown}
 N 500 610 500 590 {lab=VDD}
 N 500 670 500 770 {lab=pulldown}
 N 460 800 460 740 {lab=pulldown}
