@@ -65,10 +65,10 @@ PYTHON_EXE ?= python3
 doc/integ3-layout.png: build/layout/integ3.gds doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py $< $@ 800
 
-# the datasheet's gm_cell drawing, made by hand and committed (CI does not remake it); it needs xschem,
-# rsvg-convert (librsvg2-bin), ImageMagick's convert and the DejaVu Sans Condensed font. xschem's own SVG
-# export takes the sheet's area in schematic units, because without a display its full zoom leaves the
-# texts out, and the condensed font matches the widths xschem assumes for right-aligned text.
+# the datasheet's gm_cell drawing is made by hand and committed, and CI does not remake it. It needs xschem,
+# rsvg-convert (librsvg2-bin), ImageMagick's convert and the DejaVu Sans Condensed font. We give xschem's SVG
+# export the sheet's area in schematic units, because without a display its full zoom leaves the texts out.
+# The condensed font matches the widths xschem assumes for right-aligned text.
 GM_CELL_AREA := -60 -220 1170 1230
 doc/gm_cell-schematic.png: cells/gm_cell.sch cells/gm_cell.sym cells/xschemrc
 	@mkdir -p build/doc build/xschem-home/.xschem
@@ -78,7 +78,8 @@ doc/gm_cell-schematic.png: cells/gm_cell.sch cells/gm_cell.sym cells/xschemrc
 	  --command 'xschem print svg $(CURDIR)/build/doc/gm_cell-schematic.svg 1000 1178 $(GM_CELL_AREA)' \
 	  cells/gm_cell.sch </dev/null >build/doc/gm_cell-schematic.log 2>&1
 	rsvg-convert -w 1000 -b white build/doc/gm_cell-schematic.svg -o build/doc/gm_cell-schematic.png
-	convert build/doc/gm_cell-schematic.png -strip -colors 64 PNG8:$@
+	convert build/doc/gm_cell-schematic.png -colors 64 -define png:exclude-chunks=date,time \
+	  -set comment "made by make doc/gm_cell-schematic.png from cells/gm_cell.sch" PNG8:$@
 
 # the gm_cell sizes and capacitors come from the synthesis
 coefficients: build/python.stamp
