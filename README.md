@@ -47,9 +47,10 @@ corners, so the edge follows the code alone once the part is trimmed.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 1727620 (`.ci/run`, which ends with
+Every figure below comes from the clean-clone CI run on commit 6b37a60 (`.ci/run`, which ends with
 `signoff run signoff/majlad.toml` and `signoff run signoff/integ3.toml`). The whole filter runs with integ3
-extracted and every other block from its schematic. slow is ss, 1.62 V, -40 C with res and cap high; fast is
+extracted and every other block from its schematic. The datasheet (`doc/datasheet.rst`) gives the same
+figures with their sources, the main curves and the area. slow is ss, 1.62 V, -40 C with res and cap high; fast is
 ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | status |
@@ -71,6 +72,11 @@ ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in `signoff/
 | largest trim step | 2 % max | 1.87 % | 1.86 % | 1.91 % | met |
 | largest trim step, 10 mismatch seeds | 2 % max | 1.80..2.17 % | | | open |
 | headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 55.6 mV | 60.0 mV | 55.1 mV | met |
+| model's fitted scale against the transistors', code 16 | +-2 % | +0.13 % | +0.25 % | +0.16 % | met |
+| THD on the model, 200 mVpp at 100 kHz, code 16 (stretch) | -40 dBc | -49.1 dBc | -45.9 dBc | -55.7 dBc | met |
+| PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 47.7 / 37.3 dB | | | met |
+| CMRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 50 / 40 dB min | 60.0 / 60.4 dB | | | met |
+| recovery from a 2x overload to within 1 % | 20 us max | 0 us | 0 us | 0 us | met |
 | output offset sigma, 30 seeds (stretch) | 5 mV | 24.7 mV | | | unmet |
 
 The scale drift, deviation and THD rows hold the code that the production trim picked at 27 C and 1.8 V for
