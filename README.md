@@ -49,7 +49,7 @@ corners, so the edge follows the code alone once the part is trimmed.
 
 Every figure below comes from the clean-clone CI run on commit 6b37a60 (`.ci/run`, which ends with
 `signoff run signoff/majlad.toml` and `signoff run signoff/integ3.toml`). The whole filter runs with integ3
-extracted and every other block from its schematic. The datasheet (`doc/datasheet.rst`) gives the same
+extracted and every other block from its schematic. The datasheet gives the same
 figures with their sources, the main curves and the area. slow is ss, 1.62 V, -40 C with res and cap high; fast is
 ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in `signoff/pending`.
 
