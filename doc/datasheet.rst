@@ -50,7 +50,8 @@ Results
 -------
 
 Every figure comes from the clean-clone CI run on commit 6b37a60, which ends with ``signoff run`` on
-both configurations. The source column says what was simulated. *Filter* is the whole filter at transistor
+both configurations. The clean-clone CI run on commit edd2e54, after the schematics were redrawn, gave
+the same figures to the last digit. The source column says what was simulated. *Filter* is the whole filter at transistor
 level, integ3 from its extraction and every other block from its schematic with estimated wiring. *Cell*
 is one leaf cell on its own, from its schematic. *Model* is the Verilog-A model, with its parameters
 taken from block simulations at the same corner.
@@ -130,6 +131,19 @@ reaches the -35 dBc row at about 450 mVpp at tt and 360 mVpp at slow.
    :width: 70 %
 
    THD against input amplitude on the model.
+
+Behavioural model
+-----------------
+
+``model/majlad.va`` (OpenVAF) carries the ladder's five state equations and the summing node, one line a
+state. Each coefficient cell is a Gm with tanh compression (its cubic term from the k = 1 cell's HD3) and
+a delay for its excess phase, and each node has its own capacitance and conductance. The model bench
+measures all of them at the run's corner and code: every cell's Gm and output resistance, and each node's
+admittance with its integrator, cmfb and reading cells in place. It then compares the model's fitted scale
+with the transistors' (+0.13, +0.25 and +0.16 % at tt, slow and fast in the CI run above). The excess
+phase matters: without it the model's scale is 0.3 % lower and its deviation from T(s) at tt is 0.62 dB
+instead of 0.22 dB (the model parameters of the CI run on commit edd2e54, with the delay set to zero). Over the 27 drift points the
+model and the transistors agree within 0.53 % (Model records document).
 
 Trim
 ----
