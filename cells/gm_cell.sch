@@ -43,9 +43,11 @@ C {sky130_fd_pr/nfet3_01v8.sym} 200 930 0 0 {name=MT2 W='2*max(1,floor(6*k+0.5))
 T {tail, 15 uA x k, W/L 6k at vbn; exact 2 um fingers
 with L taking up the fraction, because a finger's
 width sets its current} 231 958 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 575 815 0 0 {name=Rs W=rsw L='44*rsk/k*rsw/2' model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 575 815 0 0 {name=Rs W=rsw L='(22*rsk*rsw+1.234)/k-1.234' model=res_high_po spiceprefix=X mult=1}
 T {Rs, gm Rs/2 near 1 at tt; 2 um wide for
-matching, rsw narrows it for the c5 cell} 595 853 0 0 0.2 0.2 {}
+matching, rsw narrows it for the c5 cell. The
+kit adds 0.25 um to L and a fixed head of 1 um
+of body, so L is set for exactly Rs(k=1)/k} 595 853 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 950 0 0 1 {name=MLn W='max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 950 140 0 1 {name=MCn W='max(1,60*k)' L='1.5*max(1,60*k)/(60*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,60*k)*0.29' as='max(1,60*k)*0.29' pd='2*(max(1,60*k)+0.29)' ps='2*(max(1,60*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 280 0 1 {name=M5n W='max(1,30*k)' L='0.75*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
