@@ -24,8 +24,8 @@ set sizes {
 }
 # res_high_po W and L (um); the cmfb resistors are drawn as two halves in series
 set resistors {
-    a2.Rs  2   89.5532
-    a3.Rs  2   75.9559
+    a2.Rs  2   88.3105
+    a3.Rs  2   75.0842
     cm.RA  1  220
     cm.RB  1  220
 }
