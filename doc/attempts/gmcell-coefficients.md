@@ -1,0 +1,102 @@
+# gmcell_coefficients
+
+The row asks that every coefficient cell's Gm (c5 aside) is within 0.3 % of k times the unit cell's Gm, at
+every corner (gmcell bench). The best figure so far is 0.24 % at slow, 0.09 % at tt and fast, from the
+second attempt below, measured on the schematic only. On the committed design (main, commit edd2e54) the
+row reads 3.08 % at slow, 2.13 % at tt and 1.24 % at fast, all from a3.
+
+## What limits it
+
+We took one cell at a time and replaced its tails by ideal current sources of exactly k times the unit
+cell's tail current, and Rs by an ideal resistor of exactly Rs(k=1)/k (scratch decks built from the gmcell
+bench's run at tt on commit edd2e54). With both replaced, the largest error fell to 0.06 %, so the pair, the
+steering and the loads are not the cause. The two real causes were:
+
+| cause | error it gave at tt | how |
+|---|---|---|
+| tail current per W/L | -2.6 % (a1) to +4.3 % (a3) in current, about 0.4 times that in Gm | each tail had its own L (1.81 to 2.28 um) |
+| Rs | -1.8 % (c3) to +0.9 % (c1) in Rs, about half that in Gm | the kit's res_high_po has a head of about 160 Ohm and adds 0.247 um to L, neither of which scales with 1/k |
+
+The tail's share is larger than the first failure note (Tail finger width set the coefficients to 3 %)
+assumed. A single standard-Vt NMOS finger of W = 2 um at the tail's bias carries per W/L 3.2 % more at
+L = 2.2 um than at L = 2, and 18 % more at L = 4 (tt; 31 % at slow, 9 % at fast), because the threshold
+falls as L grows over this range. The finger width has a similar effect (narrow fingers carry less, by
+8 % at W = 1 um at tt and 17 % at slow). Any tail whose geometry differs from the unit cell's therefore
+carries a corner-dependent error, and a remainder finger sized to the fraction of k has the same problem
+on its share of the current.
+
+## Attempts
+
+### 1. Rs sized for the kit's head and length offset
+
+Rs now has L = (44 + 1.234)/k - 1.234 um at W = 2 um, where 1.234 um is the kit's 0.247 um offset plus its
+head resistance expressed as a length of body, so R is exactly Rs(k=1)/k at every resistor corner (the head
+and the body move together within 1 % over the corners). c5's Rs scale went from 2.82 to 2.667 so that
+its resistor keeps the same length. The integ3 resistor table followed, and `signoff run
+signoff/integ3.toml` passed (0 DRC errors, LVS match).
+
+Measured with `signoff sim signoff/majlad.toml gmcell --corner tt,slow,fast --samples 0 -j 2` on commit
+13f55a8.
+
+| corner | largest error | worst cell | HD3 240 mVpp |
+|---|---|---|---|
+| tt | 1.53 % | a3 | -39.1 dBc |
+| slow | 2.48 % | a3 | -34.0 dBc |
+| fast | 0.84 % | a1 | -44.9 dBc |
+
+Nothing else on the gmcell bench moved (unit Gm 41.28 uS and gm Rs/2 0.956 at tt, c5 +0.27 % at tt).
+The whole-filter benches were not run on this attempt. Outcome: the Rs share of the error is gone, and
+the row is still missed because of the tails. The change was reverted with the rest (see the end).
+
+### 2. Tails of equal fingers, the fraction of k carried by Rs
+
+Every tail is made of equal fingers, W = 2 um and L = 4.75 um, twelve of them in the unit cell, and a cell
+gets m = round(12k)/12 of the unit's tail current. The pair is scaled with m as well (W = 12m um), so every
+cell runs at the same current density. The fraction of k is then put into Rs alone. For a pair with
+degeneration T = gm Rs/2, the cell's Gm is m gm (1 + T)/(1 + m rho T) when Rs = rho Rs(k=1), and rho is
+chosen so that this equals k. Because m/k is within 0.95 to 1.07 for every coefficient, the result depends
+only weakly on T, which moves with the corner.
+
+With the measured gm Rs/2 of 0.98 in the formula, the errors followed m/k - 1 with a slope of about -0.1
+(b at -0.75 %, c3 at +0.58 %), the same at every corner. Part of it is the steering share, which falls
+slightly as its current density rises with m/k, and part is the body effect, which makes the effective
+degeneration larger than gm Rs/2. Using T = 1.17 in the formula took that out. c5 keeps its old tail
+(one finger of L = 4/(12k)) and its own Rs.
+
+The L of 4.75 um brings the finger's current per W/L close to the old unit's at tt (the unit cell's Gm is
+41.23 uS against 41.28). It also moves the tail current with the corner less than the old L = 2 fingers
+did (a few percent more at slow and less at fast), because the threshold effect above grows at cold.
+
+Measured with `signoff sim signoff/majlad.toml gmcell --corner tt,slow,fast --samples 0 -j 2` on commit
+bd5dbc0 (the schematic; the layout did not follow, see below).
+
+| corner | largest error | worst cell | unit Gm | gm Rs/2 | HD3 240 mVpp |
+|---|---|---|---|---|---|
+| tt | 0.095 % | c3 | 41.23 uS | 0.984 | -39.6 dBc |
+| slow | 0.239 % | b | 37.94 uS | 1.015 | -35.6 dBc |
+| fast | 0.088 % | b | 45.04 uS | 0.921 | -43.9 dBc |
+
+c5 reads -0.86, -0.57 and -2.5 % at tt, slow and fast (it was +0.27, +6.3 and -4.8 %).
+
+The row is met on the schematic. The layout did not carry it: with integ3's table set to the new sizes
+(a2.MT 12/4.75/6, a3.MT 14/4.75/7, a2.M1 6/0.5/2, a3.M1 7/0.5/2, Rs 89.826 and 75.6533 um), `make layout`
+gave 0 DRC errors but the tail rows became the widest rows of the a2 and a3 groups, the area went from
+19410 to 35442 um2, and `signoff run signoff/integ3.toml` failed LVS (VSS and x3p shorted). We did not
+find where the longer rows meet the x3p wiring in the time box. The whole-filter benches were not run,
+because they simulate integ3's extraction. Outcome: met on the schematic only, reverted.
+
+To land it, integ3's script must place longer tail rows (or the tail fingers must be folded into two rows),
+after which the full check below should be run. A shorter finger with the same W/L (for example W = 1,
+L = 2.375 um) would keep the rows narrower but runs at the narrow-width end, where slow loses current.
+
+### 3. Not made
+
+A third attempt, a remainder finger sized for the fraction of k next to whole unit fingers, was analysed
+but not built. With the sweep above, a remainder sized by L or by W at tt is off by 5 to 10 % of its own
+current at slow and fast, which on a 14 to 33 % share of the tail is 0.3 to 1.5 % of the tail current. Two
+fingers in series (0.932, 0.954 and 0.914 of half a finger at tt, slow and fast) spread less, but still
+give about 0.3 % of tail current for a3. The second attempt does not need a remainder, so we stopped here.
+
+## Where the branch stands
+
+Every circuit change above was reverted (commit named in the report), so the branch's circuit equals main's.
