@@ -8,15 +8,15 @@ set sizes {
     a2.M5  14.94726  0.75     1
     a2.M3  14.94726  0.5      1
     a2.M4  14.94726  0.5      1
-    a2.M1   5.978904 0.5      2
-    a2.MT   6        2.00706  3
+    a2.M1   6        0.5      2
+    a2.MT  12        4.75     6
     a3.ML  17.58027  1.5      7
     a3.MC  35.16054  1.5      7
     a3.M5  17.58027  0.75     2
     a3.M3  17.58027  0.5      2
     a3.M4  17.58027  0.5      2
-    a3.M1   7.032108 0.5      2
-    a3.MT   8        2.27528  4
+    a3.M1   7        0.5      2
+    a3.MT  14        4.75     7
     cm.MQ  20        1.5      8
     cm.MA   8        1        1
     cm.MTA  4        2        1
@@ -24,8 +24,8 @@ set sizes {
 }
 # res_high_po W and L (um); the cmfb resistors are drawn as two halves in series
 set resistors {
-    a2.Rs  2   88.3105
-    a3.Rs  2   75.0842
+    a2.Rs  2   89.826
+    a3.Rs  2   75.6533
     cm.RA  1  220
     cm.RB  1  220
 }
@@ -467,6 +467,11 @@ foreach {top bottom side} [list x3p VSS $mimg_side x3p x3n $mim_side x3n x3p $mi
         }
         VSS {
             set xv [expr {$bottom eq "VSS" && $top eq "x3p" ? $xc - $h - 0.43 : $xc + $h + 0.43}]
+            if {$top eq "x3n" && $xv < $x_right + 1.0} {
+                # the groups reach past the caps: the strap drops at the right edge, clear of the x3p bus
+                set xv [expr {$x_right + 1.0}]
+                rect m3 [expr {$xc + $h - 0.07}] [expr {$cap_y0 - 0.5}] [expr {$xv + 0.5}] [expr {$cap_y0 + 0.5}]
+            }
             rect m3 [expr {$xv - 0.5}] [lindex $rail_y end] [expr {$xv + 0.5}] [expr {$cap_y0 + 0.5}]
             via2 $xv [lindex $rail_y end]
             via1 $xv [lindex $rail_y end]
