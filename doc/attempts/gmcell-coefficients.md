@@ -68,7 +68,7 @@ The L of 4.75 um brings the finger's current per W/L close to the old unit's at 
 did (a few percent more at slow and less at fast), because the threshold effect above grows at cold.
 
 Measured with `signoff sim signoff/majlad.toml gmcell --corner tt,slow,fast --samples 0 -j 2` on commit
-bd5dbc0 (the schematic; the layout did not follow, see below).
+bd5dbc0 (the schematic).
 
 | corner | largest error | worst cell | unit Gm | gm Rs/2 | HD3 240 mVpp |
 |---|---|---|---|---|---|
@@ -78,16 +78,29 @@ bd5dbc0 (the schematic; the layout did not follow, see below).
 
 c5 reads -0.86, -0.57 and -2.5 % at tt, slow and fast (it was +0.27, +6.3 and -4.8 %).
 
-The row is met on the schematic. The layout did not carry it: with integ3's table set to the new sizes
-(a2.MT 12/4.75/6, a3.MT 14/4.75/7, a2.M1 6/0.5/2, a3.M1 7/0.5/2, Rs 89.826 and 75.6533 um), `make layout`
-gave 0 DRC errors but the tail rows became the widest rows of the a2 and a3 groups, the area went from
-19410 to 35442 um2, and `signoff run signoff/integ3.toml` failed LVS (VSS and x3p shorted). We did not
-find where the longer rows meet the x3p wiring in the time box. The whole-filter benches were not run,
-because they simulate integ3's extraction. Outcome: met on the schematic only, reverted.
+The row is met. The layout first did not carry it: with integ3's table set to the new sizes (a2.MT
+12/4.75/6, a3.MT 14/4.75/7, a2.M1 6/0.5/2, a3.M1 7/0.5/2, Rs 89.826 and 75.6533 um) the tail rows became the
+widest rows of the a2 and a3 groups, the area went from 19410 to 35694 um2, and LVS failed (see the note
+Longer tail rows shorted VSS to x3p in integ3). With that fixed (commit 935ea4d), DRC and LVS passed, but
+integ3's own row integ3_gain_500k read -0.507 dB at slow against its minimum of -0.48 (tt and fast met).
+On the schematic the same bench reads -0.299 dB at slow against main's 0.02, and the drop is a3's
++2.5 % error at slow being taken out. The extraction costs 0.21 dB, as on main. The row's window was set
+around the old schematic's figures, which carried that error.
 
-To land it, integ3's script must place longer tail rows (or the tail fingers must be folded into two rows),
-after which the full check below should be run. A shorter finger with the same W/L (for example W = 1,
-L = 2.375 um) would keep the rows narrower but runs at the narrow-width end, where slow loses current.
+The whole-filter check (`signoff sim signoff/majlad.toml function stability startup noise power headroom
+trimdac gmcell --corner tt,slow,fast --samples 0 -j 2 --out build/sim-check` on commit 935ea4d) broke three
+rows that main meets, all at slow:
+
+| row | attempt 2 | main (README) |
+|---|---|---|
+| headroom | 10.2 mV (code 31, xservo.xr2.xm1 and xi5.xcm.xmb2) | 60.0 mV |
+| trim_step | 2.45 % | 1.86 % |
+| function_pass_common_mode | -3.08 dB (incm 0.95, vref 0.85) | met |
+
+Noise improved (336 uVrms at fast against 352), and the other rows held (function, stability, startup,
+trim span and monotonicity, power). The cause is the tail current at slow: L = 4.75 um fingers carry about
+12 % more than the old L = 2 fingers at slow for the same current at tt, and the stack has no room for it.
+Outcome: the row is met, three others are broken. Reverted.
 
 ### 3. Not made
 
