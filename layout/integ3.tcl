@@ -1,23 +1,22 @@
 # integ3: node x3 of the ladder, drawn from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ3.tcl
 
-# device sizes as in the schematics: total W, L and fingers (um); each finger gets W/nf.
-# MT is each of the tail's two stacked devices
+# device sizes as in the schematics: total W, L and fingers (um); each finger gets W/nf
 set sizes {
     a2.ML  14.94726  1.5      6
     a2.MC  29.89452  1.5      6
     a2.M5  14.94726  0.75     1
     a2.M3  14.94726  0.5      1
     a2.M4  14.94726  0.5      1
-    a2.M1   6        0.5      2
-    a2.MT  12.9      2        6
+    a2.M1   5.978904 0.5      2
+    a2.MT   6        2.00706  3
     a3.ML  17.58027  1.5      7
     a3.MC  35.16054  1.5      7
     a3.M5  17.58027  0.75     2
     a3.M3  17.58027  0.5      2
     a3.M4  17.58027  0.5      2
-    a3.M1   7        0.5      2
-    a3.MT  15.05     2        7
+    a3.M1   7.032108 0.5      2
+    a3.MT   8        2.27528  4
     cm.MQ  20        1.5      8
     cm.MA   8        1        1
     cm.MTA  4        2        1
@@ -25,8 +24,8 @@ set sizes {
 }
 # res_high_po W and L (um); the cmfb resistors are drawn as two halves in series
 set resistors {
-    a2.Rs  2   89.826
-    a3.Rs  2   75.6533
+    a2.Rs  2   88.3105
+    a3.Rs  2   75.0842
     cm.RA  1  220
     cm.RB  1  220
 }
@@ -119,9 +118,7 @@ proc gm_rows {cell outp outn inp inn} {
     set dummy [list sky130_fd_pr__nfet_01v8 $w(MT) $l(MT) VSS VSS -]
     set tail [list $dummy]
     foreach side [interleave 1 2 $nf(MT)] {
-        set mid [expr {$side == 1 ? "${p}tp" : "${p}tn"}]
-        lappend tail [list sky130_fd_pr__nfet_01v8 $w(MT) $l(MT) VSS $mid vbn]
-        lappend tail [list sky130_fd_pr__nfet_01v8 $w(MT) $l(MT) $mid [expr {$side == 1 ? "${p}sp" : "${p}sn"}] vbn]
+        lappend tail [list sky130_fd_pr__nfet_01v8 $w(MT) $l(MT) VSS [expr {$side == 1 ? "${p}sp" : "${p}sn"}] vbn]
     }
     lappend tail $dummy
     set dummy [list $nlvt $w(M1) $l(M1) VSS VSS -]
@@ -151,7 +148,7 @@ proc gm_rows {cell outp outn inp inn} {
         lappend load [list $plvt $w(ML) $l(ML) VDD [expr {$side == 1 ? "${p}lp" : "${p}ln"}] lg]
     }
     return [dict create \
-        tail [list [list ${p}sp ${p}tp ${p}tn ${p}sn] $tail] \
+        tail [list [list ${p}sp ${p}sn] $tail] \
         input [list [list ${p}sp ${p}sn ${p}dp ${p}dn] $input] \
         steer [list [list VDD ${p}dp ${p}cp ${p}cn ${p}dn] $steer] \
         casc [list [list ${p}cp ${p}cn $outp $outn] $casc] \
@@ -470,11 +467,6 @@ foreach {top bottom side} [list x3p VSS $mimg_side x3p x3n $mim_side x3n x3p $mi
         }
         VSS {
             set xv [expr {$bottom eq "VSS" && $top eq "x3p" ? $xc - $h - 0.43 : $xc + $h + 0.43}]
-            if {$top eq "x3n" && $xv - 1.3 < [tcl::mathfunc::max {*}$bspan(x3p)]} {
-                # the groups reach past the caps: the strap drops at the right edge, clear of the x3p bus
-                set xv [expr {$x_right + 1.0}]
-                rect m3 [expr {$xc + $h - 0.07}] [expr {$cap_y0 - 0.5}] [expr {$xv + 0.5}] [expr {$cap_y0 + 0.5}]
-            }
             rect m3 [expr {$xv - 0.5}] [lindex $rail_y end] [expr {$xv + 0.5}] [expr {$cap_y0 + 0.5}]
             via2 $xv [lindex $rail_y end]
             via1 $xv [lindex $rail_y end]

@@ -1,8 +1,8 @@
 # gmcell_coefficients
 
 The row asks that every coefficient cell's Gm (c5 aside) is within 0.3 % of k times the unit cell's Gm, at
-every corner (gmcell bench). The best figure so far is 0.24 % at slow, 0.09 % at tt and fast, from the
-second attempt below, measured on the schematic only. On the committed design (main, commit edd2e54) the
+every corner (gmcell bench). The best figure so far is 0.228 % at slow, 0.061 % at tt and 0.224 % at
+fast, from the third attempt below, with integ3 drawn to match. On the committed design (main, commit edd2e54) the
 row reads 3.08 % at slow, 2.13 % at tt and 1.24 % at fast, all from a3.
 
 ## What limits it
@@ -102,14 +102,61 @@ trim span and monotonicity, power). The cause is the tail current at slow: L = 4
 12 % more than the old L = 2 fingers at slow for the same current at tt, and the stack has no room for it.
 Outcome: the row is met, three others are broken. Reverted.
 
-### 3. Not made
+### 3. Tails of whole stacks of two 2.15/2 fingers
 
-A third attempt, a remainder finger sized for the fraction of k next to whole unit fingers, was analysed
-but not built. With the sweep above, a remainder sized by L or by W at tt is off by 5 to 10 % of its own
-current at slow and fast, which on a 14 to 33 % share of the tail is 0.3 to 1.5 % of the tail current. Two
-fingers in series (0.932, 0.954 and 0.914 of half a finger at tt, slow and fast) spread less, but still
-give about 0.3 % of tail current for a3. The second attempt does not need a remainder, so we stopped here.
+The second attempt with its fingers replaced by stacks of two W = 2.15, L = 2 um devices in series, twelve
+stacks to the unit cell. A stack of two L = 2 fingers carries 0.932, 0.954 and 0.914 times half a finger's
+current at tt, slow and fast, so its current follows the corner as the old L = 2 fingers did (the
+L = 4.75 um finger gained 12 % at slow), and at W = 2.15 um the unit cell's tail current at tt is the old
+one. The pair and Rs are as in the second attempt, and the Rs formula's degeneration of 1.17 still fits.
+c5 keeps a stack of two L = 2/(12k) devices. integ3's script draws each stack as two fingers joined by a
+track of their own (the tail row now holds four tracks).
+
+Measured with `signoff sim signoff/majlad.toml gmcell --corner tt,slow,fast --samples 0 -j 2 --out
+build/sim-c3` on commit 76afb4e.
+
+| corner | largest error | worst cell | unit Gm | gm Rs/2 | HD3 240 mVpp |
+|---|---|---|---|---|---|
+| tt | 0.061 % | c3 | 41.28 uS | 0.960 | -39.2 dBc |
+| slow | 0.228 % | c3 | 38.09 uS | 0.930 | -34.6 dBc |
+| fast | 0.224 % | b | 44.99 uS | 0.953 | -44.6 dBc |
+
+c5 reads -1.6, +2.2 and -5.3 % at tt, slow and fast (main: +0.27, +6.3 and -4.8 %).
+
+`make layout` gave 0 DRC errors and `signoff run signoff/integ3.toml` passed DRC and LVS, with integ3 at
+37239 um2 (main 19410). integ3_gain_500k read -0.484 dB at slow against its minimum of -0.48 (1.33 dB at
+tt and 3.10 dB at fast). On the schematic (`signoff sim signoff/integ3.toml integ3 --corner tt,slow,fast
+--schematic`) the bench reads 1.43, -0.26 and 3.22 dB against the 1.61, 0.02 and 3.31 dB that the row's
+window was built around. The drop of 0.18 dB at tt and 0.28 dB at slow is a3's +2.1 and +3.1 % errors being
+removed. The extraction costs 0.225 dB at slow (main 0.21).
+
+The whole-filter check (`signoff sim signoff/majlad.toml function stability startup noise power headroom
+trimdac gmcell --corner tt,slow,fast --samples 0 -j 2 --out build/sim-check3` on commit 76afb4e) met every
+row that main meets. The figures that moved most, against main's README:
+
+| row | worst, attempt 3 | where | main |
+|---|---|---|---|
+| noise | 333.9 uVrms | fast | 352 uVrms |
+| power | 1.308 mW | tt | 1.30 mW |
+| headroom | 55.4 mV | fast | 55.1 mV |
+| trim_step | 1.90 % | slow | 1.86 % |
+| function_pass_common_mode | -0.983 dB | slow, incm 0.95, vref 0.85 | met |
+| cmfb / servo phase margin | 69.5 / 78.8 deg | fast | 72 / 79 deg |
+
+The output resistance rows, already open, read 0.52 and 5.2 MOhm at fast (main 0.67 and 6.05).
+
+The trim and thd benches (`signoff sim signoff/majlad.toml trim thd --corner tt,slow,fast --samples 0 -j 2
+--out build/sim-check3b`, same commit) met their rows: scale error after the production trim -0.07, -1.24
+and +1.69 % at tt, slow and fast (main +0.21, -1.14 and +0.19 %), stopband 54.0, 53.6 and 53.7 dB, and THD
+-45.9, -41.3 and -53.0 dBc against main's -50.0, -45.8 and -55.2 dBc. The THD lost 2 to 4.5 dB, still 6 dB
+inside its -35 dBc row. We did not trace why.
+
+Outcome: the row is met at every corner and the whole filter holds, but integ3's own sign-off fails its
+gain row at slow by 4 mdB, because that row's window carries the error this attempt removes. The rule for
+a drawn cell is that its sign-off passes, so the change was reverted, and the commit is kept for review.
 
 ## Where the branch stands
 
-Every circuit change above was reverted (commit named in the report), so the branch's circuit equals main's.
+Every circuit change above was reverted, so the branch's circuit equals main's. The best figure is the
+third attempt's, 0.228 % at slow, with its layout drawn, and it stands ready once the integ3 gain window is
+settled.
