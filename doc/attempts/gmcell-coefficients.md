@@ -57,15 +57,15 @@ degeneration T = gm Rs/2, the cell's Gm is m gm (1 + T)/(1 + m rho T) when Rs = 
 chosen so that this equals k. Because m/k is within 0.95 to 1.07 for every coefficient, the result depends
 only weakly on T, which moves with the corner.
 
-With the measured gm Rs/2 of 0.98 in the formula, the errors followed m/k - 1 with a slope of about -0.1
+With main's gm Rs/2 of 0.955 in the formula, the errors followed m/k - 1 with a slope of about -0.1
 (b at -0.75 %, c3 at +0.58 %), the same at every corner. Part of it is the steering share, which falls
 slightly as its current density rises with m/k, and part is the body effect, which makes the effective
 degeneration larger than gm Rs/2. Using T = 1.17 in the formula took that out. c5 keeps its old tail
 (one finger of L = 4/(12k)) and its own Rs.
 
 The L of 4.75 um brings the finger's current per W/L close to the old unit's at tt (the unit cell's Gm is
-41.23 uS against 41.28). It also moves the tail current with the corner less than the old L = 2 fingers
-did (a few percent more at slow and less at fast), because the threshold effect above grows at cold.
+41.23 uS against 41.28). At slow, though, it carries about 12 % more than the old L = 2 fingers and at fast
+about 9 % less, because the threshold effect above grows at cold.
 
 Measured with `signoff sim signoff/majlad.toml gmcell --corner tt,slow,fast --samples 0 -j 2` on commit
 bd5dbc0 (the schematic).

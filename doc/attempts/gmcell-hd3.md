@@ -75,8 +75,9 @@ tt,slow,fast --samples 0 -j 2 --out build/sim-c2c`.
 | slow | -35.6 dBc | -32.5 dBc | 37.94 uS | 1.015 |
 | fast | -43.9 dBc | -41.1 dBc | 45.04 uS | 0.921 |
 
-Outcome: 1.6 dB better at slow and 1.0 dB worse at fast, both rows missed. Noise was not run (integ3's
-layout did not follow, as that record explains). Reverted.
+Outcome: 1.6 dB better at slow and 1.0 dB worse at fast, both rows missed. With integ3 drawn to match
+(commit 935ea4d) the whole-filter check read 336 uVrms of noise at fast, but the extra tail current at slow
+broke the headroom, trim step and common-mode rows there, as that record explains. Reverted.
 
 ### 3. The two together
 

@@ -13,7 +13,7 @@ strap at 124 um) they never met. With the wider groups the bus ran to 216 um and
 
 ## Fix
 
-When the groups reach past the strap, the strap drops at 1 um beyond the groups' right edge, clear of the
-bus, and a metal3 arm at the capacitor's lower edge joins it to the bottom plate. Where the groups stay
-short of it (main's sizes) nothing moves. DRC and LVS then passed (`signoff run signoff/integ3.toml` on
-commit 935ea4d).
+When the x3p bus would reach the strap, the strap drops 1 um beyond the groups' right edge instead, and a
+metal3 arm at the capacitor's lower edge joins it to the bottom plate. At main's sizes the bus stops short
+and nothing moves. DRC and LVS then passed (`signoff run signoff/integ3.toml` on commit 76afb4e). The fix
+went back out with the tail attempt it served, so integ3's script needs it again when longer tail rows land.
