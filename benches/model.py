@@ -26,7 +26,7 @@ xservo vdd 0 vcm vbn iN iD vtune vtune rfb rfb vcn vcc vcp tune_servo
 vip tip 0 dc {{incm}} sin({{incm}} {peak} 100k)
 vin tin 0 dc {{incm}} sin({{incm}} {minus} 100k)
 xg vdd 0 tip tin op on vbn vcn vcc vtune vcp lg gm_cell k=1
-xc vdd 0 op on vcm vbn vcn vtune vcc lg cmfb_dda
+xc vdd 0 op on vcm vbn vcn vtune vcp lg cmfb_dda
 vop op c0 dc 0
 von on c0 dc 0
 vc0 c0 0 dc {{vref}}

@@ -14,7 +14,7 @@ xservo vdd 0 vcm vbn iN iD vtune vtune rfb rfb vcn vcc vcp tune_servo
 * a cell with its outputs held by sources that read its current, and its own cmfb setting the loads
 .subckt probe VDD inp inn vcm vbn vcn vcc vtune vcp outp outn k=1 rsk=1 rsw=2
 xg VDD 0 inp inn op on vbn vcn vcc vtune vcp lg gm_cell k={k} rsk={rsk} rsw={rsw}
-xc VDD 0 op on vcm vbn vcn vtune vcc lg cmfb_dda
+xc VDD 0 op on vcm vbn vcn vtune vcp lg cmfb_dda
 vop op outp dc 0
 von on outn dc 0
 .ends

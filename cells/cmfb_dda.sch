@@ -17,8 +17,8 @@ C {ipin.sym} 60 540 0 0 {name=p5 lab=vcm}
 C {ipin.sym} 60 660 0 0 {name=p6 lab=vbn}
 C {ipin.sym} 60 230 0 0 {name=p7 lab=vcn}
 C {ipin.sym} 1160 230 0 1 {name=p9 lab=vtune}
-C {ipin.sym} 1160 290 0 1 {name=p10 lab=vcc}
-C {opin.sym} 1160 115 0 0 {name=p8 lab=vlg}
+C {ipin.sym} 1160 290 0 1 {name=p10 lab=vcp}
+C {opin.sym} 1160 150 0 0 {name=p8 lab=vlg}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 520 70 0 0 {name=MQ W=20 L=1.5 nf=8 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 T {diode, beta x 10 uA: two thirds of the k = 1 load, in the
 loads' 2.5 um fingers. No cascode: the lvt Vsg at fast leaves
@@ -41,13 +41,6 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1060 440 0 1 {name=MB1 W=8 L=1 nf=1 mult=1 a
 C {sky130_fd_pr/res_high_po.sym} 850 545 0 0 {name=RB W=1 L=220 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 660 0 0 {name=MTB2 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 1060 660 0 1 {name=MTB1 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 520 160 0 0 {name=MK W=20 L=0.75 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-T {output cascode copy on vcc, so MS1 sees the
-drain voltage of the cells' M3. Without it MS1
-passes more of q0 than M3 does, and the nodes
-sit up to 110 mV high at fast code 0} 140 105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 160 0 0 {name=l18 lab=vcc}
-C {lab_wire.sym} 540 195 0 0 {name=l19 lab=qs}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 520 230 0 0 {name=MS1 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {steering copy, passes beta; at the cells'
 steering density so q0 sits at their dp} 270 185 0 0 0.2 0.2 {}
@@ -62,11 +55,10 @@ N 220 690 220 760 {lab=VSS}
 N 540 690 540 760 {lab=VSS}
 N 720 690 720 760 {lab=VSS}
 N 1040 690 1040 760 {lab=VSS}
-N 540 100 540 130 {lab=vlg}
-N 540 190 540 200 {lab=qs}
+N 540 100 540 200 {lab=vlg}
 N 500 70 500 130 {lab=vlg}
 N 500 130 540 130 {lab=vlg}
-N 540 115 1160 115 {lab=vlg}
+N 540 150 1160 150 {lab=vlg}
 N 60 230 500 230 {lab=vcn}
 N 760 230 1160 230 {lab=vtune}
 N 720 200 720 180 {lab=VDD}

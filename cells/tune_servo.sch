@@ -250,7 +250,7 @@ N 3360 300 3350 300 {lab=vcm}
 N 3360 320 3350 320 {lab=vbn}
 N 3360 340 3350 340 {lab=vcn}
 N 3480 320 3490 320 {lab=vloop}
-N 3480 340 3490 340 {lab=vcc}
+N 3480 340 3490 340 {lab=vcp}
 N 3480 300 3490 300 {lab=rfb}
 N 3680 130 3680 350 {lab=pe1}
 N 3640 100 3640 170 {lab=pe1}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 3350 300 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 3350 320 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 3350 340 0 0 {name=l65 lab=vcn}
 C {lab_pin.sym} 3490 320 0 1 {name=l66 lab=vloop}
-C {lab_pin.sym} 3490 340 0 1 {name=l67 lab=vcc}
+C {lab_pin.sym} 3490 340 0 1 {name=l67 lab=vcp}
 C {lab_pin.sym} 3490 300 0 1 {name=l68 lab=rfb}
 C {lab_pin.sym} 3640 380 0 0 {name=l69 lab=rop}
 C {lab_pin.sym} 3920 380 0 1 {name=l70 lab=ron}

@@ -21,7 +21,6 @@ set sizes {
     cm.MA   8        1        1
     cm.MTA  4        2        1
     cm.MS  20        0.5      1
-    cm.MK  20        0.75     1
 }
 # res_high_po W and L (um); the cmfb resistors are drawn as two halves in series
 set resistors {
@@ -161,7 +160,7 @@ proc gm_rows {cell outp outn inp inn} {
 proc cmfb_rows {} {
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set plvt sky130_fd_pr__pfet_01v8_lvt
-    foreach dev {MQ MA MTA MS MK} {
+    foreach dev {MQ MA MTA MS} {
         lassign [finger cm.$dev] w($dev) l($dev)
         set nf($dev) [lindex [size cm.$dev] 2]
     }
@@ -180,18 +179,16 @@ proc cmfb_rows {} {
     }
     lappend input $dummy
     set steer {}
-    foreach {drain gate} {cm.qs vcn VDD vtune} {
+    foreach {drain gate} {fb vcn VDD vtune} {
         for {set i 0} {$i < $nf(MS)} {incr i} { lappend steer [list $nlvt $w(MS) $l(MS) cm.q0 $drain $gate] }
     }
-    set casc {}
-    for {set i 0} {$i < $nf(MK)} {incr i} { lappend casc [list $nlvt $w(MK) $l(MK) cm.qs fb vcc] }
     set load {}
     for {set i 0} {$i < $nf(MQ)} {incr i} { lappend load [list $plvt $w(MQ) $l(MQ) VDD fb fb] }
     return [dict create \
         tail [list {} $tail] \
         input [list {cm.sa1 cm.sa2 cm.q0 VDD cm.sb2 cm.sb1} $input] \
-        steer [list {cm.q0 cm.qs VDD} $steer] \
-        casc [list {cm.qs fb} $casc] \
+        steer [list {cm.q0 fb VDD} $steer] \
+        casc [list {} {}] \
         pcasc [list {} {}] \
         load [list {fb} $load]]
 }
@@ -222,7 +219,7 @@ set verticals {
         a3.lp {t pcasc t load} a3.ln {t pcasc t load}}
     cm {cm.sa1 {d tail t input jog} cm.sa2 {d tail t input jog} cm.sb2 {d tail t input jog}
         cm.sb1 {d tail t input jog} vcm {g input port} x3p {g input busp} x3n {g input busn}
-        cm.q0 {t input t steer} VDD {t input t steer rail} cm.qs {t steer t casc} fb {t casc t load g load port}}
+        cm.q0 {t input t steer} VDD {t input t steer rail} fb {t steer t load g load port}}
 }
 
 # row heights from the widest finger in each row

@@ -12,7 +12,7 @@ xc3 VDD VSS x3p x3n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c3} rsk=1
 xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c5_cell} rsk={rsk_c5} rsw={rsw_c5}
 * gL reads ys crossed, so it draws current like a resistor of 1/Gm
 xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
-xcm VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
 xg1 ysp VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 xg2 ysn VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 * estimated wiring

@@ -24,7 +24,7 @@ C0 x3p VSS 45f
 SCHEMATIC = """* integ3
 .subckt integ3 VDD VSS x3p x3n
 xa2 VDD VSS x2n x2p x3p x3n vbn vcn vcc vtune vcp lg gm_cell_1
-xcm VDD VSS x3p x3n vcm vbn vcn vtune vcc fb cmfb_dda
+xcm VDD VSS x3p x3n vcm vbn vcn vtune vcp fb cmfb_dda
 .ends
 """
 
