@@ -22,8 +22,10 @@ set blk_xservo = .xservo
 set blk_xbias = .xbias
 set blk_xbuf = .xbuf
 
-* every gm_cell and cmfb_dda but integ3's: the extraction renumbers its devices, so @m cannot reach them.
-* Their twins at the same k and node (xi2.xa2, xi4.xa3, and the other cmfb_dda) are read instead.
+* every gm_cell and cmfb_dda but integ3's. The extraction renumbers integ3's devices, so @m cannot reach
+* them. Every MOS is dumped after each op instead, and benches/headroom_post.py reads integ3's from the dump
+* and the run's netlist and prints min_mv over all blocks.
+set altshow
 set gmcells = ( .xi1.xa1 .xi2.xa1 .xi2.xa2 .xi4.xa3 .xi4.xa4 .xi5.xa4 .xi5.xa5 .xi5.xb .xsum.xc1 .xsum.xc3 .xsum.xc5 .xsum.xgl .xservo.xr1 .xservo.xr2 .xservo.xr3 .xservo.xr4 )
 set cmfbs = ( .xi1.xcm .xi2.xcm .xi4.xcm .xi5.xcm .xsum.xcm .xservo.xrcm )
 
@@ -37,6 +39,7 @@ foreach code 0 16 31
   alterparam code = $code
   reset
   op
+  show m : vds vdsat > headroom-op$code
 
   * gm_cell
   let worst = 10
@@ -174,7 +177,7 @@ foreach code 0 16 31
   let all_min = (worst lt all_min)*worst + (worst ge all_min)*all_min
 end
 
-let min_mv = all_min*1000
-print min_mv gm_cell_mv cmfb_dda_mv tune_servo_mv bias_core_mv buffer_mv
+let others_mv = all_min*1000
+print others_mv gm_cell_mv cmfb_dda_mv tune_servo_mv bias_core_mv buffer_mv
 .endc
 .end
