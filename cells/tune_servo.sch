@@ -25,7 +25,7 @@ and ron. The replica's output common mode falls with beta as
 the ladder nodes' does, so the levels follow the nodes over
 the codes} 60 670 0 0 0.3 0.3 {}
 T {cascode levels: 5 uA sources from a
-local PMOS diode, W/L 8 so the sources
+local PMOS diode, W/L 16 so the sources
 keep their room at 1.62 V and 125 C} 640 860 0 0 0.3 0.3 {}
 T {vcc: an input copy in two halves at three
 quarters of vcn's density, and a dense cascode
@@ -95,9 +95,9 @@ T {gate capacitor, about
 3.4 pF: the loop's
 dominant pole} 4091 408 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 1320 0 0 {name=MNb0 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 1050 0 0 {name=MPb0 W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1050 0 1 {name=MPcn W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 880 1050 0 0 {name=MPcc W=16 L=2 nf=2 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 1050 0 0 {name=MPb0 W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1050 0 1 {name=MPcn W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 880 1050 0 0 {name=MPcc W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/nfet3_01v8.sym} 500 1150 0 0 {name=MN3r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 T {steering copy, std Vt at W/L 6:
 its Vgs over the follower's puts
