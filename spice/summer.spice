@@ -4,7 +4,7 @@
 * at L = 0.5 like the other cells' and share their cascode levels; gm Rs/2 near 2.7 holds its Gm. Its Rs is
 * 0.35 um wide so the resistor's capacitance to VSS puts no zero near the band. The gmcell bench reads
 * the same parameters.
-.param k_c5_cell={1.92*k_c5} rsk_c5=2.82 rsw_c5=0.35
+.param k_c5_cell={3*k_c5} rsk_c5=4.85 rsw_c5=0.35
 
 .subckt summer VDD VSS vcm vbn vcn vcc vtune vcp fb lg ysp ysn x1p x1n x3p x3n x5p x5n
 xc1 VDD VSS x1p x1n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c1} rsk=1
