@@ -98,7 +98,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 700 1320 0 0 {name=MNb0 W=4 L=2 nf=1 mult=1 ad=1
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 1050 0 0 {name=MPb0 W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1050 0 1 {name=MPcn W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 880 1050 0 0 {name=MPcc W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 500 1150 0 0 {name=MN3r W=3 L=0.5 nf=5 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 500 1150 0 0 {name=MN3r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 T {steering copy, std Vt at W/L 6:
 its Vgs over the follower's puts
 dp 50 mV above the input's vdsat
