@@ -555,3 +555,90 @@ simulation yet.
      - 45.33
      - 64.55
      - 61.09
+
+Headroom after the level changes
+--------------------------------
+
+The headroom bench now reads integ3's own drawn devices from the extraction, through an operating-point
+dump of every MOS (``benches/headroom_post.py``), where it read their twins in integ2 and integ4 before.
+We reran its row at every crossing after each change, with ``signoff sim crossings/crossings.toml headroom
+--corner NAME --samples 0 -j 2``, and at the sign-off corners with ``signoff sim signoff/majlad.toml
+headroom``. The other benches were not rerun at the crossings. Figures are in mV, and a missed row is in
+bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 425ce90 (before)
+     - 9886759 (servo sources at W/L 16)
+     - 3d1af77 (c5 at 3 k, vcn copy in fingers)
+     - 7fbcf40 (vcn copy at W = 4.2, reverted)
+     - c47d4de (kept)
+   * - tt
+     - 55.6
+     - 55.7
+     - 60.9
+     - 63.0
+     - 58.6
+   * - slow
+     - 60.0
+     - 59.8
+     - 64.1
+     - 56.7
+     - 62.8
+   * - fast
+     - 54.7
+     - 52.3
+     - 52.3
+     - 52.0
+     - 52.3
+   * - ss_hv_cold
+     - 65.8
+     - 65.8
+     - 69.7
+     - 67.7
+     - 68.9
+   * - ff_lv_hot_rclow
+     - **49.2**
+     - 51.2
+     - 53.8
+     - 56.4
+     - 51.5
+   * - ss_lv_hot_rclow_vcm085
+     - **29.6**
+     - **29.6**
+     - **29.6**
+     - **29.2**
+     - **29.6**
+   * - ss_hv_hot_rclow_vcm085
+     - **29.6**
+     - **29.6**
+     - **29.7**
+     - **29.3**
+     - **29.6**
+   * - ss_lv_cold_rclow
+     - 67.4
+     - 67.2
+     - 70.8
+     - 58.6
+     - 70.4
+   * - ff_hv_cold_rchigh
+     - **33.0**
+     - **33.0**
+     - **40.4**
+     - 53.1
+     - **35.7**
+   * - ff_lv_hot_rchigh
+     - **40.6**
+     - **41.1**
+     - **45.0**
+     - 63.5
+     - **42.2**
+
+The vcn copy at W = 4.2 met the row at every ff crossing but cost the common-mode row at slow, so it was
+reverted. On commit c47d4de the least margins are the replica's tail at the two hot vcm 0.85 V crossings
+(29.6 mV, code 0), the steering device M3 of c5 and of the replica at ff with res high (35.7 and 42.2 mV,
+code 31) and integ3's a2 cascode M5p at fast (52.3 mV, code 0, a drawn device). Behind the replica's tail
+at ss, 125 C, vcm 0.85 V the buffer's source devices have 36.8 mV (``xbuf.xmsn``, 1.62 V) and 42.6 mV
+(``xbuf.xmsp``, 1.98 V) at code 31, so both crossings have a second miss. The attempts are recorded in ``doc/attempts/``.
