@@ -1,7 +1,7 @@
 * summer: c1 x1 + c3 x3 + c5 x5 into the diode-connected gL cell at ys
 
-* c5 is 1 uS. It runs at twice its k with an Rs scale of 2.82, so its steering and cascode devices come out
-* at L = 0.5 like the other cells' and share their cascode levels; gm Rs/2 near 2.7 holds its Gm. Its Rs is
+* c5 is 1 uS. It runs at three times its k with an Rs scale of 4.85, so its steering and cascode devices come
+* out at L = 0.5 and 2.2 um wide, with the other cells' vdsat and cascode levels; gm Rs/2 near 4.6 holds its Gm. Its Rs is
 * 0.35 um wide so the resistor's capacitance to VSS puts no zero near the band. The gmcell bench reads
 * the same parameters.
 .param k_c5_cell={3*k_c5} rsk_c5=4.85 rsw_c5=0.35

@@ -65,7 +65,8 @@ but vcn falls 10 to 15 mV at every corner. It costs:
 So 3b was reverted (commit 88f8018), and so was attempt 1's finger split (commit c47d4de), which also
 lowered vcn at slow by about a millivolt. Attempt 2 is kept: c5's Gm error against k_c5 Gm_u is +0.24 %,
 +6.38 % and -4.32 % at tt, slow and fast (gmcell bench, `signoff sim signoff/majlad.toml gmcell --corner
-tt,slow,fast --samples 0 -j 2`, working tree of commit 3d1af77), against +0.3, +6.3 and -4.8 % before,
+tt,slow,fast --samples 0 -j 2`, working tree of commit 3d1af77), against +0.3, +6.3 and -4.8 % before (as given in the note "Cascode levels did not follow the integrator
+nodes over the codes", not rerun here),
 and c5's input device gains 23 mV at ss, 125 C, vcm 0.85 V. With attempt 2 alone the row is 35.7 and
 42.2 mV at the two crossings (commit c47d4de). On that commit the full check (the command above, with
 `--out build/sim-check`) met every row that was met before, with the common-mode row at -0.896 dB at slow,
