@@ -70,7 +70,9 @@ nodes over the codes", not rerun here),
 and c5's input device gains 23 mV at ss, 125 C, vcm 0.85 V. With attempt 2 alone the row is 35.7 and
 42.2 mV at the two crossings (commit c47d4de). On that commit the full check (the command above, with
 `--out build/sim-check`) met every row that was met before, with the common-mode row at -0.896 dB at slow,
-incm 0.95 V, vref 0.85 V. The trim and thd benches were not run.
+incm 0.95 V, vref 0.85 V. The trim and thd benches, run at tt only on commit 355fcde (the same circuit) with
+`signoff sim signoff/majlad.toml trim thd --corner tt --samples 0 -j 2`, met their rows: fscale_trimmed
+0.216 %, stopband 52.2 dB, thd -50.0 dBc. They were not run at slow and fast.
 
 ## What would meet it
 

@@ -41,4 +41,6 @@ noise power headroom trimdac gmcell --corner tt,slow,fast --samples 0 -j 2 --out
 row that was met before. The gmcell bench's output resistance at fast, already far under its 40 MOhm row,
 fell from 0.666 to 0.639 MOhm at code 0 and from 6.05 to 5.88 MOhm at code 31 (the same run with only this
 change undone on the working tree, build/g-mp16), because vcc sits a few millivolts higher and the bench
-holds the outputs at vcm. The trim and thd benches were not run.
+holds the outputs at vcm. The trim and thd benches, run at tt only on commit 355fcde (the same circuit) with
+`signoff sim signoff/majlad.toml trim thd --corner tt --samples 0 -j 2`, met their rows: fscale_trimmed
+0.216 %, stopband 52.2 dB, thd -50.0 dBc. They were not run at slow and fast.
