@@ -641,4 +641,255 @@ reverted. On commit c47d4de the least margins are the replica's tail at the two 
 (29.6 mV, code 0), the steering device M3 of c5 and of the replica at ff with res high (35.7 and 42.2 mV,
 code 31) and integ3's a2 cascode M5p at fast (52.3 mV, code 0, a drawn device). Behind the replica's tail
 at ss, 125 C, vcm 0.85 V the buffer's source devices have 36.8 mV (``xbuf.xmsn``, 1.62 V) and 42.6 mV
-(``xbuf.xmsp``, 1.98 V) at code 31, so both crossings have a second miss. The attempts are recorded in ``doc/attempts/``.
+(``xbuf.xmsp``, 1.98 V) at code 31, so both crossings have a second miss. Each change and its figures are in the attempts records on the three crossing rows.
+
+Run after the level and c5 changes
+----------------------------------
+
+``make crossings JOBS=4`` on commit d8323b8, with the servo's level sources at W = 32, c5 at three times
+its k and the headroom bench reading integ3's own drawn devices. The function, common-mode, stability,
+start-up, bias core, trim DAC and buffer rows still hold at every crossing, and the gm_cell's own rows
+miss as they do at the sign-off corners. The least stopband at 2 MHz is 45.3 dB at ss, 1.62 V, -40 C, res
+and cap low. The headroom row holds at three crossings, one more than in the final run above (the servo's
+vcc source at ff, 1.62 V, 125 C, res low now has 51.5 mV), and is missed at four:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - least margin
+     - device, code
+   * - ss_lv_hot_rclow_vcm085
+     - 29.6 mV
+     - replica tail, code 0
+   * - ss_hv_hot_rclow_vcm085
+     - 29.6 mV
+     - replica tail, code 0
+   * - ff_hv_cold_rchigh
+     - 35.7 mV
+     - steering device M3 outside integ3 (integ3's own a3 M3: 39.2 mV), code 31
+   * - ff_lv_hot_rchigh
+     - 42.2 mV
+     - steering device M3 outside integ3 (integ3's own a3 M3: 45.9 mV), code 31
+
+Every row at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss_hv_cold
+     - ff_lv_hot_rclow
+     - ss_lv_hot_rclow_vcm085
+     - ss_hv_hot_rclow_vcm085
+     - ss_lv_cold_rclow
+     - ff_hv_cold_rchigh
+     - ff_lv_hot_rchigh
+   * - function_pass_typical
+     - -0.343
+     - -0.2167
+     - -0.4165
+     - -0.3253
+     - -0.2845
+     - -0.3895
+     - -0.4042
+   * - function_stop_typical
+     - 56.06
+     - 53.38
+     - 62.42
+     - 60.76
+     - 45.33
+     - 64.75
+     - 61.03
+   * - function_pass
+     - -0.343
+     - -0.2167
+     - -0.4165
+     - -0.3253
+     - -0.2845
+     - -0.3895
+     - -0.4042
+   * - function_stop
+     - 56.06
+     - 53.38
+     - 62.42
+     - 60.76
+     - 45.33
+     - 64.75
+     - 61.03
+   * - cmfb_stability
+     - 77.47
+     - 72.44
+     - 77.2
+     - 73.66
+     - 75.67
+     - 76.99
+     - 75.61
+   * - servo_stability
+     - 87.87
+     - 78.65
+     - 78.59
+     - 79.18
+     - 84.41
+     - 87.94
+     - 80.78
+   * - startup
+     - 32.35
+     - 25.76
+     - 25.96
+     - 25.59
+     - 33.06
+     - 32.82
+     - 28.08
+   * - startup_late_vcm
+     - 32.35
+     - 25.76
+     - 25.96
+     - 25.59
+     - 33.06
+     - 32.82
+     - 28.08
+   * - startup_slow_ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - startup_forced
+     - 12.37
+     - 8.456
+     - 8.29
+     - 8.849
+     - 9.485
+     - 15.1
+     - 11.69
+   * - gmcell_unit_gm
+     - **43.07 missed**
+     - **45 missed**
+     - **45.76 missed**
+     - **45.78 missed**
+     - **50.88 missed**
+     - **36.73 missed**
+     - **33.69 missed**
+   * - gmcell_degeneration
+     - 0.946
+     - 0.9457
+     - 0.9423
+     - 0.9696
+     - 0.9222
+     - 0.9209
+     - 0.9201
+   * - gmcell_coefficients
+     - **2.869 missed**
+     - **1.243 missed**
+     - **1.071 missed**
+     - **1.098 missed**
+     - **2.736 missed**
+     - **3.133 missed**
+     - **1.512 missed**
+   * - gmcell_rout_code0
+     - **14.76 missed**
+     - **1.494 missed**
+     - **4.703 missed**
+     - **1.997 missed**
+     - **12.42 missed**
+     - **11.3 missed**
+     - **2.248 missed**
+   * - gmcell_rout_code31
+     - **14.89 missed**
+     - **5.071 missed**
+     - **8.253 missed**
+     - **10 missed**
+     - **10.39 missed**
+     - **14.12 missed**
+     - **8.28 missed**
+   * - gmcell_hd3_240
+     - **-35.69 missed**
+     - **-44.38 missed**
+     - **-43.88 missed**
+     - **-44.95 missed**
+     - **-36.04 missed**
+     - **-34.12 missed**
+     - **-42.36 missed**
+   * - gmcell_hd3_280
+     - **-32.58 missed**
+     - **-41.5 missed**
+     - **-40.99 missed**
+     - **-42.08 missed**
+     - **-32.94 missed**
+     - **-31 missed**
+     - **-39.47 missed**
+   * - headroom
+     - 68.91
+     - 51.52
+     - **29.57 missed**
+     - **29.63 missed**
+     - 70.38
+     - **35.71 missed**
+     - **42.21 missed**
+   * - bias_core_forced
+     - 0.3975
+     - 0.5067
+     - 0.5395
+     - 0.3708
+     - 0.5051
+     - 0.3311
+     - 0.5857
+   * - bias_core_slow_ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_dac_float
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - trim_dac_step
+     - 1.915
+     - 1.916
+     - 1.916
+     - 1.916
+     - 1.915
+     - 1.916
+     - 1.916
+   * - buffer_bandwidth
+     - 67.43
+     - 68.3
+     - 71.64
+     - 73.32
+     - 76.73
+     - 54.96
+     - 50.87
+   * - buffer_hd3
+     - -80.42
+     - -78.29
+     - -67.04
+     - -66.77
+     - -76.48
+     - -91.8
+     - -87.24
+   * - function_pass_common_mode
+     - -0.5091
+     - -0.342
+     - -0.6246
+     - -0.4298
+     - -0.6883
+     - -0.4301
+     - -0.4864
+   * - function_stop_common_mode
+     - 55.72
+     - 53.06
+     - 58.06
+     - 57.88
+     - 45.05
+     - 64.36
+     - 60.84

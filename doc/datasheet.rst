@@ -49,9 +49,8 @@ exit status 1.
 Results
 -------
 
-Every figure comes from the clean-clone CI run on commit 6b37a60, which ends with ``signoff run`` on
-both configurations. The clean-clone CI run on commit edd2e54, after the schematics were redrawn, gave
-the same figures to the last digit. The source column says what was simulated. *Filter* is the whole filter at transistor
+Every figure comes from the clean-clone CI run on commit d8323b8, which ends with ``signoff run`` on
+both configurations. The source column says what was simulated. *Filter* is the whole filter at transistor
 level, integ3 from its extraction and every other block from its schematic with estimated wiring. *Cell*
 is one leaf cell on its own, from its schematic. *Model* is the Verilog-A model, with its parameters
 taken from block simulations at the same corner.
@@ -59,25 +58,25 @@ taken from block simulations at the same corner.
 =================================================================  ================  ===========  ===========  ===========  ======
 figure                                                             limit             tt           slow         fast         source
 =================================================================  ================  ===========  ===========  ===========  ======
-gain at 100 kHz, code 16, from power-up                            -1 to 1 dB        -0.25 dB     -0.48 dB     -0.17 dB     filter
-same, inputs and vcm at either end of 0.85 to 0.95 V (worst)       -1 to 1 dB        -0.41 dB     -0.90 dB     -0.26 dB     filter
-attenuation at 2 MHz, code 16                                      40 dB min         56.0 dB      63.4 dB      53.3 dB      filter
-least attenuation 1.5 to 5 times the edge, trimmed code            48 dB min         52.3 dB      53.0 dB      51.8 dB      filter
+gain at 100 kHz, code 16, from power-up                            -1 to 1 dB        -0.26 dB     -0.48 dB     -0.18 dB     filter
+same, inputs and vcm at either end of 0.85 to 0.95 V (worst)       -1 to 1 dB        -0.41 dB     -0.90 dB     -0.27 dB     filter
+attenuation at 2 MHz, code 16                                      40 dB min         55.8 dB      62.7 dB      53.3 dB      filter
+least attenuation 1.5 to 5 times the edge, trimmed code            48 dB min         52.2 dB      53.2 dB      51.5 dB      filter
 trimmed code (27 C, 1.8 V)                                                           16           28           1            filter
-scale error after the production trim                              +-3 %             +0.21 %      -1.14 %      +0.19 %      filter
+scale error after the production trim                              +-3 %             +0.22 %      -1.13 %      +0.19 %      filter
 scale drift, code held, -40 to 125 C, 1.62 to 1.98 V               +-12 %            -6.6/+3.9 %  -6.7/+4.0 %  -6.6/+3.8 %  filter
-deviation from the scale-fitted T(s), code held, worst             1 dB max          0.27 dB      0.29 dB      0.26 dB      filter
+deviation from the scale-fitted T(s), code held, worst             1 dB max          0.26 dB      0.29 dB      0.26 dB      filter
 state RMS spread, white input                                      2 dB max          0.31 dB      0.35 dB      0.20 dB      filter
 THD, 200 mVpp at 100 kHz, trimmed code                             -35 dBc max       -50.0 dBc    -45.8 dBc    -55.2 dBc    filter
 THD, 200 mVpp at 100 kHz, code 16                                  -40 dBc (goal)    -49.1 dBc    -45.9 dBc    -55.7 dBc    model
-output noise 10 kHz to 2 MHz, worst of codes 0, 16, 31             400 uVrms max     278 uVrms    227 uVrms    352 uVrms    filter
+output noise 10 kHz to 2 MHz, worst of codes 0, 16, 31             400 uVrms max     279 uVrms    227 uVrms    352 uVrms    filter
 power, idle                                                        2.2 mW max (tt)   1.30 mW                                filter
 cmfb / servo phase margin, worst code                              45 deg min        75 / 83 deg  79 / 87 deg  72 / 79 deg  filter
-start-up, worst case and code                                      100 us max        29 us        43 us        26 us        filter
+start-up, worst case and code                                      100 us max        29 us        43 us        25 us        filter
 trim span down / up from code 16                                   25 % min          25.1 / 31.5  25.1 / 31.4  25.1 / 31.6  filter
-largest trim step                                                  2 % max           1.87 %       1.86 %       1.91 %       filter
-model scale against the transistors', code 16                      +-2 %             +0.13 %      +0.25 %      +0.16 %      model
-least vds - vdsat over every block, codes 0, 16, 31                50 mV min         55.6 mV      60.0 mV      55.1 mV      filter
+largest trim step                                                  2 % max           1.88 %       1.86 %       1.91 %       filter
+model scale against the transistors', code 16                      +-2 %             +0.13 %      +0.25 %      +0.14 %      model
+least vds - vdsat over every block, codes 0, 16, 31                50 mV min         58.6 mV      62.8 mV      52.3 mV      filter
 buffer bandwidth into 2 pF                                         20 MHz min        63 MHz       57 MHz       70 MHz       cell
 =================================================================  ================  ===========  ===========  ===========  ======
 
@@ -106,14 +105,14 @@ fast on commit 166732e).
 =============  ========  ======  ======  ======
 figure         row       least   median  most
 =============  ========  ======  ======  ======
-PSRR, 100 kHz  40 dB     47.7    58.9    65.1
-PSRR, 1 MHz    30 dB     37.3    42.7    50.4
-CMRR, 100 kHz  50 dB     60.0    66.5    91.9
-CMRR, 1 MHz    40 dB     60.4    66.1    90.0
+PSRR, 100 kHz  40 dB     47.7    58.8    65.3
+PSRR, 1 MHz    30 dB     37.5    43.1    50.9
+CMRR, 100 kHz  50 dB     60.0    66.5    92.9
+CMRR, 1 MHz    40 dB     60.4    66.0    90.5
 =============  ========  ======  ======  ======
 
 A 2x overload (400 mVpp at 100 kHz for four periods, dropping to the rated 200 mVpp at a zero crossing)
-peaks at 205, 225 and 199 mV at the output at tt, slow and fast. The filter stays linear there, so the
+peaks at 205, 225 and 198 mV at the output at tt, slow and fast. The filter stays linear there, so the
 first output half-cycle after the drop is already within 1 % of its steady value (recovery 0 us against
 20 us), and the final gain is within 0.29 dB of T(s). Harsher overloads (a drop at a peak, larger or
 longer bursts) were not run.
@@ -140,9 +139,9 @@ state. Each coefficient cell is a Gm with tanh compression (its cubic term from 
 a delay for its excess phase, and each node has its own capacitance and conductance. The model bench
 measures all of them at the run's corner and code: every cell's Gm and output resistance, and each node's
 admittance with its integrator, cmfb and reading cells in place. It then compares the model's fitted scale
-with the transistors' (+0.13, +0.25 and +0.16 % at tt, slow and fast in the CI run above). The excess
+with the transistors' (+0.13, +0.25 and +0.14 % at tt, slow and fast in the CI run above). The excess
 phase matters: without it the model's scale is 0.3 % lower and its deviation from T(s) at tt is 0.62 dB
-instead of 0.22 dB (the model parameters of the CI run on commit edd2e54, with the delay set to zero). Over the 27 drift points the
+instead of 0.22 dB (the model parameters of the CI run above, with the delay set to zero). Over the 27 drift points the
 model and the transistors agree within 0.53 % (Model records document).
 
 Trim
@@ -172,17 +171,17 @@ The wiring of the bias nets between blocks is left out.
 ==================  ================================  ====================
 block               device and MIM area (um2)         estimate (um2)
 ==================  ================================  ====================
-integ1 to integ5    25,130                            97,185 (integ3 drawn)
-summer              2,770                             10,714
+integ1 to integ5    25,130                            97,186 (integ3 drawn)
+summer              2,784                             10,769
 buffer              140                               541
 bias_core           336                               1,301
 trim_dac            21,750                            28,276
-tune_servo          6,151                             23,787
-macro               56,277                            161,804 (0.16 mm2)
+tune_servo          6,247                             24,158
+macro               56,387                            162,231 (0.16 mm2)
 ==================  ================================  ====================
 
 The estimate is twice the plan's 0.08 mm2, mostly because the DAC array holds 21,750 um2 of gate area
-against the plan's 7,000 um2, and the replica servo is as large as an integrator.
+against the plan's 7,000 um2, and the replica servo is larger than an integrator.
 
 .. figure:: integ3-layout.png
    :width: 60 %
@@ -194,6 +193,8 @@ Open items
 
 These rows are not met in the run above and are listed in ``signoff/pending``: the trim step and scale
 spread with mismatch, the gm_cell's own coefficient accuracy (3.08 % at slow against 0.3 %), output
-resistance (0.67 MOhm per side at fast, code 0, against 40) and HD3 (-34.0 dBc at slow against -45), and
+resistance (0.64 MOhm per side at fast, code 0, against 40, which is mostly the bench's; 6.9 MOhm with the
+outputs at the filter's node level) and HD3 (-34.0 dBc at slow against -45), and
 the output offset (24.7 mV sigma against the 5 mV stretch goal). The crossings of the specification's ranges
-miss the headroom row at five of seven crossings (worst 29.6 mV), recorded in the Crossings document.
+miss the headroom row at four of seven crossings (worst 29.6 mV, on the replica tail at ss, 125 C and
+vcm 0.85 V), recorded in the Crossings document. Each open row has its attempts recorded.

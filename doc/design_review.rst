@@ -333,3 +333,65 @@ run that shows it.
      - Not changed: the DAC's unit size sets its step matching. The datasheet gives the estimate and how
        it was made.
      - ``doc/area.py`` on the tt model run of the clean-clone CI run on commit 6b37a60
+   * - D8
+     - The headroom bench read integ3's twins in integ2 and integ4, because the extraction renumbers the
+       drawn devices.
+     - minor
+     - A post script reads every MOS of the extracted integ3 from an operating-point dump. The drawn a2
+       cascode M5p has 54.7 mV at fast, code 0, against 61.7 mV on the schematic.
+     - ``headroom`` (integ3_mv), ``tests/test_headroom_post.py``
+   * - D9
+     - Headroom at the crossings: the servo's vcc source had 49.2 mV at ff, 1.62 V, 125 C, res low.
+     - minor
+     - The three level sources (MPb0, MPcn, MPcc) went from W = 16 to 32.
+     - ``headroom`` at that crossing (attempts record on the servo's vcc source)
+   * - D10
+     - Headroom at the crossings: at ff with res and cap high every cell's steering device M3 misses,
+       c5's the worst, because M3 needs about 10 mV more room there while M5 has 2 mV to spare at fast.
+     - minor
+     - c5 runs at three times its k with an Rs scale of 4.85, so its devices match the other cells'. A
+       lower vcn met the row at every ff crossing but cost the common-mode row at slow (-1.23 dB), so it
+       was reverted. Open: vcn must fall at ff and not at ss.
+     - ``headroom`` at the ff crossings (attempts record on the c5 crossing)
+   * - D11
+     - Headroom at the crossings: at ss, 125 C, vcm 0.85 V the replica's input and its low-side tail share
+       87 mV at code 31, so no input common mode gives both 50 mV. The buffer's source device has 36.8 and
+       42.6 mV there at code 31.
+     - minor
+     - Open. Tails at twice their W/L would give about 60 mV, in every gm_cell and in integ3's layout.
+       The buffer case was found behind the replica's and is listed too.
+     - ``headroom`` at those crossings (attempts record on the replica tail)
+   * - D12
+     - The gm_cell coefficient errors (3.08 % at slow) come from tail current per W/L, which differs by
+       -2.6 to +4.3 % between cells at their different L, and from the Rs model's fixed head and length
+       offset.
+     - minor
+     - Tails as whole stacks of equal fingers with k's fraction in Rs meet the row (0.23 % at slow) but
+       double integ3's area, cost 2 to 4.5 dB of THD and move integ3's gain row at slow just outside its
+       window, so they are not landed. Open.
+     - ``gmcell`` (attempts record on the gm_cell coefficients)
+   * - D13
+     - The cell's output resistance row reads 0.67 MOhm at fast code 0 because the bench holds the outputs
+       110 mV below where the filter's nodes sit, which puts M5 in triode. At the real node level the
+       cell gives 6.9 to 16 MOhm, against 40.
+     - minor
+     - Open. Longer cascodes give about twice at tt and slow and lose the headroom row at fast. 40 MOhm
+       needs regulated cascodes.
+     - ``gmcell`` (attempts record on the gm_cell output resistance)
+   * - D14
+     - The integrator nodes sit up to 123 mV above vcm at fast. The cmfb's steering copy runs at 0.93 V
+       vds against the cells' 0.12 to 0.15 V, the sense pairs' drains differ, and the load mirror is 10 %
+       off at slow.
+     - minor
+     - A cascode copy on vcc, a held drain node for the sense pairs and longer loads bring the spread over
+       codes to 8 to 20 mV on the schematic with every row held, but integ3's loads and cmfb must be
+       redrawn first. Open.
+     - ``headroom`` node levels (attempts record on the node common mode)
+   * - D15
+     - Output offset, 24.7 mV sigma against the 5 mV stretch goal: input pairs at four times the area only
+       took it to 21.9 mV, and tails at four times the area broke the filter, because at L = 8 um a tail
+       no longer follows the bias mirror.
+     - minor
+     - Open. By the variance shares the tails dominate, because each side has its own tail. A shared tail
+       with Rs in halves, or tails and the vbn reference at one longer L, is the next step.
+     - ``offset`` with 30 seeds on the schematic (attempts record on the output offset)

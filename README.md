@@ -47,7 +47,7 @@ corners, so the edge follows the code alone once the part is trimmed.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 6b37a60 (`.ci/run`, which ends with
+Every figure below comes from the clean-clone CI run on commit d8323b8 (`.ci/run`, which ends with
 `signoff run signoff/majlad.toml` and `signoff run signoff/integ3.toml`). The whole filter runs with integ3
 extracted and every other block from its schematic. The datasheet gives the same
 figures with their sources, the main curves and the area. slow is ss, 1.62 V, -40 C with res and cap high; fast is
@@ -55,26 +55,26 @@ ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in `signoff/
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.25 dB | -0.48 dB | -0.17 dB | met |
-| same, inputs and vcm at either end of 0.85..0.95 V | -1..1 dB | -0.41 dB | -0.90 dB | -0.26 dB | met |
-| attenuation at 2 MHz | 40 dB min | 56.0 dB | 63.4 dB | 53.3 dB | met |
-| least attenuation from 1.5 to 5 times the edge, trimmed code | 48 dB min | 52.3 dB | 53.0 dB | 51.8 dB | met |
-| scale error after the production trim (27 C, 1.8 V), core extracted | +-3 % | +0.21 % | -1.14 % | +0.19 % | met |
+| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.26 dB | -0.48 dB | -0.18 dB | met |
+| same, inputs and vcm at either end of 0.85..0.95 V | -1..1 dB | -0.41 dB | -0.90 dB | -0.27 dB | met |
+| attenuation at 2 MHz | 40 dB min | 55.8 dB | 62.7 dB | 53.3 dB | met |
+| least attenuation from 1.5 to 5 times the edge, trimmed code | 48 dB min | 52.2 dB | 53.2 dB | 51.5 dB | met |
+| scale error after the production trim (27 C, 1.8 V), core extracted | +-3 % | +0.22 % | -1.13 % | +0.19 % | met |
 | scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -6.6..+3.9 % | -6.7..+4.0 % | -6.6..+3.8 % | met |
-| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.27 dB | 0.29 dB | 0.26 dB | met |
+| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.26 dB | 0.29 dB | 0.26 dB | met |
 | state RMS spread, trimmed code | 2 dB max | 0.31 dB | 0.35 dB | 0.20 dB | met |
 | THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -50.0 dBc | -45.8 dBc | -55.2 dBc | met |
-| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 278 uVrms | 227 uVrms | 352 uVrms | met |
+| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 279 uVrms | 227 uVrms | 352 uVrms | met |
 | power | 2.2 mW max | 1.30 mW | | | met |
 | cmfb / servo phase margin, worst code | 45 deg min | 75 / 83 deg | 79 / 87 deg | 72 / 79 deg | met |
-| start-up settling, worst case and code | 100 us max | 29 us | 43 us | 26 us | met |
+| start-up settling, worst case and code | 100 us max | 29 us | 43 us | 25 us | met |
 | trim span down / up from code 16 | 25 % min | 25.10 / 31.5 % | 25.07 / 31.4 % | 25.13 / 31.6 % | met |
-| largest trim step | 2 % max | 1.87 % | 1.86 % | 1.91 % | met |
+| largest trim step | 2 % max | 1.88 % | 1.86 % | 1.91 % | met |
 | largest trim step, 10 mismatch seeds | 2 % max | 1.80..2.17 % | | | open |
-| headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 55.6 mV | 60.0 mV | 55.1 mV | met |
-| model's fitted scale against the transistors', code 16 | +-2 % | +0.13 % | +0.25 % | +0.16 % | met |
+| headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 58.6 mV | 62.8 mV | 52.3 mV | met |
+| model's fitted scale against the transistors', code 16 | +-2 % | +0.13 % | +0.25 % | +0.14 % | met |
 | THD on the model, 200 mVpp at 100 kHz, code 16 (stretch) | -40 dBc | -49.1 dBc | -45.9 dBc | -55.7 dBc | met |
-| PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 47.7 / 37.3 dB | | | met |
+| PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 47.7 / 37.5 dB | | | met |
 | CMRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 50 / 40 dB min | 60.0 / 60.4 dB | | | met |
 | recovery from a 2x overload to within 1 % | 20 us max | 0 us | 0 us | 0 us | met |
 | output offset sigma, 30 seeds (stretch) | 5 mV | 24.7 mV | | | unmet |
