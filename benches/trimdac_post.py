@@ -3,8 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from majlad.measure import read_wrdata, trim_dac_figures
-from majlad.response import above_floor, fit_scale
+from majlad.measure import fit_inside, read_wrdata, trim_dac_figures
 
 
 def main():
@@ -12,9 +11,10 @@ def main():
     scales = []
     for code in range(32):
         f_hz, (gain_db,) = read_wrdata(run / f"trimdac_{code}", 1)
-        fit = fit_scale(*above_floor(f_hz, gain_db), fit_gain=True)
-        if not fit.inside_range:
-            raise ValueError(f"code {code}: the scale fit ended at the edge of its search range ({fit.scale:.4f})")
+        try:
+            fit = fit_inside(f_hz, gain_db)
+        except ValueError as error:
+            raise ValueError(f"code {code}: {error}") from None
         scales.append(fit.scale)
         print(f"code {code}: scale {fit.scale:.5f}, fit residual {fit.rms_residual_db:.3f} dB rms")
 

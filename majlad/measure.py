@@ -127,15 +127,22 @@ class AcFigures(NamedTuple):
     deviation_db: float
 
 
-def scale_and_deviation(f_hz, gain_db):
-    """Fitted scale, its error, and the deviation from T(s) at that scale.
-
-    The scale is fitted with a flat gain, over the readings above the fit floor. The deviation
-    keeps the gain error, since it measures against the ideal response at the fitted scale.
-    """
+def fit_inside(f_hz, gain_db):
+    """Scale fit with a flat gain over the readings above the fit floor; a fit at the edge of the
+    search range is no figure, so it raises ValueError."""
     fit = fit_scale(*above_floor(f_hz, gain_db), fit_gain=True)
     if not fit.inside_range:
         raise ValueError(f"the scale fit ended at the edge of its search range ({fit.scale:.4f})")
+    return fit
+
+
+def scale_and_deviation(f_hz, gain_db):
+    """Fitted scale, its error, and the deviation from T(s) at that scale.
+
+    The deviation keeps the gain error, since it measures against the ideal response at the
+    fitted scale.
+    """
+    fit = fit_inside(f_hz, gain_db)
     return AcFigures(fit.scale, scale_error_pct(fit.scale), fit.gain_db, fit.rms_residual_db,
                      deviation_db(f_hz, gain_db, fit.scale))
 
