@@ -1,10 +1,11 @@
-integ3 alone: integrator gain and phase at 500 kHz from x4, bias from the filter's own chain at code 16
+integ3 alone: integrator gain and phase at 500 kHz from x4, bias from the filter's own chain at code 16, x3 loaded by its next stages
 * the bias chain and the cells of its replica
 .include build/netlist/gm_cell.spice
 .include build/netlist/cmfb_dda.spice
 .include build/netlist/bias_core.spice
 .include build/netlist/trim_dac.spice
 .include build/netlist/tune_servo.spice
+.include spice/coefficients.spice
 
 vsup vdd 0 {vdd}
 
@@ -32,10 +33,25 @@ rx2p x2p sx2 500
 rx2n x2n sx2 500
 xdut vdd 0 vcm vbn vcn vcc vtune vcp lg lg x3p x3n x2p x2n x4p x4n integ3
 
+* x3's next stages: integ2's a2, integ4's a3 (crossed) and the summer's c3
+* Their load gates sit at VDD and each output is held at 0.9 V through 500 Ohm per side, so x3 sees
+* the input devices with their tails, Rs and steering drains working as in the filter.
+vhold shold 0 dc 0.9
+xla2 vdd 0 x3p x3n la2p la2n vbn vcn vcc vtune vcp vdd gm_cell k={k_a2} rsk=1
+xla3 vdd 0 x3n x3p la3p la3n vbn vcn vcc vtune vcp vdd gm_cell k={k_a3} rsk=1
+xlc3 vdd 0 x3p x3n lc3p lc3n vbn vcn vcc vtune vcp vdd gm_cell k={k_c3} rsk=1
+rla2p la2p shold 500
+rla2n la2n shold 500
+rla3p la3p shold 500
+rla3n la3n shold 500
+rlc3p lc3p shold 500
+rlc3n lc3n shold 500
+
 .control
-save x3p x3n x4p x4n
+save x3p x3n x4p x4n la2p la2n la3p la3n lc3p lc3n
 op
 print v(x3p) v(x3n)
+print v(la2p) v(la2n) v(la3p) v(la3n) v(lc3p) v(lc3n)
 ac lin 1 500k 500k
 let h = (v(x3p) - v(x3n))/(v(x4p) - v(x4n))
 let gain_500k_db = db(h)
