@@ -395,3 +395,32 @@ run that shows it.
      - Open. By the variance shares the tails dominate, because each side has its own tail. A shared tail
        with Rs in halves, or tails and the vbn reference at one longer L, is the next step.
      - ``offset`` with 30 seeds on the schematic (attempts record on the output offset)
+   * - D16
+     - The start-up bench cannot see a filter that never started. It judged settling only against each
+       net's last sample, so a part stuck at zero current reads 0 us. The 10 ms ramp reads exactly 0 us in
+       every corner and code run, and with the bias core held off for the whole run the 10 ms ramp and
+       forced cases still read 52 and 0 us.
+     - low
+     - At the end of every case, vbn, vcn, vcc, vcp, vtune and the output, x1, x3 and x5 common modes are
+       compared with an .op at the same code, corner and common modes, and the worst relative error has
+       its own row with a 0.1 % maximum. A working part ends within 4.2e-5 % of its .op at tt, slow and
+       fast for codes 0, 16 and 31 (``startup`` on commit 241180f). A scratch copy of that deck with the
+       core held off for the whole run reads 417 % at tt. The settling figures are unchanged.
+     - ``startup_final_state`` (``startup``)
+   * - D17
+     - Blocks not loaded or driven by their neighbours. The buffer bench drove the buffer from ideal
+       sources through 1 kOhm a side, while in the filter gL drives ys through about 14.4 kOhm a side into
+       the grounded MIM and the cells' outputs. The integ3 bench left x3 without the input pairs of
+       integ2's a2, integ4's a3 and the summer's c3.
+     - low
+     - The buffer bench drives the buffer from its summer on the filter's bias chain. From the summer's
+       inputs to the output it gives 16.6, 14.1 and 18.5 MHz at tt, slow and fast against the 20 MHz
+       row, while the buffer alone gives 62.6, 56.3 and 69.2 MHz (``buffer`` on commit 241180f). The pole
+       is at ys, and the fix waits for the common-mode loop at ys (failure note on the buffer bandwidth
+       in place). Open. The buffer's own HD3 is its output's third harmonic less the summer's carried by
+       its gain, -86.3 dBc at worst (slow). The integ3 bench loads x3 with those three cells. They add
+       16.6 fF across x3 at tt (a scratch .ac of their input current) and move the schematic's gain by
+       -0.02 dB at every corner, to 1.59, 0.00 and 3.29 dB on commit 241180f, so the gain window was
+       re-derived from those figures.
+     - ``buffer_bandwidth``, ``buffer_hd3`` (``buffer``), ``integ3_gain_500k`` and ``integ3_phase_500k``
+       (``signoff/integ3.toml``, extracted and with ``--schematic``)
