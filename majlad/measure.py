@@ -316,6 +316,65 @@ def overload_recovery(time_s, voltage, f0_hz, drop_s, reference_periods=2, toler
     return Recovery(recovery, float(np.max(np.abs(voltage[time_s < drop_s]))), steady_peak)
 
 
+class LoopGain(NamedTuple):
+    lf_gain_db: float
+    lf_phase_deg: float
+    crossings: list
+    margin_deg: float
+
+
+def double_injection(tv, ti):
+    """Loop gain from a voltage and a current injection at one port, loops closed.
+
+    tv is -v(driver side)/v(load side) with a series voltage source between them, and ti the current
+    into the driver side over the current into the load with a current injected at the port. Together
+    they give the loaded loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook, "Measurement of loop
+    gain in feedback systems").
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape or tv.ndim != 1:
+        raise ValueError("need one-dimensional voltage and current injection ratios of one length")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise ValueError("injection ratio holds a NaN or infinite value")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def wrapped_deg(phase_deg):
+    """Phase in (-180, 180] degrees."""
+    return 180.0 - (180.0 - np.asarray(phase_deg, dtype=float)) % 360.0
+
+
+def loop_margins(f_hz, loop_gain):
+    """Low-frequency gain and phase of a loop gain, and its phase margin at every 0 dB crossing.
+
+    The margin at a crossing is the phase's distance from 180 degrees, and the loop's margin is the
+    worst of them. A loop gain that never crosses 0 dB has no margin, so it raises ValueError.
+    """
+    f_hz = np.asarray(f_hz, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if f_hz.ndim != 1 or f_hz.shape != loop_gain.shape or len(f_hz) < 3:
+        raise ValueError("need three or more frequencies with one loop gain each")
+    if not (np.all(np.isfinite(f_hz)) and np.all(np.isfinite(loop_gain))) or np.any(loop_gain == 0):
+        raise ValueError("loop gain holds a zero, NaN or infinite value")
+    if np.any(f_hz <= 0) or np.any(np.diff(f_hz) <= 0):
+        raise ValueError("frequencies must be positive and rise")
+
+    gain_db = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    crossings = []
+    for i in np.flatnonzero(np.sign(gain_db[:-1]) != np.sign(gain_db[1:])):
+        x = gain_db[i] / (gain_db[i] - gain_db[i + 1])
+        at = phase[i] + x * (phase[i + 1] - phase[i])
+        f_cross = f_hz[i] * (f_hz[i + 1] / f_hz[i]) ** x
+        crossings.append((float(f_cross), float(180.0 - abs(wrapped_deg(at)))))
+    if not crossings:
+        raise ValueError(f"loop gain does not cross 0 dB between {f_hz[0]:.3g} and {f_hz[-1]:.3g} Hz "
+                         f"(it starts at {gain_db[0]:.1f} dB)")
+    return LoopGain(float(gain_db[0]), float(wrapped_deg(phase[0])), crossings,
+                    min(margin for _, margin in crossings))
+
+
 def write_readings(path, code, f_hz, gain_db, append=False):
     """Write tester-style readings (code,freq_hz,gain_db) for majlad.trim."""
     path = Path(path)
