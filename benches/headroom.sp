@@ -8,7 +8,8 @@ xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn majlad
 .control
 * Left out, because vds - vdsat says nothing there: every diode-connected device (always saturated), the
 * servo's MCt (a gate capacitor), the bias core's start-up switches M10 and M11 (M10 holds start low, M11 is
-* off once the core runs), and the trim_dac, whose switches are either on or off.
+* off once the core runs), the trim_dac, whose switches are either on or off, and the lower device of
+* each stacked tail, which works in triode under its upper twin by design (the upper one is judged).
 * ngspice reads a dot as part of a variable's name, so every piece of a device path carries its own
 * leading dot and the pieces are joined as $a$b
 set pre = @m.xdut.xcore
@@ -27,7 +28,7 @@ set blk_xbuf = .xbuf
 * and the run's netlist and prints min_mv over all blocks.
 set altshow
 set gmcells = ( .xi1.xa1 .xi2.xa1 .xi2.xa2 .xi4.xa3 .xi4.xa4 .xi5.xa4 .xi5.xa5 .xi5.xb .xsum.xc1 .xsum.xc3 .xsum.xc5 .xsum.xgl .xservo.xr1 .xservo.xr2 .xservo.xr3 .xservo.xr4 )
-set cmfbs = ( .xi1.xcm .xi2.xcm .xi4.xcm .xi5.xcm .xsum.xcm .xservo.xrcm )
+set cmfbs = ( .xi1.xcm .xi2.xcm .xi4.xcm .xi5.xcm .xi5.xcm2 .xsum.xcm .xsum.xcm2 .xsum.xcm3 .xsum.xcm4 .xservo.xrcm .xservo.xrcm2 .xservo.xrcm3 .xservo.xrcm4 )
 
 let gm_cell_mv = 1e4
 let cmfb_dda_mv = 1e4

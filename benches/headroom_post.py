@@ -84,8 +84,26 @@ def flatten(subckts, name, path="", nets=None):
 
 
 def saturated(devices):
-    """Leave out diode-connected devices (always saturated), gate capacitors and the layout's dummies."""
-    return [d for d in devices if d[2] != d[4] and d[3] not in (d[2], d[4])]
+    """Leave out diode-connected devices (always saturated), gate capacitors, the layout's dummies and
+    the lower device of each stack.
+
+    A stack is two devices in series on one gate, whose middle net touches nothing else. Its lower
+    device works in triode under the upper one by design, and the upper one is judged for both.
+    """
+    devices = [d for d in devices if d[2] != d[4] and d[3] not in (d[2], d[4])]
+    terminals = {}
+    for index, (_, _, drain, gate, source) in enumerate(devices):
+        for role, net in (("drain", drain), ("gate", gate), ("source", source)):
+            terminals.setdefault(net, []).append((role, index))
+
+    def lower_of_stack(index):
+        drain, gate = devices[index][2], devices[index][3]
+        on_middle = terminals[drain]
+        if len(on_middle) != 2:
+            return False
+        (_, upper), = [(role, i) for role, i in on_middle if i != index]
+        return ("source", upper) in on_middle and devices[upper][3] == gate
+    return [d for i, d in enumerate(devices) if not lower_of_stack(i)]
 
 
 def read_dump(path):

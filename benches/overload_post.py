@@ -12,6 +12,7 @@ from majlad.response import target_db
 TONE_HZ = 1e5
 DROP_S = 40e-6
 REFERENCE_PERIODS = 2
+CODES = (16, 31)
 
 
 def figures(path):
@@ -37,17 +38,28 @@ def figures(path):
     }
 
 
+def worst(by_code):
+    """The slowest recovery, and the other figures of the code whose final gain is furthest from T(s)."""
+    slowest = max(by_code.values(), key=lambda values: values["recovery_us"])
+    furthest = max(by_code.values(), key=lambda values: abs(values["final_gain_err_db"]))
+    return {**furthest, "recovery_us": slowest["recovery_us"]}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("overload_post.py: SIGNOFF_DIR is not set; run this through signoff", file=sys.stderr)
         return 2
+    by_code = {}
     try:
-        values = figures(Path(folder) / "overload")
+        for code in CODES:
+            by_code[code] = figures(Path(folder) / f"overload_{code}")
     except ValueError as error:
         print(f"overload_post.py: error: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
+    for code, values in by_code.items():
+        print(f"code {code}: " + ", ".join(f"{name} {value:.4g}" for name, value in values.items()))
+    for name, value in worst(by_code).items():
         print(f"{name} = {value:.6g}")
     return 0
 

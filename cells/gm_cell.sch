@@ -39,10 +39,14 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 700 0 0 {name=M2 W='max(1,12*k)' L='0.5*
 T {input, gm/Id near 20 at tt: a low Vgs leaves the
 tail saturated at fast, and gm Rs/2 near 1 gives
 Gm_core near 60 uS} 231 728 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 930 0 0 {name=MT2 W='2*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='2*max(1,floor(6*k+0.5))*0.29' as='2*max(1,floor(6*k+0.5))*0.29' pd='2*(2*max(1,floor(6*k+0.5))+0.29)' ps='2*(2*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-T {tail, 15 uA x k, W/L 6k at vbn; exact 2 um fingers
-with L taking up the fraction, because a finger's
-width sets its current} 231 958 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 930 0 0 {name=MT2 W='4*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='4*max(1,floor(6*k+0.5))*0.29' as='4*max(1,floor(6*k+0.5))*0.29' pd='2*(4*max(1,floor(6*k+0.5))+0.29)' ps='2*(4*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 1000 0 0 {name=MB2 W='4*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='4*max(1,floor(6*k+0.5))*0.29' as='4*max(1,floor(6*k+0.5))*0.29' pd='2*(4*max(1,floor(6*k+0.5))+0.29)' ps='2*(4*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {tail, 15 uA x k at vbn: each finger a stack of two
+4 um devices, as one 2 um finger of twice L but with the
+bias device's threshold. Its high output resistance
+keeps a cell from feeding the common mode it reads into
+the node it drives. Exact fingers with L taking up the
+fraction, because a finger's width sets its current} 240 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 575 815 0 0 {name=Rs W=rsw L='44*rsk/k*rsw/2' model=res_high_po spiceprefix=X mult=1}
 T {Rs, gm Rs/2 near 1 at tt; 2 um wide for
 matching, rsw narrows it for the c5 cell} 595 853 0 0 0.2 0.2 {}
@@ -52,7 +56,8 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 280 0 1 {name=M5n W='max(1,30*k)' L='0.7
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 420 0 1 {name=M3n W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 635 560 0 0 {name=M4n W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 700 0 1 {name=M1 W='max(1,12*k)' L='0.5*max(1,12*k)/(12*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,12*k)*0.29' as='max(1,12*k)*0.29' pd='2*(max(1,12*k)+0.29)' ps='2*(max(1,12*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8.sym} 950 930 0 1 {name=MT1 W='2*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='2*max(1,floor(6*k+0.5))*0.29' as='2*max(1,floor(6*k+0.5))*0.29' pd='2*(2*max(1,floor(6*k+0.5))+0.29)' ps='2*(2*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 950 930 0 1 {name=MT1 W='4*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='4*max(1,floor(6*k+0.5))*0.29' as='4*max(1,floor(6*k+0.5))*0.29' pd='2*(4*max(1,floor(6*k+0.5))+0.29)' ps='2*(4*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 950 1000 0 1 {name=MB1 W='4*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='4*max(1,floor(6*k+0.5))*0.29' as='4*max(1,floor(6*k+0.5))*0.29' pd='2*(4*max(1,floor(6*k+0.5))+0.29)' ps='2*(4*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {capa.sym} 320 1150 0 0 {name=Cw1 value=10f m=1}
 T {estimated wiring: Rs runs about 50 um between the sources, the rest are short} 300 1070 0 0 0.2 0.2 {}
 C {capa.sym} 430 1150 0 0 {name=Cw2 value=10f m=1}
@@ -66,20 +71,22 @@ N 60 280 180 280 {lab=vcc}
 N 60 420 180 420 {lab=vcn}
 N 60 700 180 700 {lab=inn}
 N 60 930 180 930 {lab=vbn}
+N 160 930 160 1000 {lab=vbn}
+N 160 1000 180 1000 {lab=vbn}
 N 220 30 220 110 {lab=lp}
 N 220 170 220 250 {lab=outp}
 N 220 310 220 390 {lab=cp}
 N 220 450 220 670 {lab=dp}
 N 220 730 220 900 {lab=sn}
 N 220 -80 220 -30 {lab=VDD}
-N 220 960 220 1030 {lab=VSS}
+N 220 960 220 970 {lab=tn}
 N 930 30 930 110 {lab=ln}
 N 930 170 930 250 {lab=outn}
 N 930 310 930 390 {lab=cn}
 N 930 450 930 670 {lab=dn}
 N 930 730 930 900 {lab=sp}
 N 930 -80 930 -30 {lab=VDD}
-N 930 960 930 1030 {lab=VSS}
+N 930 960 930 970 {lab=tp}
 N 60 -80 930 -80 {lab=VDD}
 N 60 1030 930 1030 {lab=VSS}
 N 930 210 1080 210 {lab=outn}
@@ -113,6 +120,9 @@ C {lab_pin.sym} 970 280 0 1 {name=l3 lab=vcc}
 C {lab_pin.sym} 970 420 0 1 {name=l4 lab=vcn}
 C {lab_pin.sym} 970 700 0 1 {name=l5 lab=inp}
 C {lab_pin.sym} 970 930 0 1 {name=l6 lab=vbn}
+C {lab_pin.sym} 970 1000 0 1 {name=l27 lab=vbn}
+C {lab_pin.sym} 220 965 0 0 {name=l28 lab=tn}
+C {lab_pin.sym} 930 965 0 1 {name=l29 lab=tp}
 C {lab_pin.sym} 220 70 0 0 {name=l7 lab=lp}
 C {lab_pin.sym} 220 350 0 0 {name=l8 lab=cp}
 C {lab_pin.sym} 220 815 0 0 {name=l9 lab=sn}

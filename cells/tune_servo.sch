@@ -12,8 +12,10 @@ T {DAC inputs} 60 -60 0 0 0.3 0.3 {}
 T {V_R: I_D/10 in at rinp, out at rinn, through the two
 R_ref halves; long mirrors, because their mismatch
 moves Gm_u like a trim error} 540 -120 0 0 0.3 0.3 {}
-T {vcm follower for the R_ref midpoint: it carries only
-the source-sink mismatch, so vcm stays gates only} 1000 -120 0 0 0.3 0.3 {}
+T {R_ref midpoint follows the replica's filtered outputs, so the replica's inputs sit
+at its outputs' common mode, as a ladder cell's do. With the midpoint on vcm, the
+levels' tracking of rop and ron fed the replica's common mode back on itself with
+the wrong sign, so its cmfb loop held only while that cmfb kept its gain} 900 -160 0 0 0.3 0.3 {}
 T {replica: four k = 1 cells, their own cmfb, and R_L to turn
 the current error into a voltage} 1480 -120 0 0 0.3 0.3 {}
 T {I_N/2.5 taken from rop and given to ron, so it
@@ -67,7 +69,10 @@ C {sky130_fd_pr/res_high_po.sym} 820 220 0 0 {name=Rr1 W=2 L=75 model=res_high_p
 T {R_ref half, 12.4 k, as
 wide as Rs so both track} 870 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 330 0 0 {name=Rr2 W=2 L=75 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 330 0 1 {name=MF1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 330 0 1 {name=MF1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 330 0 1 {name=MF1b W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+N 980 300 1080 300 {lab=pf1}
+N 980 360 1080 360 {lab=sf}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1300 330 0 0 {name=MF2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 1180 470 0 0 {name=MFT W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 100 0 1 {name=MFP1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
@@ -130,12 +135,12 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1820 1300 0 0 {name=Ctn W=10 L=20 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2100 1050 0 0 {name=MPd W=11.5 L=1.5 nf=1 mult=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/res_high_po.sym} 2120 1160 0 0 {name=RP W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 2100 1320 0 0 {name=MNs3 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 470 0 0 {name=CGr1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-T {1 pF per side: the replica node
-carries four units of load, so
-twice the integrator nodes.
-grounded C} 3100 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 260 0 0 {name=CGr2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 470 0 0 {name=CGr1 model=cap_mim_m3_1 W=32.24 L=32.24 MF=1 spiceprefix=X}
+T {2.1 pF per side: with the four cmfb
+diodes it holds the replica loop
+at 60 deg; more would slow the
+servo through R_L} 3100 515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 260 0 0 {name=CGr2 model=cap_mim_m3_1 W=32.24 L=32.24 MF=1 spiceprefix=X}
 N 0 0 3880 0 {lab=VDD}
 N 0 600 4080 600 {lab=VSS}
 N 0 330 220 330 {lab=iN}
@@ -335,7 +340,8 @@ C {lab_pin.sym} 800 220 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 800 330 0 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 1080 250 0 0 {name=l9 lab=pf1}
 C {lab_pin.sym} 1320 200 0 1 {name=l10 lab=rc}
-C {lab_pin.sym} 1120 330 0 1 {name=l11 lab=vcm}
+C {lab_pin.sym} 1120 330 0 1 {name=l11 lab=rcmp}
+C {lab_pin.sym} 1020 330 0 1 {name=l199 lab=rcmn}
 C {lab_wire.sym} 1140 400 0 0 {name=l12 lab=sf}
 C {lab_pin.sym} 1160 470 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 1490 260 0 0 {name=l14 lab=rinp}
@@ -424,3 +430,69 @@ C {lab_pin.sym} 1840 1255 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 2120 1115 0 1 {name=l97 lab=np1}
 C {lab_pin.sym} 2100 1160 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 2080 1320 0 0 {name=l99 lab=vbn}
+C {cmfb_dda.sym} 3420 800 0 0 {name=xrcm2}
+N 3360 760 3350 760 {lab=rop}
+C {lab_pin.sym} 3350 760 0 0 {name=l200 lab=rop}
+N 3360 780 3350 780 {lab=ron}
+C {lab_pin.sym} 3350 780 0 0 {name=l201 lab=ron}
+N 3360 800 3350 800 {lab=vcm}
+C {lab_pin.sym} 3350 800 0 0 {name=l202 lab=vcm}
+N 3360 820 3350 820 {lab=vbn}
+C {lab_pin.sym} 3350 820 0 0 {name=l203 lab=vbn}
+N 3360 840 3350 840 {lab=vcn}
+C {lab_pin.sym} 3350 840 0 0 {name=l204 lab=vcn}
+N 3480 820 3490 820 {lab=vloop}
+C {lab_pin.sym} 3490 820 0 1 {name=l205 lab=vloop}
+N 3480 840 3490 840 {lab=vcp}
+C {lab_pin.sym} 3490 840 0 1 {name=l206 lab=vcp}
+N 3480 800 3490 800 {lab=rfb}
+C {lab_pin.sym} 3490 800 0 1 {name=l207 lab=rfb}
+N 3420 740 3420 730 {lab=VDD}
+C {lab_pin.sym} 3420 730 0 0 {name=l208 lab=VDD}
+N 3420 860 3420 870 {lab=VSS}
+C {lab_pin.sym} 3420 870 0 0 {name=l209 lab=VSS}
+C {cmfb_dda.sym} 3420 1000 0 0 {name=xrcm3}
+N 3360 960 3350 960 {lab=rop}
+C {lab_pin.sym} 3350 960 0 0 {name=l210 lab=rop}
+N 3360 980 3350 980 {lab=ron}
+C {lab_pin.sym} 3350 980 0 0 {name=l211 lab=ron}
+N 3360 1000 3350 1000 {lab=vcm}
+C {lab_pin.sym} 3350 1000 0 0 {name=l212 lab=vcm}
+N 3360 1020 3350 1020 {lab=vbn}
+C {lab_pin.sym} 3350 1020 0 0 {name=l213 lab=vbn}
+N 3360 1040 3350 1040 {lab=vcn}
+C {lab_pin.sym} 3350 1040 0 0 {name=l214 lab=vcn}
+N 3480 1020 3490 1020 {lab=vloop}
+C {lab_pin.sym} 3490 1020 0 1 {name=l215 lab=vloop}
+N 3480 1040 3490 1040 {lab=vcp}
+C {lab_pin.sym} 3490 1040 0 1 {name=l216 lab=vcp}
+N 3480 1000 3490 1000 {lab=rfb}
+C {lab_pin.sym} 3490 1000 0 1 {name=l217 lab=rfb}
+N 3420 940 3420 930 {lab=VDD}
+C {lab_pin.sym} 3420 930 0 0 {name=l218 lab=VDD}
+N 3420 1060 3420 1070 {lab=VSS}
+C {lab_pin.sym} 3420 1070 0 0 {name=l219 lab=VSS}
+C {cmfb_dda.sym} 3420 1200 0 0 {name=xrcm4}
+N 3360 1160 3350 1160 {lab=rop}
+C {lab_pin.sym} 3350 1160 0 0 {name=l220 lab=rop}
+N 3360 1180 3350 1180 {lab=ron}
+C {lab_pin.sym} 3350 1180 0 0 {name=l221 lab=ron}
+N 3360 1200 3350 1200 {lab=vcm}
+C {lab_pin.sym} 3350 1200 0 0 {name=l222 lab=vcm}
+N 3360 1220 3350 1220 {lab=vbn}
+C {lab_pin.sym} 3350 1220 0 0 {name=l223 lab=vbn}
+N 3360 1240 3350 1240 {lab=vcn}
+C {lab_pin.sym} 3350 1240 0 0 {name=l224 lab=vcn}
+N 3480 1220 3490 1220 {lab=vloop}
+C {lab_pin.sym} 3490 1220 0 1 {name=l225 lab=vloop}
+N 3480 1240 3490 1240 {lab=vcp}
+C {lab_pin.sym} 3490 1240 0 1 {name=l226 lab=vcp}
+N 3480 1200 3490 1200 {lab=rfb}
+C {lab_pin.sym} 3490 1200 0 1 {name=l227 lab=rfb}
+N 3420 1140 3420 1130 {lab=VDD}
+C {lab_pin.sym} 3420 1130 0 0 {name=l228 lab=VDD}
+N 3420 1260 3420 1270 {lab=VSS}
+C {lab_pin.sym} 3420 1270 0 0 {name=l229 lab=VSS}
+T {four cmfb_dda in parallel: the replica's loads are four units of gate
+capacitance, and four diodes keep the loop's mirror pole where a single
+node's is, for 60 deg of margin} 3520 760 0 0 0.2 0.2 {}

@@ -78,10 +78,8 @@ def mim_areas():
     """MIM plate area in um2 per block, from the synthesis' sizes in spice/coefficients.spice."""
     text = (ROOT / "spice" / "coefficients.spice").read_text()
     size = {name: float(value) for name, value in re.findall(r"^\.param (mim\w*)=(\S+)", text, flags=re.M)}
-    floating = 2 * size["mim_w"] * size["mim_l"]
-    grounded = 2 * size["mimg_w"] * size["mimg_l"]
-    areas = {f"xi{i}": floating + grounded for i in range(1, 6)}
-    areas["xsum"] = grounded
+    areas = {f"xi{i}": 2 * size[f"mim_x{i}"] ** 2 + 2 * size[f"mimg_x{i}"] ** 2 for i in range(1, 6)}
+    areas["xsum"] = 2 * size["mimg_ys"] ** 2
     return areas
 
 

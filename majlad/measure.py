@@ -375,6 +375,53 @@ def loop_margins(f_hz, loop_gain):
                     min(margin for _, margin in crossings))
 
 
+class Step(NamedTuple):
+    change: float
+    peak: float
+    overshoot_pct: float
+
+
+def step_onsets(time_s, current, threshold):
+    """Times at which a current steps up through threshold, one for each rising edge."""
+    time_s = np.asarray(time_s, dtype=float)
+    above = np.asarray(current, dtype=float) > threshold
+    edges = np.flatnonzero(~above[:-1] & above[1:])
+    return [float(time_s[i + 1]) for i in edges]
+
+
+def step_overshoot(time_s, voltage, start_s, stop_s, settle_fraction=0.1, settled_pct=2.0):
+    """A step response's final change, its peak in the same direction and the overshoot in percent.
+
+    The change is taken from the sample before start_s to the mean of the last settle_fraction of
+    the window. A window that holds no response, or whose response still moves by more than
+    settled_pct of its change over that last part, gives no figure, so it raises ValueError.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != voltage.shape or len(time_s) < 16:
+        raise ValueError("need equal, one-dimensional time and voltage records of 16 points or more")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(voltage))) or np.any(np.diff(time_s) <= 0):
+        raise ValueError("record holds a NaN or infinite value, or its time does not rise")
+    if not time_s[0] < start_s < stop_s <= time_s[-1]:
+        raise ValueError(f"window {start_s:.4g}..{stop_s:.4g} s is not inside the record")
+
+    before = voltage[np.searchsorted(time_s, start_s) - 1]
+    window = (time_s >= start_s) & (time_s <= stop_s)
+    tail = window & (time_s >= stop_s - settle_fraction * (stop_s - start_s))
+    if np.count_nonzero(tail) < 4:
+        raise ValueError("the window's settled part holds fewer than four samples")
+    change = float(np.mean(voltage[tail]) - before)
+    if abs(change) < 1e-5:
+        raise ValueError(f"no step in the window {start_s:.4g}..{stop_s:.4g} s ({change:.3g} V)")
+    drift = np.ptp(voltage[tail])
+    if drift > settled_pct / 100 * abs(change):
+        raise ValueError(f"the response has not settled by {stop_s:.4g} s: it still moves "
+                         f"{100 * drift / abs(change):.1f} % of its step")
+    excursion = voltage[window] - before
+    peak = float(np.max(excursion) if change > 0 else np.min(excursion))
+    return Step(change, peak, max(0.0, 100.0 * (peak - change) / change))
+
+
 def write_readings(path, code, f_hz, gain_db, append=False):
     """Write tester-style readings (code,freq_hz,gain_db) for majlad.trim."""
     path = Path(path)

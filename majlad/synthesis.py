@@ -25,7 +25,12 @@ PUBLISHED_C = (1.3163, 0.0, 0.3492, 0.0, 0.02431)
 CD = 6.5e-12
 CD_HALVES = 2
 CD_GROUNDED = 0.5e-12
-CD_FLOATING = CD - CD_GROUNDED / 2
+
+# Grounded cap of each node in units of CD_GROUNDED. A node's common-mode loop gain follows the load
+# width on it, so the nodes with more cells get more, to keep each loop's crossing low enough for
+# 60 deg of margin in place. ys has no floating Cd, and its cap also sets the summer's output pole.
+NODE_GROUNDED = {"x1": 1.0, "x2": 1.4, "x3": 1.2, "x4": 1.6, "x5": 2.2, "ys": 1.7}
+LADDER_NODES = ("x1", "x2", "x3", "x4", "x5")
 
 # sky130_fd_pr__cap_mim_m3_1 at nominal: sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (in um).
 # The kit model has no perimeter term. Its edge shows up as dw added to both sides.
@@ -132,6 +137,11 @@ def mim_capacitance(w_um, l_um):
     return MIM_CA * (w_um + MIM_DW) * (l_um + MIM_DW)
 
 
+def floating_capacitance(node):
+    """Floating part of a ladder node's Cd, which its grounded caps top up to CD."""
+    return CD - NODE_GROUNDED[node] * CD_GROUNDED / 2
+
+
 def mim_side(capacitance):
     """Square cap_mim_m3_1 side in um, on the layout grid, for the given capacitance."""
     exact = math.sqrt(capacitance / MIM_CA) - MIM_DW
@@ -218,8 +228,8 @@ class Design:
     g_buf: float
     sizes: dict
     gm_unit: float
-    mim_side: float
-    mim_grounded_side: float
+    mim_sides: dict
+    mim_grounded_sides: dict
     noise_factor: float
     noise: list
 
@@ -240,8 +250,10 @@ def synthesise(r=LADDER_R, g_buf=G_BUF, noise_factor=NOISE_FACTOR):
     return Design(
         A=A, b=b, c=c, numerator=numerator, denominator=denominator, K=K,
         dc_gain=dc_gain(A, b, c), g_buf=g_buf, sizes=cell_sizes(A, b, c, k_gl),
-        gm_unit=W0 * CD, mim_side=mim_side(CD_FLOATING / CD_HALVES),
-        mim_grounded_side=mim_side(CD_GROUNDED), noise_factor=noise_factor, noise=noise,
+        gm_unit=W0 * CD,
+        mim_sides={node: mim_side(floating_capacitance(node) / CD_HALVES) for node in LADDER_NODES},
+        mim_grounded_sides={node: mim_side(NODE_GROUNDED[node] * CD_GROUNDED) for node in NODE_GROUNDED},
+        noise_factor=noise_factor, noise=noise,
     )
 
 
@@ -277,13 +289,15 @@ def spice_text(design):
         "* buffer gain",
         f".param g_buf={design.g_buf:.6g}",
         "",
-        "* cap_mim_m3_1 half of Cd, um",
-        f".param mim_w={design.mim_side:.2f}",
-        f".param mim_l={design.mim_side:.2f}",
+        "* square cap_mim_m3_1 side of each half of a node's floating Cd, um",
+    ]
+    lines += [f".param mim_{node}={side:.2f}" for node, side in design.mim_sides.items()]
+    lines += [
         "",
-        "* cap_mim_m3_1 from each side of a node to VSS, um",
-        f".param mimg_w={design.mim_grounded_side:.2f}",
-        f".param mimg_l={design.mim_grounded_side:.2f}",
+        "* square cap_mim_m3_1 side from each side of a node to VSS, um",
+    ]
+    lines += [f".param mimg_{node}={side:.2f}" for node, side in design.mim_grounded_sides.items()]
+    lines += [
         "",
         "* unit transconductance, S",
         f".param gm_u={design.gm_unit:.6g}",
@@ -320,13 +334,15 @@ def report(design):
     for name, size in design.sizes.items():
         out.append(f"  {name:<4} {size:9.5f} {size * design.gm_unit * 1e6:10.3f}")
 
-    half = CD_FLOATING / CD_HALVES
     out.append("")
-    out.append(f"cap_mim_m3_1 half: W = L = {design.mim_side:.2f} um, "
-               f"{mim_capacitance(design.mim_side, design.mim_side) * 1e12:.4f} pF for {half * 1e12:.4f} pF")
-    grounded = design.mim_grounded_side
-    out.append(f"cap_mim_m3_1 to VSS: W = L = {grounded:.2f} um, "
-               f"{mim_capacitance(grounded, grounded) * 1e12:.4f} pF for {CD_GROUNDED * 1e12:.2f} pF")
+    out.append("  node  floating half (um, pF)   to VSS (um, pF)   Cd (pF)")
+    for node, grounded in design.mim_grounded_sides.items():
+        half = design.mim_sides.get(node)
+        floating = CD_HALVES * mim_capacitance(half, half) if half else 0.0
+        to_vss = mim_capacitance(grounded, grounded)
+        half_text = f"{half:6.2f} {floating / CD_HALVES * 1e12:7.4f}" if half else f"{'':14}"
+        cd_text = f"{(floating + to_vss / 2) * 1e12:7.4f}" if half else ""
+        out.append(f"  {node:4}  {half_text}          {grounded:6.2f} {to_vss * 1e12:7.4f}   {cd_text}")
 
     out.append("")
     out.append(f"Output noise {NOISE_BAND[0] / 1e3:.0f} kHz to {NOISE_BAND[1] / 1e6:.0f} MHz, "

@@ -3,9 +3,9 @@
 xa2 VDD VSS x2n x2p x3p x3n vbn vcn vcc vtune vcp lg gm_cell k={k_a2} rsk=1
 xa3 VDD VSS x4p x4n x3p x3n vbn vcn vcc vtune vcp lg gm_cell k={k_a3} rsk=1
 xcm VDD VSS x3p x3n vcm vbn vcn vtune vcp fb cmfb_dda
-xc1 x3p x3n sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
-xc2 x3n x3p sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
+xc1 x3p x3n sky130_fd_pr__cap_mim_m3_1 W={mim_x3} L={mim_x3} MF=1
+xc2 x3n x3p sky130_fd_pr__cap_mim_m3_1 W={mim_x3} L={mim_x3} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole
-xg1 x3p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-xg2 x3n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
+xg1 x3p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_x3} L={mimg_x3} MF=1
+xg2 x3n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_x3} L={mimg_x3} MF=1
 .ends

@@ -3,11 +3,11 @@
 xa3 VDD VSS x3n x3p x4p x4n vbn vcn vcc vtune vcp lg gm_cell k={k_a3} rsk=1
 xa4 VDD VSS x5p x5n x4p x4n vbn vcn vcc vtune vcp lg gm_cell k={k_a4} rsk=1
 xcm VDD VSS x4p x4n vcm vbn vcn vtune vcp fb cmfb_dda
-xc1 x4p x4n sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
-xc2 x4n x4p sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
+xc1 x4p x4n sky130_fd_pr__cap_mim_m3_1 W={mim_x4} L={mim_x4} MF=1
+xc2 x4n x4p sky130_fd_pr__cap_mim_m3_1 W={mim_x4} L={mim_x4} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole
-xg1 x4p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-xg2 x4n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
+xg1 x4p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_x4} L={mimg_x4} MF=1
+xg2 x4n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_x4} L={mimg_x4} MF=1
 * estimated wiring
 cw1 x4p VSS 30f
 cw2 x4n VSS 30f

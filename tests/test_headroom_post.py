@@ -147,3 +147,37 @@ def test_no_integ3_in_the_netlist(folder):
 def test_unknown_cell_in_integ3(folder):
     write_run(folder, netlist=SCHEMATIC.replace("xa2 VDD VSS x3p x3n pair", "xa2 VDD VSS x3p x3n gm_cell"))
     assert headroom_post.main() != 0
+
+
+STACKED = f"""* integ3 from the cells, stacked tail
+.subckt pair VDD VSS inp out
+XM1 out inp s VSS {NFET} L=0.5 W=3
+XMT s vbn t VSS sky130_fd_pr__nfet_01v8 L=2 W=4
+XMB t vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4
+.ends
+.subckt integ3 VDD VSS x3p x3n
+xa2 VDD VSS x3p x3n pair k=0.5
+.ends
+"""
+
+
+def test_lower_device_of_a_stack_is_left_out(folder, capsys):
+    # the stack's lower device sits in triode (-90 mV); the upper one sets the figure
+    dump = (block(f"m.xdut.xcore.xi3.xa2.xm1.m{NFET}", 0.2, 0.08)
+            + block("m.xdut.xcore.xi3.xa2.xmt.msky130_fd_pr__nfet_01v8", 0.16, 0.1)
+            + block("m.xdut.xcore.xi3.xa2.xmb.msky130_fd_pr__nfet_01v8", 0.01, 0.1))
+    write_run(folder, netlist=STACKED, dumps={code: dump for code in (0, 16, 31)})
+    assert headroom_post.main() == 0
+    values, lines = printed(capsys)
+    assert values["integ3_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert "xi3.xa2.xmt (xa2.s xa2.vbn xa2.t)" in lines[0]
+
+
+def test_series_devices_on_different_gates_are_both_judged():
+    devices = [("a", NFET, "d", "g1", "m"), ("b", NFET, "m", "g2", "s")]
+    assert len(headroom_post.saturated(devices)) == 2
+    stacked = [("a", NFET, "d", "g", "m"), ("b", NFET, "m", "g", "s")]
+    assert [d[0] for d in headroom_post.saturated(stacked)] == ["a"]
+    # a middle net with a third device on it is no stack
+    tapped = stacked + [("c", NFET, "x", "y", "m")]
+    assert len(headroom_post.saturated(tapped)) == 3

@@ -82,20 +82,26 @@ def test_gm_table(design):
 
 
 def test_mim_side(design):
-    # floating halves 3.125 pF: sqrt(3.125e-12 / 2e-15) - 0.15 = 39.378 um
-    assert design.mim_side == pytest.approx(39.38, abs=1e-9)
-    built = synthesis.mim_capacitance(design.mim_side, design.mim_side)
+    # x1's floating halves 3.125 pF: sqrt(3.125e-12 / 2e-15) - 0.15 = 39.378 um
+    assert design.mim_sides["x1"] == pytest.approx(39.38, abs=1e-9)
+    built = synthesis.mim_capacitance(design.mim_sides["x1"], design.mim_sides["x1"])
     assert built == pytest.approx(3.125e-12, rel=1e-4)
-    for neighbour in (design.mim_side - 0.01, design.mim_side + 0.01):
+    for neighbour in (design.mim_sides["x1"] - 0.01, design.mim_sides["x1"] + 0.01):
         assert abs(synthesis.mim_capacitance(neighbour, neighbour) - 3.125e-12) > abs(built - 3.125e-12)
 
 
-def test_grounded_mim_side(design):
-    # 0.5 pF to VSS per side: sqrt(0.5e-12 / 2e-15) - 0.15 = 15.661 um, and Cd stays 6.5 pF in all
-    assert design.mim_grounded_side == pytest.approx(15.66, abs=1e-9)
-    floating = 2 * synthesis.mim_capacitance(design.mim_side, design.mim_side)
-    grounded = synthesis.mim_capacitance(design.mim_grounded_side, design.mim_grounded_side)
-    assert floating + grounded / 2 == pytest.approx(6.5e-12, rel=1e-3)
+def test_grounded_mim_sides(design):
+    # 0.5 pF to VSS per side on x1: sqrt(0.5e-12 / 2e-15) - 0.15 = 15.661 um, x5 1.1 pF
+    assert design.mim_grounded_sides["x1"] == pytest.approx(15.66, abs=1e-9)
+    assert design.mim_grounded_sides["x5"] == pytest.approx(23.30, abs=1e-9)
+    assert set(design.mim_grounded_sides) == {"x1", "x2", "x3", "x4", "x5", "ys"}
+    assert set(design.mim_sides) == {"x1", "x2", "x3", "x4", "x5"}
+    # every ladder node keeps Cd = 6.5 pF, and more to VSS means a smaller floating half
+    for node, half in design.mim_sides.items():
+        floating = 2 * synthesis.mim_capacitance(half, half)
+        grounded = synthesis.mim_capacitance(design.mim_grounded_sides[node], design.mim_grounded_sides[node])
+        assert floating + grounded / 2 == pytest.approx(6.5e-12, rel=1e-3)
+    assert design.mim_sides["x5"] < design.mim_sides["x4"] < design.mim_sides["x2"] < design.mim_sides["x1"]
 
 
 def test_noise_integration_against_gramian(design):
@@ -134,7 +140,8 @@ def test_coefficients_file_names(design):
     text = synthesis.spice_text(design)
     names = [line.split()[1].split("=")[0] for line in text.splitlines() if line.startswith(".param")]
     assert names == ["k_a1", "k_a2", "k_a3", "k_a4", "k_a5", "k_b", "k_c1", "k_c3", "k_c5", "k_gl",
-                     "g_buf", "mim_w", "mim_l", "mimg_w", "mimg_l", "gm_u"]
+                     "g_buf", "mim_x1", "mim_x2", "mim_x3", "mim_x4", "mim_x5",
+                     "mimg_x1", "mimg_x2", "mimg_x3", "mimg_x4", "mimg_x5", "mimg_ys", "gm_u"]
     assert text.splitlines()[0].startswith("*") and "generated" in text.splitlines()[0]
 
 
@@ -143,4 +150,4 @@ def test_report_runs():
                             text=True, check=False)
     assert result.returncode == 0, result.stderr
     assert "checks: T(s) to 4 digits" in result.stdout
-    assert "39.38 um" in result.stdout
+    assert "  x1     39.38  3.1252           15.66  0.4999    6.5004" in result.stdout

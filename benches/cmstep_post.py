@@ -1,0 +1,67 @@
+"""Overshoot of each loop's closed-loop step, from the cmstep deck's transients."""
+import os
+import sys
+from pathlib import Path
+
+from majlad.measure import read_wrdata, step_onsets, step_overshoot
+
+CODES = (0, 16, 31)
+STEP_A = 0.5e-6
+
+# columns of the deck's file: the responses, then the current of each loop's step
+RESPONSES = ("x1", "x2", "x3", "x4", "x5", "ys", "replica", "vtune")
+LOOPS = 8
+
+# what each loop's step is judged on; the replica cmfb and the servo move each other, so both are read
+JUDGED = {1: ("x1",), 2: ("x2",), 3: ("x3",), 4: ("x4",), 5: ("x5",), 6: ("ys",),
+          7: ("replica", "vtune"), 8: ("vtune", "replica")}
+
+
+def steps(path):
+    time_s, columns = read_wrdata(path, len(RESPONSES) + LOOPS, single_scale=True)
+    responses = dict(zip(RESPONSES, columns[:len(RESPONSES)]))
+    onsets = []
+    for loop, current in enumerate(columns[len(RESPONSES):], start=1):
+        found = step_onsets(time_s, current, STEP_A / 2)
+        if len(found) != 1:
+            raise ValueError(f"{path}: loop {loop}'s current steps {len(found)} times, not once")
+        onsets.append(found[0])
+    if onsets != sorted(onsets):
+        raise ValueError(f"{path}: the loops' steps are not in order")
+    ends = onsets[1:] + [float(time_s[-1])]
+    for loop, (start, stop) in enumerate(zip(onsets, ends), start=1):
+        for name in JUDGED[loop]:
+            yield loop, name, step_overshoot(time_s, responses[name], start, stop)
+
+
+def figures(folder):
+    lines = []
+    worst = None
+    for code in CODES:
+        for loop, name, step in steps(folder / f"cmstep_{code}"):
+            lines.append(f"code {code} loop {loop}: {name} moves {step.change * 1e3:.3f} mV, "
+                         f"peak {step.peak * 1e3:.3f} mV, overshoot {step.overshoot_pct:.2f} %")
+            if worst is None or step.overshoot_pct > worst:
+                worst = step.overshoot_pct
+    return lines, {"overshoot_max_pct": worst}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("cmstep_post.py: SIGNOFF_DIR is not set; run this through signoff", file=sys.stderr)
+        return 2
+    try:
+        lines, values = figures(Path(folder))
+    except ValueError as error:
+        print(f"cmstep_post.py: error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
