@@ -12,9 +12,11 @@ STEP_A = 0.5e-6
 RESPONSES = ("x1", "x2", "x3", "x4", "x5", "ys", "replica", "vtune")
 LOOPS = 8
 
-# what each loop's step is judged on; the replica cmfb and the servo move each other, so both are read
-JUDGED = {1: ("x1",), 2: ("x2",), 3: ("x3",), 4: ("x4",), 5: ("x5",), 6: ("ys",),
-          7: ("replica", "vtune"), 8: ("vtune", "replica")}
+# what each loop's step is judged on. The replica cmfb and the servo move each other, so the other
+# one's response is printed too; it is a disturbance, which rises with the step and is pulled back to
+# a smaller final value, so its peak over that value says nothing of either loop's damping.
+JUDGED = {1: "x1", 2: "x2", 3: "x3", 4: "x4", 5: "x5", 6: "ys", 7: "replica", 8: "vtune"}
+COUPLED = {7: "vtune", 8: "replica"}
 
 
 def steps(path):
@@ -28,19 +30,27 @@ def steps(path):
         onsets.append(found[0])
     if onsets != sorted(onsets):
         raise ValueError(f"{path}: the loops' steps are not in order")
+    # each window stops just short of the next step, which moves the pair's other loop at once
     ends = onsets[1:] + [float(time_s[-1])]
-    for loop, (start, stop) in enumerate(zip(onsets, ends), start=1):
-        for name in JUDGED[loop]:
-            yield loop, name, step_overshoot(time_s, responses[name], start, stop)
+    for loop, (start, end) in enumerate(zip(onsets, ends), start=1):
+        stop = start + 0.99 * (end - start)
+        judged = step_overshoot(time_s, responses[JUDGED[loop]], start, stop)
+        coupled = None
+        if loop in COUPLED:
+            coupled = step_overshoot(time_s, responses[COUPLED[loop]], start, stop)
+        yield loop, judged, coupled
 
 
 def figures(folder):
     lines = []
     worst = None
     for code in CODES:
-        for loop, name, step in steps(folder / f"cmstep_{code}"):
-            lines.append(f"code {code} loop {loop}: {name} moves {step.change * 1e3:.3f} mV, "
+        for loop, step, coupled in steps(folder / f"cmstep_{code}"):
+            lines.append(f"code {code} loop {loop}: {JUDGED[loop]} moves {step.change * 1e3:.3f} mV, "
                          f"peak {step.peak * 1e3:.3f} mV, overshoot {step.overshoot_pct:.2f} %")
+            if coupled is not None:
+                lines.append(f"code {code} loop {loop}: {COUPLED[loop]} with it moves "
+                             f"{coupled.change * 1e3:.3f} mV, peak {coupled.peak * 1e3:.3f} mV")
             if worst is None or step.overshoot_pct > worst:
                 worst = step.overshoot_pct
     return lines, {"overshoot_max_pct": worst}

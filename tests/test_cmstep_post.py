@@ -65,8 +65,14 @@ def write_run(folder, code, zetas):
     responses = [np.full(len(T), 0.9) for _ in cmstep_post.RESPONSES]
     index = {name: i for i, name in enumerate(cmstep_post.RESPONSES)}
     for loop, onset in enumerate(ONSETS, start=1):
-        for name in cmstep_post.JUDGED[loop]:
-            responses[index[name]] = responses[index[name]] + second_order(T, onset, -0.02, zetas[loop])
+        name = cmstep_post.JUDGED[loop]
+        responses[index[name]] = responses[index[name]] + second_order(T, onset, -0.02, zetas[loop])
+        if loop in cmstep_post.COUPLED:
+            # the other loop of the pair: a bump pulled back to a third of its peak, not judged
+            other = index[cmstep_post.COUPLED[loop]]
+            x = np.clip(T - onset, 0, None)
+            responses[other] = responses[other] + np.where(T > onset, 0.01 * (1 - np.exp(-x / 20e-9))
+                                                           * (1 + 2 * np.exp(-x / 300e-9)), 0.0)
     currents = [np.where(T > onset, 0.5e-6, 0.0) for onset in ONSETS]
     table = np.column_stack([T] + responses + currents)
     (folder / f"cmstep_{code}").write_text("".join(" ".join(f"{x: .10e}" for x in row) + "\n" for row in table))
