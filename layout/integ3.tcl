@@ -1,37 +1,72 @@
 # integ3: node x3 of the ladder, drawn from the kit's Magic device generators
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ3.tcl
 
-# device sizes as in the schematics: total W, L and fingers (um); each finger gets W/nf
+# device sizes as in the schematics: model, total W, L (um) and fingers of one device
 set sizes {
-    a2.ML  14.94726  1.5      6
-    a2.MC  29.89452  1.5      6
-    a2.M5  14.94726  0.75     1
-    a2.M3  14.94726  0.5      1
-    a2.M4  14.94726  0.5      1
-    a2.M1   5.978904 0.5      2
-    a2.MT   6        2.00706  3
-    a3.ML  17.58027  1.5      7
-    a3.MC  35.16054  1.5      7
-    a3.M5  17.58027  0.75     2
-    a3.M3  17.58027  0.5      2
-    a3.M4  17.58027  0.5      2
-    a3.M1   7.032108 0.5      2
-    a3.MT   8        2.27528  4
-    cm.MQ  20        1.5      8
-    cm.MA   8        1        1
-    cm.MTA  4        2        1
-    cm.MS  20        0.5      1
+    a2.ML  pfet_01v8_lvt 14.94726 1.5     6
+    a2.MC  pfet_01v8_lvt 29.89452 1.5     6
+    a2.M5  nfet_01v8_lvt 14.94726 0.75    1
+    a2.M3  nfet_01v8_lvt 14.94726 0.5     1
+    a2.M4  nfet_01v8_lvt 14.94726 0.5     1
+    a2.M1  nfet_01v8_lvt 5.978904 0.5     2
+    a2.MT  nfet_01v8     6        2.00706 3
+    a3.ML  pfet_01v8_lvt 17.58027 1.5     7
+    a3.MC  pfet_01v8_lvt 35.16054 1.5     7
+    a3.M5  nfet_01v8_lvt 17.58027 0.75    2
+    a3.M3  nfet_01v8_lvt 17.58027 0.5     2
+    a3.M4  nfet_01v8_lvt 17.58027 0.5     2
+    a3.M1  nfet_01v8_lvt 7.032108 0.5     2
+    a3.MT  nfet_01v8     8        2.27528 4
+    cm.MQ  pfet_01v8_lvt 20       1.5     8
+    cm.MA  nfet_01v8_lvt 8        1       1
+    cm.MTA nfet_01v8     4        2       1
+    cm.MS  nfet_01v8_lvt 20       0.5     1
 }
-# res_high_po W and L (um); the cmfb resistors are drawn as two halves in series
+# res_high_po: W, L (um), the nets at its ends, and the halves in series it is drawn as
 set resistors {
-    a2.Rs  2   88.3105
-    a3.Rs  2   75.0842
-    cm.RA  1  220
-    cm.RB  1  220
+    a3.Rs 2 75.0842 sp  sn  1
+    a2.Rs 2 88.3105 sp  sn  1
+    cm.RA 1 220     sa1 sa2 2
+    cm.RB 1 220     sb1 sb2 2
 }
-# cap_mim_m3_1 side (um): the floating Cd halves and the grounded halves
+# cap_mim_m3_1 side (um): the floating Cd halves and x3's grounded halves
 set mim_side 39.38
 set mimg_side 15.66
+
+# Each cell's devices by row, from its schematic. A group lists its sides, which are matched to each
+# other; a side is one device, or a series stack from the rail, as size, drain, gate, source. Groups
+# that share a row are nested about the row's middle, the first outermost.
+set cells {
+    gm_cell {
+        load  {{ML lp vlg VDD} {ML ln vlg VDD}}
+        pcasc {{MC outp vcp lp} {MC outn vcp ln}}
+        casc  {{M5 outp vcc cp} {M5 outn vcc cn}}
+        steer {{M4 VDD vtune dp} {M4 VDD vtune dn}}
+        steer {{M3 cp vcn dp} {M3 cn vcn dn}}
+        input {{M1 dn inp sp} {M1 dp inn sn}}
+        tail  {{MT sp vbn VSS} {MT sn vbn VSS}}
+    }
+    cmfb_dda {
+        load  {{MQ vlg vlg VDD}}
+        steer {{MS vlg vcn q0} {MS VDD vtune q0}}
+        input {{MA q0 vcm sa2} {MA q0 vcm sb2}}
+        input {{MA VDD inp sa1} {MA VDD inn sb1}}
+        tail  {{MTA sa2 vbn VSS} {MTA sb2 vbn VSS}}
+        tail  {{MTA sa1 vbn VSS} {MTA sb1 vbn VSS}}
+    }
+}
+# the instances of spice/integ3.spice with the nets on their ports; other nets are global or their own
+set instances {
+    a2 gm_cell  {inp x2n inn x2p outp x3p outn x3n vlg lg}
+    a3 gm_cell  {inp x4p inn x4n outp x3p outn x3n vlg lg}
+    cm cmfb_dda {inp x3p inn x3n vlg fb}
+}
+set globals {VDD VSS vcm vbn vcn vcc vtune vcp}
+set ports {VDD VSS vcm vbn vcn vcc vtune vcp fb lg x3p x3n x2p x2n x4p x4n}
+# gate levels that run out to pins at the left edge
+set bias {vbn vcn vtune vcc vcp lg}
+# rows from the bottom
+set rows {tail input steer casc pcasc load}
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -68,14 +103,18 @@ proc vwire {layer x y1 y2 {half .15}} {
     if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
+proc lmin {values} { tcl::mathfunc::min {*}$values }
+proc lmax {values} { tcl::mathfunc::max {*}$values }
+proc lseq {n} { set s {}; for {set i 0} {$i < $n} {incr i} { lappend s $i }; return $s }
 
-# one generator cell per size, placed with its origin at x y
+# one generator cell per size, placed with its origin at x y; returns the placed cell's box (um)
 proc place {name x y orient args} {
     set key [join $args]
     if {![info exists ::made($key)]} { set ::made($key) [magic::gencell_makecell {*}$args] }
     box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
     getcell $::made($key) $orient child 0 0
     identify $name
+    return [lmap v [box values] {expr {$v / 200.0}}]
 }
 
 # substrate (p) or well (n) tap strip with its metal1 rail
@@ -89,242 +128,366 @@ proc rail {kind y x1 x2} {
     rect m1 $x1 [expr {$y - .25}] $x2 [expr {$y + .25}]
 }
 
-# finger order of two matched devices: A B B A A B B A ...
-proc interleave {a b n} {
-    set order {}
-    for {set i 0} {$i < 2 * $n} {incr i} {
-        lappend order [expr {(($i + 1) / 2) % 2 ? $b : $a}]
-    }
-    return $order
+# a net of an instance: its port's net, a global net, or its own
+proc net {inst name} {
+    if {[dict exists $::portmap($inst) $name]} { return [dict get $::portmap($inst) $name] }
+    if {$name in $::globals} { return $name }
+    return $inst.$name
 }
-proc size {dev} {
-    set i [lsearch $::sizes $dev]
-    return [lrange $::sizes [expr {$i + 1}] [expr {$i + 3}]]
-}
-proc finger {dev} {
-    lassign [size $dev] w l nf
-    return [list [expr {round(double($w) / $nf * 100) / 100.0}] [expr {double($l)}]]
+proc size {key} {
+    set i [lsearch -exact $::sizes $key]
+    if {$i < 0} { error "no size for $key" }
+    return [lrange $::sizes [expr {$i + 1}] [expr {$i + 4}]]
 }
 
-# one gm_cell: its rows, as fingers {type w l source drain gate}; "-" marks a dummy
-proc gm_rows {cell outp outn inp inn} {
-    set nlvt sky130_fd_pr__nfet_01v8_lvt
-    set plvt sky130_fd_pr__pfet_01v8_lvt
-    foreach dev {ML MC M5 M3 M4 M1 MT} {
-        lassign [finger $cell.$dev] w($dev) l($dev)
-        set nf($dev) [lindex [size $cell.$dev] 2]
+# Finger order of a group of k sides with m fingers each, as a left part, a core and a right part of
+# side indices (-1 a dummy). An even count is a palindrome, so every side's centroid is the middle.
+# Two sides of an odd count cannot balance in 2m places, so their core B A A - B B A puts a dummy in
+# the middle and the rest is a palindrome about it.
+proc pattern {k m} {
+    if {$m % 2 == 0} {
+        set half {}
+        for {set i 0} {$i < $m * $k / 2} {incr i} { lappend half [expr {$i % $k}] }
+        return [list $half {} [lreverse $half]]
     }
-    set p $cell.
-    set dummy [list sky130_fd_pr__nfet_01v8 $w(MT) $l(MT) VSS VSS -]
-    set tail [list $dummy]
-    foreach side [interleave 1 2 $nf(MT)] {
-        lappend tail [list sky130_fd_pr__nfet_01v8 $w(MT) $l(MT) VSS [expr {$side == 1 ? "${p}sp" : "${p}sn"}] vbn]
+    if {$k == 1} {
+        set half [lrepeat [expr {$m / 2}] 0]
+        return [list $half {0} $half]
     }
-    lappend tail $dummy
-    set dummy [list $nlvt $w(M1) $l(M1) VSS VSS -]
-    set input [list $dummy]
-    foreach side [interleave 1 2 $nf(M1)] {
-        if {$side == 1} {
-            lappend input [list $nlvt $w(M1) $l(M1) ${p}sp ${p}dn $inp]
-        } else {
-            lappend input [list $nlvt $w(M1) $l(M1) ${p}sn ${p}dp $inn]
+    if {$k != 2} { error "no common centroid for $k sides of $m fingers" }
+    set half {}
+    for {set i 0} {$i < $m - 3} {incr i} { lappend half [expr {$i % 2}] }
+    return [list $half {1 0 0 -1 1 1 0} [lreverse $half]]
+}
+
+# The fingers of one instance in one row, as {model w l source drain gate}, gate "-" for a dummy.
+# A matched device of one finger is drawn as two halves, because one finger a side has no common centroid.
+proc row_fingers {inst row} {
+    set left {}
+    set right {}
+    set core {}
+    foreach {r group} [dict get $::cells $::cellof($inst)] {
+        if {$r ne $row} continue
+        set k [llength $group]
+        set units {}
+        set m {}
+        foreach side $group {
+            set unit {}
+            foreach {key drain gate source} $side {
+                lassign [size $inst.$key] model w l nf
+                if {$m eq ""} { set m $nf } elseif {$m != $nf} { error "$inst.$key: one finger count a group" }
+                set parts [expr {$k > 1 && $nf == 1 ? 2 : $nf}]
+                set fw [expr {round(double($w) / $parts * 100) / 100.0}]
+                lappend unit [list $model $fw [expr {double($l)}] [net $inst $source] [net $inst $drain] [net $inst $gate]]
+            }
+            lappend units $unit
+        }
+        if {$k > 1 && $m == 1} { set m 2 }
+        if {$k == 2 && $::turned($inst)} { set units [lreverse $units] }
+        lassign [pattern $k $m] l c r
+        if {[llength $c]} {
+            if {[llength $core]} { error "$inst $row: only the innermost group may have an odd finger count" }
+            set core [lmap s $c {expr {$s < 0 ? [list dummy [lindex $units 0]] : [list live [lindex $units $s]]}}]
+        }
+        lappend left [lmap s $l {list live [lindex $units $s]}]
+        set right [concat [list [lmap s $r {list live [lindex $units $s]}]] $right]
+    }
+    set fingers {}
+    foreach unit [concat {*}$left $core {*}$right] {
+        lassign $unit what devices
+        foreach dev $devices { lappend fingers [expr {$what eq "dummy" ? [lreplace $dev 5 5 -] : $dev}] }
+    }
+    if {[llength $fingers] == 0} { return {} }
+    # end dummies, each the size of the finger beside it
+    return [concat [list [lreplace [lindex $fingers 0] 5 5 -]] $fingers [list [lreplace [lindex $fingers end] 5 5 -]]]
+}
+
+# the net on the other side of each net, from the groups of two sides
+proc mirrors {inst} {
+    set pairs {}
+    foreach {row group} [dict get $::cells $::cellof($inst)] {
+        if {[llength $group] != 2} continue
+        foreach {ka da ga sa} [lindex $group 0] {kb db gb sb} [lindex $group 1] {
+            foreach a [list $da $ga $sa] b [list $db $gb $sb] {
+                if {$a eq $b || $a in $::globals || $b in $::globals} continue
+                foreach {x y} [list [net $inst $a] [net $inst $b] [net $inst $b] [net $inst $a]] {
+                    if {[dict exists $pairs $x] && [dict get $pairs $x] ne $y} { error "$inst: $x mirrors two nets" }
+                    dict set pairs $x $y
+                }
+            }
         }
     }
-    lappend input $dummy
-    set steer {}
-    foreach {dev source drain gate} [list M4 ${p}dp VDD vtune M3 ${p}dp ${p}cp vcn M3 ${p}dn ${p}cn vcn M4 ${p}dn VDD vtune] {
-        for {set i 0} {$i < $nf($dev)} {incr i} { lappend steer [list $nlvt $w($dev) $l($dev) $source $drain $gate] }
-    }
-    set casc {}
-    foreach {source drain} [list ${p}cp $outp ${p}cn $outn] {
-        for {set i 0} {$i < $nf(M5)} {incr i} { lappend casc [list $nlvt $w(M5) $l(M5) $source $drain vcc] }
-    }
-    set pcasc {}
-    foreach side [interleave 1 2 $nf(MC)] {
-        lappend pcasc [list $plvt $w(MC) $l(MC) [expr {$side == 1 ? "${p}lp" : "${p}ln"}] [expr {$side == 1 ? $outp : $outn}] vcp]
-    }
-    set load {}
-    foreach side [interleave 1 2 $nf(ML)] {
-        lappend load [list $plvt $w(ML) $l(ML) VDD [expr {$side == 1 ? "${p}lp" : "${p}ln"}] lg]
-    }
-    return [dict create \
-        tail [list [list ${p}sp ${p}sn] $tail] \
-        input [list [list ${p}sp ${p}sn ${p}dp ${p}dn] $input] \
-        steer [list [list VDD ${p}dp ${p}cp ${p}cn ${p}dn] $steer] \
-        casc [list [list ${p}cp ${p}cn $outp $outn] $casc] \
-        pcasc [list [list ${p}lp $outp $outn ${p}ln] $pcasc] \
-        load [list [list ${p}lp ${p}ln] $load]]
+    return $pairs
 }
 
-# the common-mode sense: pairs A and B mirrored about the middle
-proc cmfb_rows {} {
-    set nlvt sky130_fd_pr__nfet_01v8_lvt
-    set plvt sky130_fd_pr__pfet_01v8_lvt
-    foreach dev {MQ MA MTA MS} {
-        lassign [finger cm.$dev] w($dev) l($dev)
-        set nf($dev) [lindex [size cm.$dev] 2]
+# nets split into those of the first side, those of neither, and their mirrors in reverse order
+proc arrange {inst nets} {
+    set left {}
+    set middle {}
+    foreach n $nets {
+        if {![dict exists $::mirror($inst) $n]} { lappend middle $n; continue }
+        if {$n in $left || [dict get $::mirror($inst) $n] in $left} continue
+        lappend left $n
     }
-    set dummy [list sky130_fd_pr__nfet_01v8 $w(MTA) $l(MTA) VSS VSS -]
-    set tail [list $dummy]
-    foreach drain {cm.sa1 cm.sa2 cm.sb2 cm.sb1} {
-        for {set i 0} {$i < $nf(MTA)} {incr i} {
-            lappend tail [list sky130_fd_pr__nfet_01v8 $w(MTA) $l(MTA) VSS $drain vbn]
-        }
-    }
-    lappend tail $dummy
-    set dummy [list $nlvt $w(MA) $l(MA) VSS VSS -]
-    set input [list $dummy]
-    foreach {source drain gate} {cm.sa1 VDD x3p cm.sa2 cm.q0 vcm cm.sb2 cm.q0 vcm cm.sb1 VDD x3n} {
-        for {set i 0} {$i < $nf(MA)} {incr i} { lappend input [list $nlvt $w(MA) $l(MA) $source $drain $gate] }
-    }
-    lappend input $dummy
-    set steer {}
-    foreach {drain gate} {fb vcn VDD vtune} {
-        for {set i 0} {$i < $nf(MS)} {incr i} { lappend steer [list $nlvt $w(MS) $l(MS) cm.q0 $drain $gate] }
-    }
-    set load {}
-    for {set i 0} {$i < $nf(MQ)} {incr i} { lappend load [list $plvt $w(MQ) $l(MQ) VDD fb fb] }
-    return [dict create \
-        tail [list {} $tail] \
-        input [list {cm.sa1 cm.sa2 cm.q0 VDD cm.sb2 cm.sb1} $input] \
-        steer [list {cm.q0 fb VDD} $steer] \
-        casc [list {} {}] \
-        pcasc [list {} {}] \
-        load [list {fb} $load]]
+    return [list $left $middle [lreverse [lmap n $left {dict get $::mirror($inst) $n}]]]
 }
 
-# rows from the bottom: device kind and gate levels; the bias levels run out to the left edge
-set rows {
-    tail  n {vbn 1}
-    input n {x2n 1 x2p 2 x4p 1 x4n 2 vcm 1 x3p 2 x3n 3}
-    steer n {vcn 1 vtune 2}
-    casc  n {vcc 1}
-    pcasc p {vcp 1}
-    load  p {lg 1 fb 2}
-}
-set bias {vbn vcn vtune vcc vcp lg}
-set groups [list a2 [gm_rows a2 x3p x3n x2n x2p] a3 [gm_rows a3 x3p x3n x4p x4n] cm [cmfb_rows]]
-
-# vertical metal3 nets of each group: net, then what it reaches (t: a row's track, g: a gate level,
-# d: a drain taken straight up, jog: the resistor's metal4 jog, port: a pin below the rows,
-# rail: the VDD rail, busp and busn: the x3p and x3n buses)
-set verticals {
-    a2 {x2n {g input port} x2p {g input port} a2.sp {t tail t input jog} a2.sn {t tail t input jog}
-        a2.dp {t input t steer} a2.dn {t input t steer} a2.cp {t steer t casc} a2.cn {t steer t casc}
-        VDD {t steer rail} x3p {t casc t pcasc busp} x3n {t casc t pcasc busn}
-        a2.lp {t pcasc t load} a2.ln {t pcasc t load}}
-    a3 {x4p {g input port} x4n {g input port} a3.sp {t tail t input jog} a3.sn {t tail t input jog}
-        a3.dp {t input t steer} a3.dn {t input t steer} a3.cp {t steer t casc} a3.cn {t steer t casc}
-        VDD {t steer rail} x3p {t casc t pcasc busp} x3n {t casc t pcasc busn}
-        a3.lp {t pcasc t load} a3.ln {t pcasc t load}}
-    cm {cm.sa1 {d tail t input jog} cm.sa2 {d tail t input jog} cm.sb2 {d tail t input jog}
-        cm.sb1 {d tail t input jog} vcm {g input port} x3p {g input busp} x3n {g input busn}
-        cm.q0 {t input t steer} VDD {t input t steer rail} fb {t steer t load g load port}}
+# first x at or beyond x0, stepping by step, at least gap from every x in taken
+proc free_x {x0 step gap taken} {
+    set x $x0
+    while {[llength [lmap t $taken {expr {abs($t - $x) < $gap ? 1 : [continue]}}]]} { set x [expr {$x + $step}] }
+    return $x
 }
 
-# row heights from the widest finger in each row
-foreach {row kind levels} $rows {
+# Every other instance of a cell is drawn with its sides exchanged, so that the first side's place
+# at the rail side of the tracks and at the ends of each row falls to each side equally often.
+foreach {inst cell map} $instances {
+    set cellof($inst) $cell
+    set portmap($inst) $map
+    set turned($inst) [expr {[incr count($cell)] % 2 == 0}]
+}
+foreach {inst cell map} $instances {
+    set mirror($inst) [mirrors $inst]
+    foreach row $rows { set fingers($row,$inst) [row_fingers $inst $row] }
+}
+
+# per row: kind, widest finger, tracks and gate levels
+foreach row $rows {
+    set kind($row) ""
     set wmax($row) 0
-    foreach {group data} $groups {
-        foreach dev [lindex [dict get $data $row] 1] {
-            set wmax($row) [expr {max($wmax($row), [lindex $dev 1])}]
+    foreach {inst cell map} $instances {
+        foreach f $fingers($row,$inst) {
+            set k [string index [lindex $f 0] 0]
+            if {$kind($row) eq ""} { set kind($row) $k } elseif {$kind($row) ne $k} { error "$row holds n and p devices" }
+            set wmax($row) [expr {max($wmax($row), [lindex $f 1])}]
         }
     }
-    set nlev($row) [expr {max(1, [tcl::mathfunc::max {*}[dict values $levels]])}]
+    set rail($row) [expr {$kind($row) eq "n" ? "VSS" : "VDD"}]
+    set side($row) [expr {$kind($row) eq "n" ? 1 : -1}]
+    set nbias 0
+    foreach b $bias {
+        foreach {inst cell map} $instances {
+            if {[lsearch -index 5 $fingers($row,$inst) $b] >= 0 && ![info exists level($row,$b)]} {
+                set level($row,$b) [incr nbias]
+            }
+        }
+    }
+    set nlev($row) [expr {max(1, $nbias)}]
+    set need($row) 0
+    foreach {inst cell map} $instances {
+        set nets {}
+        set gnets {}
+        set wmin 1e9
+        foreach f $fingers($row,$inst) {
+            lassign $f model w l source drain gate
+            if {$gate eq "-"} continue
+            set wmin [expr {min($wmin, $w)}]
+            foreach n [list $drain $source] {
+                if {$n ne $rail($row) && $n ni $nets} { lappend nets $n }
+            }
+            if {$gate ni $bias && $gate ni $gnets} { lappend gnets $gate }
+        }
+        # tracks from the rail side, each side's nets mirrored about the shared ones; a bus net's gate
+        # level lies between guard lines on the row's rail, so that both sides have the same neighbours
+        set tracks($row,$inst) [concat {*}[arrange $inst $nets]]
+        lassign [arrange $inst $gnets] gl gm gr
+        if {[llength [lmap n $gnets {expr {$n in {x3p x3n} ? 1 : [continue]}}]]} {
+            set glist [concat $gm =lo.$inst $gl =mid.$inst $gr =hi.$inst]
+        } else {
+            set glist [concat $gm $gl $gr]
+        }
+        set i $nbias
+        foreach g $glist {
+            if {[info exists level($row,$g)]} { error "$row: gate net $g in two instances" }
+            set level($row,$g) [incr i]
+        }
+        set nlev($row) [expr {max($nlev($row), $i)}]
+        # tracks across the narrowest diffusion if they fit, else from its gate side on past its rail side
+        set n [llength $tracks($row,$inst)]
+        if {$n == 0} continue
+        if {($n - 1) * 0.6 + 0.52 <= $wmin} {
+            set toff($row,$inst) [lmap i [lseq $n] {expr {($i - ($n - 1) / 2.0) * 0.6}}]
+        } else {
+            set toff($row,$inst) [lmap i [lseq $n] {expr {$wmin / 2 - 0.26 - ($n - 1 - $i) * 0.6}}]
+        }
+        set need($row) [expr {max($need($row), -[lindex $toff($row,$inst) 0] + 0.16 + 0.45)}]
+    }
 }
 
-# resistor band, then the jog lines, then the nmos rows between substrate rails
-set band_top 20.0
+# resistor band: each resistor or half on a line of its own, the halves of one nested about the rest
+set band {}
+set seconds {}
+set stagger 0
+foreach {res w l a b halves} $resistors {
+    set inst [lindex [split $res .] 0]
+    set xl [expr {3.0 + 3.0 * $stagger}]
+    incr stagger
+    if {$halves == 1} {
+        lappend band [list $res $w $l $xl [net $inst $a] [net $inst $b] -0.6]
+    } else {
+        set mid $res.mid
+        lappend band [list $res $w [expr {double($l) / $halves}] $xl [net $inst $a] $mid -0.6]
+        set seconds [concat [list [list $res $w [expr {double($l) / $halves}] $xl [net $inst $b] $mid 1.2]] $seconds]
+    }
+}
+set band [concat $band $seconds]
+set jogs {}
+foreach entry $band { lappend jogs [lindex $entry 4] }
+foreach entry $band { if {![string match *.mid [lindex $entry 5]]} { lappend jogs [lindex $entry 5] } }
+set yr 0
+set wprev 0
+foreach entry $band {
+    set w [lindex $entry 1]
+    set yr [expr {$yr == 0 ? $w / 2.0 + 1.0 : $yr + $wprev / 2.0 + $w / 2.0 + 2.0}]
+    lappend band_y $yr
+    set wprev $w
+}
+set band_top [expr {$yr + $wprev / 2.0 + 1.0}]
+
+# jog lines, then the nmos rows between substrate rails, then the pmos rows under their well rails
 set jog0 [expr {$band_top + 1.0}]
-set jogs {a3.sp a2.sp cm.sa1 cm.sb1 cm.sb2 cm.sa2 a3.sn a2.sn}
 set rail_y [list [expr {$jog0 + [llength $jogs] + 0.5}]]
 set y [lindex $rail_y end]
-foreach row {tail input steer casc} {
-    set yc($row) [expr {$y + 0.75 + $wmax($row) / 2}]
+foreach row $rows {
+    if {$kind($row) ne "n"} continue
+    set railof($row) $y
+    set yc($row) [expr {$y + max(0.75 + $wmax($row) / 2, 0.25 + $need($row))}]
     set top [expr {$yc($row) + $wmax($row) / 2 + 0.44 + 0.6 * ($nlev($row) - 1) + 0.16}]
     set y [expr {$top + 0.75}]
-    set below($row) [lindex $rail_y end]
     lappend rail_y $y
 }
 set nwell_y0 [expr {$y + 1.5}]
-set y $nwell_y0
-foreach row {pcasc load} {
-    set yc($row) [expr {$y + 0.6 + 0.6 * ($nlev($row) - 1) + 0.6 + $wmax($row) / 2}]
-    set y [expr {$yc($row) + $wmax($row) / 2}]
+set y [expr {$nwell_y0 + 0.05}]
+set vdd_rails {}
+foreach row $rows {
+    if {$kind($row) ne "p"} continue
+    set yc($row) [expr {$y + 0.71 + 0.6 * ($nlev($row) - 1) + 0.44 + $wmax($row) / 2}]
+    set y [expr {$yc($row) + max(0.75 + $wmax($row) / 2, 0.25 + $need($row))}]
+    set railof($row) $y
+    lappend vdd_rails $y
+    set y [expr {$y + 0.25}]
 }
-set vdd_y [expr {$y + 0.75}]
+set vdd_y [lindex $vdd_rails end]
 set nwell_y1 [expr {$vdd_y + 0.6}]
-foreach {row kind levels} $rows {
-    dict for {net level} $levels {
-        set sign [expr {$kind eq "n" ? 1 : -1}]
-        set lvl($row,$net) [expr {$yc($row) + $sign * ($wmax($row) / 2 + 0.44 + 0.6 * ($level - 1))}]
+foreach row $rows {
+    foreach {net lv} [array get level $row,*] {
+        set lvly($net) [expr {$yc($row) + $side($row) * ($wmax($row) / 2 + 0.44 + 0.6 * ($lv - 1))}]
+    }
+    foreach {inst cell map} $instances {
+        if {![info exists toff($row,$inst)]} continue
+        foreach n $tracks($row,$inst) off $toff($row,$inst) {
+            set trk($row,$inst,$n) [expr {$yc($row) + $side($row) * $off}]
+        }
     }
 }
+set port_y [expr {[lindex $rail_y 0] - 0.9}]
 
-# groups side by side, each row's fingers 1 um apart
-set chan_pitch 1.0
+# the x3p and x3n buses on metal4 between VSS shields, then the capacitor row
+set shield_y [expr {$vdd_y + 1.6}]
+set bus_y(x3p) [expr {$shield_y + 2.5}]
+set bus_y(x3n) [expr {$shield_y + 7.5}]
+set shields [list $shield_y [expr {$shield_y + 5.0}] [expr {$shield_y + 10.0}]]
+set cap_y0 [expr {[lindex $shields end] + 3.0}]
+
+# vertical metal3 channels of each instance: the first side's nets in a bank at its left and their
+# mirrors at its right, the buses outermost, so that each side's wiring is the other's mirror image
+set pitch 0.8
 set x 14.0
-foreach {group data} $groups {
-    set gx($group) $x
-    set nchan [expr {[llength [dict get $verticals $group]] / 2}]
-    set width [expr {$nchan * $chan_pitch + 0.6}]
-    foreach {row kind levels} $rows {
-        set start($group,$row) [expr {$x + ($group eq "cm" && $row eq "tail" ? 8.0 : 0.0)}]
-        set xr $start($group,$row)
-        foreach dev [lindex [dict get $data $row] 1] {
-            set xr [expr {$xr + [lindex $dev 2] + 0.58 + 1.0}]
+foreach {inst cell map} $instances {
+    set reach {}
+    foreach row [lreverse $rows] {
+        if {[info exists tracks($row,$inst)]} {
+            foreach n $tracks($row,$inst) { dict lappend reach $n t $row }
         }
-        set width [expr {max($width, $xr - $x)}]
+        set seen {}
+        foreach f $fingers($row,$inst) {
+            set g [lindex $f 5]
+            if {$g eq "-" || $g in $bias || $g in $seen} continue
+            lappend seen $g
+            dict lappend reach $g g $row
+        }
     }
-    set x [expr {$x + $width + 3.0}]
+    set channels {}
+    dict for {n what} $reach {
+        set ext {}
+        if {$n in {x3p x3n}} { lappend ext bus {} } elseif {$n eq "VDD"} { lappend ext rail {} } elseif {$n in $ports} { lappend ext port {} }
+        if {$n in $jogs} { lappend ext jog {} }
+        if {[llength $what] / 2 + [llength $ext] / 2 >= 2} { dict set channels $n [concat $what $ext] }
+    }
+    lassign [arrange $inst [dict keys $channels]] left middle right
+    set left [concat [lmap n $left {expr {$n in {x3p x3n} ? $n : [continue]}}] [lmap n $left {expr {$n in {x3p x3n} ? [continue] : $n}}]]
+    set lbank [concat $left $middle]
+    set rbank [concat [lmap n $left {dict get $mirror($inst) $n}] $middle]
+    set width 0
+    foreach row $rows {
+        set segw($row,$inst) 0
+        foreach f $fingers($row,$inst) { set segw($row,$inst) [expr {$segw($row,$inst) + [lindex $f 2] + 0.58 + 1.0}] }
+        set width [expr {max($width, $segw($row,$inst))}]
+    }
+    set nb [llength $lbank]
+    set gx($inst) $x
+    set fx0($inst) [expr {$x + 1.0 + ($nb - 1) * $pitch}]
+    set fw($inst) $width
+    set xend [expr {$fx0($inst) + $width + ($nb - 1) * $pitch}]
+    set i 0
+    foreach n $lbank { lappend chan($inst) $n [expr {$x + 0.6 + $i * $pitch}] [dict get $channels $n]; incr i }
+    set i 0
+    foreach n $rbank { lappend chan($inst) $n [expr {$xend - 0.6 - $i * $pitch}] [dict get $channels $n]; incr i }
+    set x [expr {$xend + 3.0}]
 }
-set x_right $x
+set x_groups [expr {$x - 3.0}]
 
-# fingers: source on the left column, drain on the right
+# fingers, each row centred on its instance and its right half the mirror image of its left
 set n 0
-foreach {group data} $groups {
-    foreach {row kind levels} $rows {
-        lassign [dict get $data $row] tracks devices
-        set i 0
-        foreach net $tracks {
-            set trk($row,$group,$net) [expr {$yc($row) + ($i - ([llength $tracks] - 1) / 2.0) * 0.6}]
-            incr i
-        }
-        set xr $start($group,$row)
-        foreach dev $devices {
-            lassign $dev type w l source drain gate
+set low_x {}
+foreach row $rows {
+    set s $side($row)
+    set top [expr {$kind($row) eq "n"}]
+    set y0 $yc($row)
+    foreach {inst cell map} $instances {
+        set xr [expr {$fx0($inst) + ($fw($inst) - $segw($row,$inst)) / 2}]
+        set last [expr {[llength $fingers($row,$inst)] - 1}]
+        set fi -1
+        foreach f $fingers($row,$inst) {
+            lassign $f model w l source drain gate
+            set end [expr {[incr fi] == 0 ? "left" : ($fi == $last ? "right" : "")}]
             set xc [expr {$xr + $l / 2 + 0.29}]
             set xr [expr {$xc + $l / 2 + 0.29 + 1.0}]
-            set y0 $yc($row)
-            set top [expr {$kind eq "n"}]
             # a gate contact on one end only moves the diffusion off the cell's origin
             set shift [expr {$top ? -0.155 : 0.18}]
-            place m[incr n] $xc [expr {$y0 - $shift}] 0 sky130::$type w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]
-            set side [expr {$top ? 1 : -1}]
-            set edge [expr {$y0 + $side * $w / 2}]
-            foreach net [list $source $drain] cx [list [expr {$xc - $l / 2 - 0.145}] [expr {$xc + $l / 2 + 0.145}]] {
-                if {($net eq "VSS" && $kind eq "n") || ($net eq "VDD" && $kind eq "p")} {
-                    # straight to the rail below (substrate) or above (well)
-                    set ry [expr {$kind eq "n" ? $below($row) : $vdd_y}]
-                    vwire m1 $cx [expr {$y0 - $side * $w / 2}] $ry .115
-                } elseif {[info exists trk($row,$group,$net)]} {
-                    via1 $cx $trk($row,$group,$net)
-                    lappend tspan($row,$group,$net) $cx
-                } else {
-                    via1 $cx [expr {$y0 - 0.45}]
-                    vwire m2 $cx [expr {$y0 - 0.45}] [expr {$y0 + 0.45}] .16
-                    via2 $cx [expr {$y0 + 0.45}]
-                    set direct($group,$net) [list $cx [expr {$y0 + 0.45}]]
+            place m[incr n] $xc [expr {$y0 - $shift}] 0 sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 0 \
+                topc $top botc [expr {!$top}]
+            set edge [expr {$y0 + $s * $w / 2}]
+            set base [expr {$y0 - $s * $w / 2}]
+            set cl [expr {$xc - $l / 2 - 0.145}]
+            set cr [expr {$xc + $l / 2 + 0.145}]
+            # mirror image about the row's middle
+            if {$fi > $last / 2} { lassign [list $source $drain] drain source }
+            foreach t [list $source $drain] cx [list $cl $cr] {
+                if {$gate eq "-" || $t eq $rail($row)} {
+                    vwire m1 $cx $base $railof($row) .115
+                    continue
                 }
+                set ty $trk($row,$inst,$t)
+                if {$s * ($ty - $base) < 0.45} {
+                    # a track beyond the rail side of this diffusion: the contact runs out to it
+                    vwire m1 $cx [expr {$base + $s * 0.45}] $ty .115
+                }
+                via1 $cx $ty
+                lappend tspan($row,$inst,$t) $cx
             }
             if {$gate eq "-"} {
-                # dummy: gate, source and drain shorted on metal1 and held at VSS
-                set cl [expr {$xc - $l / 2 - 0.145}]
-                set cr [expr {$xc + $l / 2 + 0.145}]
-                rect m1 [expr {$cl - .115}] [expr {$edge - .3}] [expr {$cr + .115}] [expr {$edge + .39}]
+                # dummy: gate, source and drain shorted on metal1 and held at the row's rail
+                set ya [expr {$edge - $s * 0.3}]
+                set yb [expr {$edge + $s * 0.39}]
+                rect m1 [expr {$cl - .115}] [expr {min($ya, $yb)}] [expr {$cr + .115}] [expr {max($ya, $yb)}]
+                if {[info exists lvly($row,=hi.$inst)] && $end ne ""} {
+                    vwire m1 $xc [expr {$edge + $s * 0.2}] [expr {$lvly($row,=hi.$inst) + $s * 0.16}] [expr {max(0.16, $l / 2 - 0.02)}]
+                    foreach g [list =lo.$inst =mid.$inst =hi.$inst] { via1 $xc $lvly($row,$g); lappend gspan($row,$g) $xc }
+                }
             } else {
-                set ly $lvl($row,$gate)
-                vwire m1 $xc [expr {$edge + $side * 0.2}] [expr {$ly + $side * 0.16}] [expr {max(0.16, $l / 2 - 0.02)}]
+                set ly $lvly($row,$gate)
+                vwire m1 $xc [expr {$edge + $s * 0.2}] [expr {$ly + $s * 0.16}] [expr {max(0.16, $l / 2 - 0.02)}]
                 via1 $xc $ly
                 lappend gspan($row,$gate) $xc
             }
@@ -332,86 +495,153 @@ foreach {group data} $groups {
     }
 }
 
-# vertical metal3: a channel per net at the left of its group (direct drains keep their own x)
-set port_y [expr {[lindex $rail_y 0] - 0.9}]
-set busp_y [expr {$vdd_y + 2.0}]
-set busn_y [expr {$busp_y + 2.0}]
-foreach {group nets} $verticals {
-    set i 0
-    foreach {net reach} $nets {
-        set xv [expr {$gx($group) + 0.6 + $i * $chan_pitch}]
-        incr i
+# channels: t a row's track, g a gate level, port a pin below the rows, jog the resistor's metal4
+# line, rail the VDD rail, bus the x3p or x3n bus
+foreach {inst cell map} $instances {
+    foreach {net xv what} $chan($inst) {
         set ys {}
-        foreach {kind what} [concat $reach {{} {}}] {
-            switch -- $kind {
-                t { set yv $trk($what,$group,$net); via2 $xv $yv; lappend tspan($what,$group,$net) $xv; lappend ys $yv }
-                g { set yv $lvl($what,$net); via2 $xv $yv; lappend gspan($what,$net) $xv; lappend ys $yv }
-                d { lassign $direct($group,$net) xv yv; lappend ys $yv }
+        foreach {how arg} $what {
+            switch -- $how {
+                t { set yv $trk($arg,$inst,$net); via2 $xv $yv; lappend tspan($arg,$inst,$net) $xv; lappend ys $yv }
+                g { set yv $lvly($arg,$net); via2 $xv $yv; lappend gspan($arg,$net) $xv; lappend ys $yv }
+                port { lappend ys $port_y; lappend pins($net) [list m3 $xv $port_y]; lappend low_x $xv }
                 jog {
                     set yv [expr {$jog0 + [lsearch $jogs $net]}]
                     via3 $xv $yv
                     lappend jspan($net) $xv
                     lappend ys $yv
+                    lappend low_x $xv
                 }
-                port { lappend ys $port_y; lappend pins($net) [list m3 $xv $port_y] }
                 rail { via2 $xv $vdd_y; via1 $xv $vdd_y; lappend ys $vdd_y }
-                busp { lappend ys $busp_y; lappend bspan(x3p) $xv }
-                busn {
-                    set yv [expr {$busp_y - 1.2}]
-                    via3 $xv $yv
-                    vwire m4 $xv $yv $busn_y .25
-                    lappend ys $yv
-                    lappend bspan(x3n) $xv
-                }
+                bus { set yv $bus_y($net); via3 $xv $yv; lappend drops($net) $xv; lappend ys $yv }
             }
         }
-        vwire m3 $xv [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        vwire m3 $xv [lmin $ys] [lmax $ys]
     }
 }
 
 # metal2 tracks and gate levels
 foreach key [array names tspan] {
-    lassign [split $key ,] row group net
-    hwire m2 $trk($key) [expr {[tcl::mathfunc::min {*}$tspan($key)] - .16}] [expr {[tcl::mathfunc::max {*}$tspan($key)] + .16}]
+    hwire m2 $trk($key) [expr {[lmin $tspan($key)] - .16}] [expr {[lmax $tspan($key)] + .16}]
 }
 foreach key [array names gspan] {
     lassign [split $key ,] row net
-    set x1 [tcl::mathfunc::min {*}$gspan($key)]
+    set x1 [lmin $gspan($key)]
+    set x2 [lmax $gspan($key)]
     if {$net in $bias} {
+        # across the whole width, so that every channel crosses the same bias lines
         set x1 1.0
-        lappend pins($net) [list m2 1.2 $lvl($key)]
+        set x2 $x_groups
+        lappend pins($net) [list m2 1.2 $lvly($key)]
     }
-    hwire m2 $lvl($key) [expr {$x1 - .16}] [expr {[tcl::mathfunc::max {*}$gspan($key)] + .16}]
+    hwire m2 $lvly($key) [expr {$x1 - .16}] [expr {$x2 + .16}]
+}
+# a bias net with gates in several rows: its levels joined at the left edge
+foreach net $bias {
+    set ys [lmap key [array names lvly *,$net] {set lvly($key)}]
+    if {[llength $ys] < 2} continue
+    set xj [expr {2.0 + 0.8 * [lsearch $bias $net]}]
+    foreach y $ys { via2 $xj $y }
+    vwire m3 $xj [lmin $ys] [lmax $ys]
 }
 
-# substrate rails joined by a spine at the left, the VDD rail on top of the nwell
-foreach y $rail_y { rail p $y 0.4 $x_right }
-rect m1 0.4 [lindex $rail_y 0] 1.0 [lindex $rail_y end]
+# capacitor row: the grounded halves outside, the floating halves anti-parallel inside, the right pair
+# mirrored so that each side's plates and drops are the other's mirror image. The top plate is contacted
+# on a 10 % strip at its outer edge (ccov +10). Magic counts metal4 over the bottom plate as wiring
+# although the top plate shields it, and a fully covered plate added 5 % to Cd.
+set caps [list x3p VSS $mimg_side 0 x3p x3n $mim_side 0 x3n x3p $mim_side h x3n VSS $mimg_side h]
+set wcaps -2.0
+foreach {top bottom a orient} $caps { set wcaps [expr {$wcaps + $a + 1.86 + 2.0}] }
+set x_mid [expr {(14.0 + $x_groups) / 2}]
+set x_sl [expr {min(12.5, $x_mid - $wcaps / 2 - 1.5)}]
+set x_sr [expr {max($x_groups, $x_mid + $wcaps / 2) + 1.5}]
+set x_rails [expr {$x_sr + 0.6}]
+
+# drops from the top plates (t) and bottom plates (b), nudged inwards in mirrored pairs until the x3p
+# drops, which pass between the buses, clear every x3n drop from the rows
+set xc [expr {$x_mid - $wcaps / 2}]
+set i 0
+foreach {top bottom a orient} $caps {
+    set h [expr {$a / 2.0}]
+    set xc [expr {$xc + $h + 0.93}]
+    set dir [expr {$orient eq "h" ? -1 : 1}]
+    set cap($i) [list $xc $h $dir $top $bottom]
+    set xc [expr {$xc + $h + 0.93 + 2.0}]
+    incr i
+}
+proc drop_x {i what d} {
+    lassign $::cap($i) xc h dir
+    set base [expr {$what eq "t" ? $xc - $dir * ($h - 2) : $xc + $dir * ($h - 2)}]
+    return [expr {$base + ($what eq "t" ? $dir : -$dir) * $d}]
+}
+foreach {i j what} {0 3 t 1 2 t 2 1 b 3 0 b} {
+    lassign $cap($i) xc h dir top bottom
+    set net [expr {$what eq "t" ? $top : $bottom}]
+    set d 0
+    if {$net eq "x3p"} {
+        while {[llength [lmap t $drops(x3n) {expr {abs($t - [drop_x $i $what $d]) < 1.5 ? 1 : [continue]}}]]} {
+            set d [expr {$d + 0.5}]
+        }
+    }
+    set nudge($i,$what) $d
+    set nudge($j,$what) $d
+}
+set n_cap 0
+for {set i 0} {$i < 4} {incr i} {
+    lassign $cap($i) xc h dir top bottom
+    set a [expr {2 * $h}]
+    set ycap [expr {$cap_y0 + $h + 0.2}]
+    place c[incr n_cap] $xc $ycap [expr {$dir < 0 ? "h" : 0}] sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $a l $a wmax $a lmax $a ccov +10
+    set xs [drop_x $i t 0]
+    set xt [drop_x $i t $nudge($i,t)]
+    rect m4 [expr {$xs - 1}] [expr {$cap_y0 - 0.9}] [expr {$xs + 1}] [expr {$ycap - $h + 1.0}]
+    rect m4 [expr {min($xs, $xt) - 1}] [expr {$cap_y0 - 1.85}] [expr {max($xs, $xt) + 1}] [expr {$cap_y0 - 0.9}]
+    via3 $xt [expr {$cap_y0 - 1.6}]
+    vwire m3 $xt [expr {$cap_y0 - 1.6}] $bus_y($top) 0.5
+    via3 $xt $bus_y($top)
+    lappend drops($top) $xt
+    set xb [drop_x $i b $nudge($i,b)]
+    set yb [expr {$bottom eq "VSS" ? [lindex $shields end] : $bus_y($bottom)}]
+    vwire m3 $xb $yb [expr {$cap_y0 + 0.5}] 0.5
+    via3 $xb $yb
+    if {$bottom ne "VSS"} { lappend drops($bottom) $xb }
+}
+
+# buses over the same span, each between two VSS shields, which the straps at both ends tie to the rails
+set x1 [expr {min([lmin $drops(x3p)], [lmin $drops(x3n)]) - 1.0}]
+set x2 [expr {max([lmax $drops(x3p)], [lmax $drops(x3n)]) + 1.0}]
+foreach net {x3p x3n} {
+    hwire m4 $bus_y($net) $x1 $x2 0.25
+    lappend pins($net) [list m4 [expr {$x1 + 0.3}] $bus_y($net)]
+}
+foreach y $shields { hwire m4 $y [expr {$x_sl - 0.4}] [expr {$x_sr + 0.4}] 0.25 }
+foreach xs [list $x_sl $x_sr] {
+    vwire m3 $xs [lindex $rail_y end] [lindex $shields end] 0.25
+    via1 $xs [lindex $rail_y end]
+    via2 $xs [lindex $rail_y end]
+    foreach y $shields { via3 $xs $y }
+}
+
+# substrate rails joined by a spine at the left, well rails likewise, the well over the pmos rows
+foreach y $rail_y { rail p $y 0.4 $x_rails }
+rect m1 0.4 [expr {[lindex $band_y 0] - 0.3}] 1.0 [lindex $rail_y end]
 lappend pins(VSS) [list m1 0.7 [lindex $rail_y 0]]
-rect nwell 0.0 $nwell_y0 [expr {$x_right + 0.4}] $nwell_y1
-rail n $vdd_y 0.4 $x_right
+rect nwell 0.0 $nwell_y0 [expr {$x_rails + 0.4}] $nwell_y1
+foreach y $vdd_rails { rail n $y 0.4 $x_rails }
+rect m1 0.4 [lindex $vdd_rails 0] 1.0 $vdd_y
 lappend pins(VDD) [list m1 0.7 $vdd_y]
 
-# resistors across the band: name, W, L, left contact x, centre y, left net, right net, riser offsets
-set band {
-    a3.Rs 3.0  2.0 a3.sp a3.sn -0.6 0.6
-    a2.Rs 5.5  6.0 a2.sp a2.sn -0.6 0.6
-    cm.RA 8.0  9.5 cm.sa1 cm.ma -0.6 0.6
-    cm.RB 11.0 12.5 cm.sb1 cm.mb -0.6 0.6
-    cm.RB 11.0 15.5 cm.sb2 cm.mb 1.2 0.6
-    cm.RA 8.0 18.5 cm.sa2 cm.ma 1.2 0.6
-}
-set x_band 0
-foreach {res xl yr left right off_l off_r} $band {
-    set i [lsearch $resistors $res]
-    lassign [lrange $resistors [expr {$i + 1}] [expr {$i + 2}]] w l
-    if {$res in {cm.RA cm.RB}} { set l [expr {$l / 2}] }
-    place r[incr n] [expr {$xl + $l / 2 + 1.0}] $yr 90 sky130::sky130_fd_pr__res_high_po_0p35 \
-        w $w l $l wmax $w nx 1 guard 1
+# resistors across the band, each guard ring tied on metal1 to the VSS spine
+foreach entry $band yr $band_y {
+    lassign $entry res w l xl left right off
+    set cell_box [place r[incr n] [expr {$xl + $l / 2 + 1.0}] $yr 90 sky130::sky130_fd_pr__res_high_po_0p35 \
+        w $w l $l wmax $w nx 1 guard 1 viagt 100 viagb 100]
+    hwire m1 $yr 0.7 [expr {[lindex $cell_box 0] + 0.3}] .115
     set xr [expr {$xl + $l + 2.0}]
-    set x_band [expr {max($x_band, $xr + 2.0)}]
-    foreach net [list $left $right] xp [list $xl $xr] off [list $off_l $off_r] {
-        set xs [expr {$xp + $off}]
+    foreach net [list $left $right] xp [list $xl $xr] o [list $off 0.6] {
+        set xs [expr {$xp + $o}]
+        if {![string match *.mid $net]} { set xs [free_x $xs [expr {$o < 0 ? -0.5 : 0.5}] 1.0 $low_x] }
         via1 $xp $yr
         hwire m2 $yr $xp $xs .16
         via2 $xs $yr
@@ -419,8 +649,8 @@ foreach {res xl yr left right off_l off_r} $band {
     }
 }
 foreach net [array names riser] {
-    if {[llength $riser($net)] == 2} {
-        # the two halves of RA or RB meet at their right ends
+    if {[string match *.mid $net]} {
+        # the two halves meet at their right ends
         lassign $riser($net) a b
         vwire m3 [lindex $a 0] [lindex $a 1] [lindex $b 1]
         continue
@@ -432,58 +662,12 @@ foreach net [array names riser] {
     lappend jspan($net) $xs
 }
 foreach net $jogs {
-    hwire m4 [expr {$jog0 + [lsearch $jogs $net]}] [tcl::mathfunc::min {*}$jspan($net)] [tcl::mathfunc::max {*}$jspan($net)] .25
+    hwire m4 [expr {$jog0 + [lsearch $jogs $net]}] [lmin $jspan($net)] [lmax $jspan($net)] .25
 }
-
-# Cd: the floating halves anti-parallel in the middle, the grounded halves at the ends.
-# The top plate is contacted on a 10 % strip at its left edge (ccov +10). Magic counts metal4 over the
-# bottom plate as wiring although the top plate shields it, and a fully covered plate added 5 % to Cd.
-set cap_y0 [expr {$busn_y + 3.0}]
-set xc 1.5
-foreach {top bottom side} [list x3p VSS $mimg_side x3p x3n $mim_side x3n x3p $mim_side x3n VSS $mimg_side] {
-    set h [expr {$side / 2}]
-    set xc [expr {$xc + $h + 0.93}]
-    set ycap [expr {$cap_y0 + $h + 0.2}]
-    place c[incr n] $xc $ycap 0 sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side wmax $side lmax $side ccov +10
-    set left [expr {$xc - $h}]
-    set low [expr {$ycap - $h + 1.0}]
-    if {$top eq "x3p"} {
-        rect m4 [expr {$left + 1}] [expr {$cap_y0 - 1.85}] [expr {$left + 3}] $low
-        via3 [expr {$left + 2}] [expr {$cap_y0 - 1.6}]
-        vwire m3 [expr {$left + 2}] [expr {$cap_y0 - 1.6}] [expr {$busp_y - 0.5}] 1.0
-        lappend bspan(x3p) [expr {$left + 2}]
-    } else {
-        rect m4 [expr {$left + 1}] [expr {$busn_y - 0.5}] [expr {$left + 3}] $low
-        lappend bspan(x3n) [expr {$left + 2}]
-    }
-    switch -- $bottom {
-        x3n {
-            rect m4 [expr {$xc + $h + 0.43}] [expr {$busn_y - 0.5}] [expr {$xc + $h + 0.91}] [expr {$ycap - $h}]
-            lappend bspan(x3n) [expr {$xc + $h + 0.67}]
-        }
-        x3p {
-            rect m3 [expr {$xc + $h - 3}] [expr {$busp_y - 0.5}] [expr {$xc + $h - 1}] [expr {$cap_y0 + 0.5}]
-            lappend bspan(x3p) [expr {$xc + $h - 2}]
-        }
-        VSS {
-            set xv [expr {$bottom eq "VSS" && $top eq "x3p" ? $xc - $h - 0.43 : $xc + $h + 0.43}]
-            rect m3 [expr {$xv - 0.5}] [lindex $rail_y end] [expr {$xv + 0.5}] [expr {$cap_y0 + 0.5}]
-            via2 $xv [lindex $rail_y end]
-            via1 $xv [lindex $rail_y end]
-            set x_vss [expr {max($x_right, $xv + 1.0)}]
-        }
-    }
-    set xc [expr {$xc + $h + 0.93 + 2.0}]
-}
-if {$x_vss > $x_right} { rail p [lindex $rail_y end] [expr {$x_right - 1.0}] $x_vss }
-hwire m3 $busp_y [expr {[tcl::mathfunc::min {*}$bspan(x3p)] - 0.5}] [expr {[tcl::mathfunc::max {*}$bspan(x3p)] + 0.5}] 0.5
-hwire m4 $busn_y [expr {[tcl::mathfunc::min {*}$bspan(x3n)] - 0.5}] [expr {[tcl::mathfunc::max {*}$bspan(x3n)] + 0.5}] 0.5
-lappend pins(x3p) [list m3 [tcl::mathfunc::min {*}$bspan(x3p)] $busp_y]
-lappend pins(x3n) [list m4 [tcl::mathfunc::min {*}$bspan(x3n)] $busn_y]
 
 # pins in the schematic's order
 set index 0
-foreach name {VDD VSS vcm vbn vcn vcc vtune vcp fb lg x3p x3n x2p x2n x4p x4n} {
+foreach name $ports {
     lassign [lindex $pins($name) 0] layer px py
     rect $layer [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
     label $name c $layer
