@@ -11,8 +11,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := function startup stability trimdac noise power offset headroom psrr overload trim drift states thd \
 	model gmcell bias_core trim_dac buffer
 
-.PHONY: all setup netlists coefficients coefficients-check layout test filter signoff crossings model-records \
-	clean $(BENCHES)
+.PHONY: all setup netlists coefficients coefficients-check layout wireload test filter signoff crossings \
+	model-records clean $(BENCHES)
 
 all: netlists
 
@@ -60,6 +60,11 @@ build/lvs/integ3.spice: build/python.stamp layout/lvs_netlist.py spice/coefficie
 	@mkdir -p $(@D)
 	$(PYTHON) layout/lvs_netlist.py spice/coefficients.spice spice/integ3.spice \
 	  build/netlist/gm_cell.spice build/netlist/cmfb_dda.spice >$@
+
+# the schematic blocks' estimated wire loads, from integ3's extraction
+wireload: setup layout
+	signoff extract signoff/integ3.toml --out build/extract/integ3
+	$(PYTHON) -m majlad.wireload build/extract/integ3 --out spice/wireload.spice
 
 # PYTHON_EXE is the Python that has the klayout module
 PYTHON_EXE ?= python3

@@ -1,5 +1,6 @@
 buffer in place: driven by its summer on the filter's bias chain at code 16, gain, bandwidth and HD3 into 2 pF per side
 .include spice/coefficients.spice
+.include spice/wireload.spice
 .include spice/summer.spice
 .param vref=0.9
 

@@ -125,8 +125,8 @@ def ext_devices(path):
             if len(terminals) < 3:
                 raise ValueError(f"{path}: resistor without its ends: {line}")
             devices.append({"model": model, "x": x, "y": y, "ends": terminals[1:3]})
-    if not any(d["model"].startswith(MOS) for d in devices):
-        raise ValueError(f"{path}: no MOS devices")
+    if not devices:
+        raise ValueError(f"{path}: no devices")
     return devices
 
 

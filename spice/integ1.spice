@@ -8,7 +8,8 @@ xc2 x1n x1p sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole
 xg1 x1p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 xg2 x1n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-* estimated wiring
-cw1 x1p VSS 30f
-cw2 x1n VSS 30f
+* estimated wiring, from spice/wireload.spice
+cw1 x1p VSS {cw_x1_side}
+cw2 x1n VSS {cw_x1_side}
+cw3 x1p x1n {cw_x1_across}
 .ends

@@ -8,7 +8,8 @@ xc2 x2n x2p sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole
 xg1 x2p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 xg2 x2n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-* estimated wiring
-cw1 x2p VSS 30f
-cw2 x2n VSS 30f
+* estimated wiring, from spice/wireload.spice
+cw1 x2p VSS {cw_x2_side}
+cw2 x2n VSS {cw_x2_side}
+cw3 x2p x2n {cw_x2_across}
 .ends

@@ -8,7 +8,8 @@ xc2 x4n x4p sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole
 xg1 x4p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 xg2 x4n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-* estimated wiring
-cw1 x4p VSS 30f
-cw2 x4n VSS 30f
+* estimated wiring, from spice/wireload.spice
+cw1 x4p VSS {cw_x4_side}
+cw2 x4n VSS {cw_x4_side}
+cw3 x4p x4n {cw_x4_across}
 .ends

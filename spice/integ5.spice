@@ -9,7 +9,8 @@ xc2 x5n x5p sky130_fd_pr__cap_mim_m3_1 W={mim_w} L={mim_l} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole
 xg1 x5p VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 xg2 x5n VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-* estimated wiring
-cw1 x5p VSS 30f
-cw2 x5n VSS 30f
+* estimated wiring, from spice/wireload.spice
+cw1 x5p VSS {cw_x5_side}
+cw2 x5n VSS {cw_x5_side}
+cw3 x5p x5n {cw_x5_across}
 .ends

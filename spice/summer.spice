@@ -15,7 +15,8 @@ xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
 xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
 xg1 ysp VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
 xg2 ysn VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_w} L={mimg_l} MF=1
-* estimated wiring
-cw1 ysp VSS 30f
-cw2 ysn VSS 30f
+* estimated wiring, from spice/wireload.spice
+cw1 ysp VSS {cw_ys_side}
+cw2 ysn VSS {cw_ys_side}
+cw3 ysp ysn {cw_ys_across}
 .ends
