@@ -424,3 +424,58 @@ run that shows it.
        re-derived from those figures.
      - ``buffer_bandwidth``, ``buffer_hd3`` (``buffer``), ``integ3_gain_500k`` and ``integ3_phase_500k``
        (``signoff/integ3.toml``, extracted and with ``--schematic``)
+   * - D18
+     - integ3's finger order A B B A A B B A balanced only an even count a side. Magic's extraction put the
+       a2 tails' two sides 1.197 um apart (A B B A A B) and a3's loads and load cascodes 0.440 um apart
+       (seven a side). The steering, cascode and cmfb rows were laid side by side, 2.08 to 12.48 um apart
+       (``signoff run signoff/integ3.toml`` on commit 6c04cc9).
+     - medium
+     - The script builds each row from the cells' matched groups and its size table: an even count as a
+       palindrome, an odd one about a dummy in the middle (B A A - B B A), a matched device of one finger
+       in two halves, and the groups of one row nested about its middle. All 27 matched pairs read 0.000
+       um on commit 080db4c. A trial of stacked tails, M3 and M4 at twice W and L, a cmfb cascode and
+       other grounded MIMs, made by editing only the table and the row lists, passed DRC and LVS with
+       every pair within 3 nm. The halved devices run 0.8 to 7.7 % below their one-finger schematics at
+       the same bias (failure note on the odd finger counts), so their schematics should carry nf = 2.
+     - ``python -m majlad.extraction matching`` on the folder of ``signoff run signoff/integ3.toml``,
+       ``tests/test_extraction.py``
+   * - D19
+     - integ3's load, cascode and steering rows ended on live fingers, its six resistor guard rings reached
+       VSS only through 10 to 29 um of substrate, and the x3p bus was metal3 2 um from the VDD rail while
+       x3n was metal4 4 um away: 45.5 and 10.8 fF to VSS and VDD on x3p against 42.7 and 7.6 fF on x3n,
+       143.9 and 135.2 fF in all (commit 6c04cc9).
+     - low
+     - Every row ends on a dummy tied to its rail, and each guard ring's ends carry metal1 strapped to the
+       VSS spine. Both buses are metal4 over one span between VSS shields, the capacitor row and each
+       instance's channel banks are mirrored, each row's right half mirrors its left, every other gm_cell
+       is drawn with its sides exchanged, the bias lines run the whole width and the cmfb's x3 gate lines
+       lie between guard lines. On commit 080db4c x3p and x3n carry 66.14 and 65.73 fF to VSS, 8.56 and
+       8.39 fF to VDD, 6.97 and 6.72 fF to vcp, 8.57 and 8.44 fF to their own cascode nodes and 14.74 and
+       14.43 fF to their own load nodes (summed over a2 and a3), 156.7 and 155.1 fF in all, and 39.7 fF
+       between them (54.9 before). Nets under 1 fF differ by up to 0.2 fF (vcm 0.58 and 0.39 fF). integ3
+       grew from 19,410 to 24,932 um2, and its gain row reads 1.452, -0.210 and 3.171 dB at tt, slow and
+       fast. The whole filter at tt, with the former estimates elsewhere, gives -0.260 dB pass gain and
+       55.78 dB at 2 MHz (``function``).
+     - ``python -m majlad.extraction wiring RUN integ3 x3p x3n`` on the folder of ``signoff run
+       signoff/integ3.toml``, ``function`` at tt
+   * - D20
+     - The schematic nodes carried 30 fF a side to VSS and nothing between the sides, about 15 fF of
+       differential load, against the extracted x3's 143.9 and 135.2 fF with 54.9 fF between the sides,
+       about 97 fF (commit 6c04cc9).
+     - medium
+     - ``make wireload`` runs ``python -m majlad.wireload`` on integ3's extraction and writes
+       ``spice/wireload.spice``: x3's wiring scaled by the k of each node's output cells, its floating
+       Cd plates by each block's own, the inputs at integ3's x2 and x4 wiring per unit k, and a metal4
+       route of integ3's width to each block a node reaches. The metal4 area over the MIM top plates
+       (2 x 12.84 fF between the sides and 2 x 2.14 fF to VSS at the tech file's 84.03 aF/um2) is taken off;
+       the fringe of its edges inside the plates, up to 5.94 and 2.54 fF a MIM, is left in. On commit
+       ef7c015 the blocks carry 86, 126, 138, 218 and 216 fF a side for x1, x2, x4, x5 and ys, and the top
+       level 14 to 56 fF a side for the inputs and routes. integ3's gain row at tt reads 1.4516 dB
+       extracted, 1.5892 dB on its schematic, 1.4604 dB with the schematic carrying its lumped extraction
+       (116.2 fF a side, 39.7 fF between, 0.009 dB off) and 1.4955 dB with the MIM overlap taken off
+       (0.044 dB). With the new loads the whole filter at tt gives -0.265 dB pass gain and 56.41 dB at 2
+       MHz (``function``), and the open buffer bandwidth row falls to 10.6, 12.2 and 13.5 MHz at slow, tt
+       and fast (``buffer``), because ys now carries about 0.3 pF more.
+     - ``tests/test_wireload.py``, ``signoff sim signoff/integ3.toml integ3 --corner tt`` with and without
+       ``--schematic`` (scratch copies of its schematic with the lumped wiring), ``function`` and
+       ``buffer``
