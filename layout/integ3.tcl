@@ -9,29 +9,32 @@ set sizes {
     a2.M3  nfet_01v8_lvt 14.94726 0.5     1
     a2.M4  nfet_01v8_lvt 14.94726 0.5     1
     a2.M1  nfet_01v8_lvt 5.978904 0.5     2
-    a2.MT  nfet_01v8     6        2.00706 3
+    a2.MT  nfet_01v8     12       2.00706 3
+    a2.MB  nfet_01v8     12       2.00706 3
     a3.ML  pfet_01v8_lvt 17.58027 1.5     7
     a3.MC  pfet_01v8_lvt 35.16054 1.5     7
     a3.M5  nfet_01v8_lvt 17.58027 0.75    2
     a3.M3  nfet_01v8_lvt 17.58027 0.5     2
     a3.M4  nfet_01v8_lvt 17.58027 0.5     2
     a3.M1  nfet_01v8_lvt 7.032108 0.5     2
-    a3.MT  nfet_01v8     8        2.27528 4
-    cm.MQ  pfet_01v8_lvt 20       1.5     8
+    a3.MT  nfet_01v8     16       2.27528 4
+    a3.MB  nfet_01v8     16       2.27528 4
+    cm.MQ  pfet_01v8_lvt 15       1.5     6
     cm.MA  nfet_01v8_lvt 8        1       1
-    cm.MTA nfet_01v8     4        2       1
+    cm.MTA nfet_01v8     8        2       2
+    cm.MTL nfet_01v8     8        2       2
     cm.MS  nfet_01v8_lvt 20       0.5     1
 }
 # res_high_po: W, L (um), the nets at its ends, and the halves in series it is drawn as
 set resistors {
     a3.Rs 2 75.0842 sp  sn  1
     a2.Rs 2 88.3105 sp  sn  1
-    cm.RA 1 220     sa1 sa2 2
-    cm.RB 1 220     sb1 sb2 2
+    cm.RA 1 310     sa1 sa2 2
+    cm.RB 1 310     sb1 sb2 2
 }
 # cap_mim_m3_1 side (um): the floating Cd halves and x3's grounded halves
-set mim_side 39.38
-set mimg_side 15.66
+set mim_side 39.22
+set mimg_side 17.17
 
 # Each cell's devices by row, from its schematic. A group lists its sides, which are matched to each
 # other; a side is one device, or a series stack from the rail, as size, drain, gate, source. Groups
@@ -44,15 +47,15 @@ set cells {
         steer {{M4 VDD vtune dp} {M4 VDD vtune dn}}
         steer {{M3 cp vcn dp} {M3 cn vcn dn}}
         input {{M1 dn inp sp} {M1 dp inn sn}}
-        tail  {{MT sp vbn VSS} {MT sn vbn VSS}}
+        tail  {{MB tp vbn VSS MT sp vbn tp} {MB tn vbn VSS MT sn vbn tn}}
     }
     cmfb_dda {
         load  {{MQ vlg vlg VDD}}
         steer {{MS vlg vcn q0} {MS VDD vtune q0}}
         input {{MA q0 vcm sa2} {MA q0 vcm sb2}}
         input {{MA VDD inp sa1} {MA VDD inn sb1}}
-        tail  {{MTA sa2 vbn VSS} {MTA sb2 vbn VSS}}
-        tail  {{MTA sa1 vbn VSS} {MTA sb1 vbn VSS}}
+        tail  {{MTL ta2 vbn VSS MTA sa2 vbn ta2} {MTL tb2 vbn VSS MTA sb2 vbn tb2}}
+        tail  {{MTL ta1 vbn VSS MTA sa1 vbn ta1} {MTL tb1 vbn VSS MTA sb1 vbn tb1}}
     }
 }
 # the instances of spice/integ3.spice with the nets on their ports; other nets are global or their own
