@@ -8,8 +8,9 @@ xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn
 + g1 g1 g2 g2 g3 g3 g4 g4 g5 g5 g6 g6 g7 g7 g8 g8 majlad_core
 
 * Loop n's step comes at t_n with 1 ns edges, each through a 0 V source that reads it for the post script.
-* The ladder and summer loops settle within a microsecond; the replica cmfb and the servo get 12 us.
-.param t1=2u t2=6u t3=10u t4=14u t5=18u t6=22u t7=26u t8=38u
+* The ladder and summer loops settle within a microsecond and the replica cmfb within 12 us. The servo's
+* step has a run of its own, because at slow its vtune takes tens of microseconds to settle.
+.param t1=2u t2=6u t3=10u t4=14u t5=18u t6=22u t7=26u t8=1
 i1 0 j1 pwl(0 0 {t1} 0 {t1 + 1n} {istep})
 i2 0 j2 pwl(0 0 {t2} 0 {t2 + 1n} {istep})
 i3 0 j3 pwl(0 0 {t3} 0 {t3 + 1n} {istep})
@@ -33,9 +34,10 @@ set wr_singlescale
 alterparam vstart = 1
 foreach code 0 16 31
   alterparam code = $code
+  alterparam t8 = 1
   reset
   save vj1#branch vj2#branch vj3#branch vj4#branch vj5#branch vj6#branch vj7#branch vj8#branch xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.x3p xdut.x3n xdut.x4p xdut.x4n xdut.x5p xdut.x5n xdut.ysp xdut.ysn xdut.xservo.rop xdut.xservo.ron g8
-  tran 2n 50u 0 2n
+  tran 2n 38u 0 2n
   linearize
   let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
   let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
@@ -46,7 +48,32 @@ foreach code 0 16 31
   let cm7 = (v(xdut.xservo.rop) + v(xdut.xservo.ron))/2
   let vtune = v(g8)
   set file = "cmstep_{$code}"
-  wrdata $file cm1 cm2 cm3 cm4 cm5 cm6 cm7 vtune vj1#branch vj2#branch vj3#branch vj4#branch vj5#branch vj6#branch vj7#branch vj8#branch
+  wrdata $file cm1 cm2 cm3 cm4 cm5 cm6 cm7 vtune vj1#branch vj2#branch vj3#branch vj4#branch vj5#branch vj6#branch vj7#branch
+
+  * the servo alone
+  alterparam t1 = 1
+  alterparam t2 = 1
+  alterparam t3 = 1
+  alterparam t4 = 1
+  alterparam t5 = 1
+  alterparam t6 = 1
+  alterparam t7 = 1
+  alterparam t8 = 2u
+  reset
+  save vj8#branch xdut.xservo.rop xdut.xservo.ron g8
+  tran 20n 100u 0 20n
+  linearize
+  let cm7 = (v(xdut.xservo.rop) + v(xdut.xservo.ron))/2
+  let vtune = v(g8)
+  set file = "cmstep_servo_{$code}"
+  wrdata $file cm7 vtune vj8#branch
+  alterparam t1 = 2u
+  alterparam t2 = 6u
+  alterparam t3 = 10u
+  alterparam t4 = 14u
+  alterparam t5 = 18u
+  alterparam t6 = 22u
+  alterparam t7 = 26u
 end
 .endc
 .end

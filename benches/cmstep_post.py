@@ -8,9 +8,11 @@ from majlad.measure import read_wrdata, step_onsets, step_overshoot
 CODES = (0, 16, 31)
 STEP_A = 0.5e-6
 
-# columns of the deck's file: the responses, then the current of each loop's step
+# columns of the deck's files: the responses, then the current of each loop's step. The servo's step
+# (loop 8) has a run and a file of its own.
 RESPONSES = ("x1", "x2", "x3", "x4", "x5", "ys", "replica", "vtune")
-LOOPS = 8
+SERVO_RESPONSES = ("replica", "vtune")
+SERVO = 8
 
 # what each loop's step is judged on. The replica cmfb and the servo move each other, so the other
 # one's response is printed too; it is a disturbance, which rises with the step and is pulled back to
@@ -19,11 +21,11 @@ JUDGED = {1: "x1", 2: "x2", 3: "x3", 4: "x4", 5: "x5", 6: "ys", 7: "replica", 8:
 COUPLED = {7: "vtune", 8: "replica"}
 
 
-def steps(path):
-    time_s, columns = read_wrdata(path, len(RESPONSES) + LOOPS, single_scale=True)
-    responses = dict(zip(RESPONSES, columns[:len(RESPONSES)]))
+def steps(path, names, loops):
+    time_s, columns = read_wrdata(path, len(names) + len(loops), single_scale=True)
+    responses = dict(zip(names, columns[:len(names)]))
     onsets = []
-    for loop, current in enumerate(columns[len(RESPONSES):], start=1):
+    for loop, current in zip(loops, columns[len(names):]):
         found = step_onsets(time_s, current, STEP_A / 2)
         if len(found) != 1:
             raise ValueError(f"{path}: loop {loop}'s current steps {len(found)} times, not once")
@@ -32,7 +34,7 @@ def steps(path):
         raise ValueError(f"{path}: the loops' steps are not in order")
     # each window stops just short of the next step, which moves the pair's other loop at once
     ends = onsets[1:] + [float(time_s[-1])]
-    for loop, (start, end) in enumerate(zip(onsets, ends), start=1):
+    for loop, start, end in zip(loops, onsets, ends):
         stop = start + 0.99 * (end - start)
         judged = step_overshoot(time_s, responses[JUDGED[loop]], start, stop)
         coupled = None
@@ -45,7 +47,9 @@ def figures(folder):
     lines = []
     worst = None
     for code in CODES:
-        for loop, step, coupled in steps(folder / f"cmstep_{code}"):
+        runs = [steps(folder / f"cmstep_{code}", RESPONSES, range(1, SERVO)),
+                steps(folder / f"cmstep_servo_{code}", SERVO_RESPONSES, [SERVO])]
+        for loop, step, coupled in (found for run in runs for found in run):
             lines.append(f"code {code} loop {loop}: {JUDGED[loop]} moves {step.change * 1e3:.3f} mV, "
                          f"peak {step.peak * 1e3:.3f} mV, overshoot {step.overshoot_pct:.2f} %")
             if coupled is not None:

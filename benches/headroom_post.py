@@ -87,8 +87,10 @@ def saturated(devices):
     """Leave out diode-connected devices (always saturated), gate capacitors, the layout's dummies and
     the lower device of each stack.
 
-    A stack is two devices in series on one gate, whose middle net touches nothing else. Its lower
-    device works in triode under the upper one by design, and the upper one is judged for both.
+    A stack is devices in series on one gate, drawn as fingers in parallel or not: a middle net that
+    touches only the drains of the lower devices and the sources of the upper ones, every one on the
+    same gate. The lower devices work in triode under the upper ones by design, and the upper ones are
+    judged for the stack.
     """
     devices = [d for d in devices if d[2] != d[4] and d[3] not in (d[2], d[4])]
     terminals = {}
@@ -96,14 +98,11 @@ def saturated(devices):
         for role, net in (("drain", drain), ("gate", gate), ("source", source)):
             terminals.setdefault(net, []).append((role, index))
 
-    def lower_of_stack(index):
-        drain, gate = devices[index][2], devices[index][3]
-        on_middle = terminals[drain]
-        if len(on_middle) != 2:
-            return False
-        (_, upper), = [(role, i) for role, i in on_middle if i != index]
-        return ("source", upper) in on_middle and devices[upper][3] == gate
-    return [d for i, d in enumerate(devices) if not lower_of_stack(i)]
+    def middle(net):
+        roles = {role for role, _ in terminals[net]}
+        gates = {devices[i][3] for _, i in terminals[net]}
+        return roles == {"drain", "source"} and len(gates) == 1
+    return [d for d in devices if not middle(d[2])]
 
 
 def read_dump(path):

@@ -479,3 +479,32 @@ run that shows it.
      - ``tests/test_wireload.py``, ``signoff sim signoff/integ3.toml integ3 --corner tt`` with and without
        ``--schematic`` (scratch copies of its schematic with the lumped wiring), ``function`` and
        ``buffer``
+   * - D21
+     - The stability bench opened each loop with a 1 TH choke and drove the load gates from an ideal
+       source, so the cmfb's diode saw only its own gate and the mirror pole of the load gates was left
+       out. It printed 72 to 85 deg, while double injection at the same port with every loop closed gave
+       36.7 deg on the servo replica's cmfb at fast code 31, 43.1 deg at ys and 46.0 deg at x5
+       (``stability`` on commit c72614b). The heavy nodes' crossovers rose with the load width on them
+       while their mirror poles fell.
+     - high
+     - The bench measures every loop by double injection from 0.1 Hz to 1 GHz and takes the worst
+       margin over every 0 dB crossing (``benches/stability_post.py``). Each node has its own grounded
+       halves, and x5, ys and the replica have two, four and four cmfb_dda in parallel (failure note on
+       the heavy nodes' loops). On the schematic with the estimated wire loads the worst loop has 64.5
+       deg at fast and the servo 72.2 deg (commit 02a9f04). A 0.5 uA step into each loop's gates, every
+       loop closed, overshoots by 4.1 % at most at fast (``cmstep``).
+     - ``cmfb_stability``, ``servo_stability`` (``stability``), ``cmfb_step`` (``cmstep``)
+   * - D22
+     - Margins were read at one crossing of a loop gain whose sign was wrong. The servo replica's cmfb
+       loop read -180 deg at 0.1 Hz at codes 16 and 31, and x2's cmfb loop 108.2 dB at -179.8 deg at
+       fast code 31: each node's common mode was held only while its own cmfb kept its gain.
+     - high
+     - The bench counts every loop whose gain at 0.1 Hz lies more than 30 deg from the sign of negative
+       feedback. x2's path ran through its neighbours' tails, whose output conductance turned the common
+       mode they read into current into the node they drive. The tails are now stacks of two devices a
+       finger, and the cmfb's sense tails too. The replica's path ran through the cascode levels, which
+       follow its outputs; the R_ref midpoint now follows them too (failure note on the positive
+       common-mode paths). Every loop reads 0 deg at 0.1 Hz at every corner and code. The overload and
+       start-up benches run at code 31 as well.
+     - ``stability_sign`` (``stability``), ``overload_recovery`` and ``overload_final_gain`` at codes 16
+       and 31, ``startup`` at codes 0, 16 and 31

@@ -61,10 +61,15 @@ def test_onsets():
 
 
 def write_run(folder, code, zetas):
-    """The deck's file: each loop's response a second-order step at its onset, then the currents."""
-    responses = [np.full(len(T), 0.9) for _ in cmstep_post.RESPONSES]
-    index = {name: i for i, name in enumerate(cmstep_post.RESPONSES)}
-    for loop, onset in enumerate(ONSETS, start=1):
+    """The deck's two files: each loop's response a second-order step at its onset, then the currents."""
+    write_file(folder / f"cmstep_{code}", cmstep_post.RESPONSES, range(1, 8), ONSETS[:7], zetas)
+    write_file(folder / f"cmstep_servo_{code}", cmstep_post.SERVO_RESPONSES, [8], [2e-6], zetas)
+
+
+def write_file(path, names, loops, onsets, zetas):
+    responses = [np.full(len(T), 0.9) for _ in names]
+    index = {name: i for i, name in enumerate(names)}
+    for loop, onset in zip(loops, onsets):
         name = cmstep_post.JUDGED[loop]
         responses[index[name]] = responses[index[name]] + second_order(T, onset, -0.02, zetas[loop])
         if loop in cmstep_post.COUPLED:
@@ -73,9 +78,9 @@ def write_run(folder, code, zetas):
             x = np.clip(T - onset, 0, None)
             responses[other] = responses[other] + np.where(T > onset, 0.01 * (1 - np.exp(-x / 20e-9))
                                                            * (1 + 2 * np.exp(-x / 300e-9)), 0.0)
-    currents = [np.where(T > onset, 0.5e-6, 0.0) for onset in ONSETS]
+    currents = [np.where(T > onset, 0.5e-6, 0.0) for onset in onsets]
     table = np.column_stack([T] + responses + currents)
-    (folder / f"cmstep_{code}").write_text("".join(" ".join(f"{x: .10e}" for x in row) + "\n" for row in table))
+    path.write_text("".join(" ".join(f"{x: .10e}" for x in row) + "\n" for row in table))
 
 
 @pytest.fixture
@@ -104,9 +109,9 @@ def test_post_fails_on_a_missing_step(folder, capsys):
     zetas = {loop: 0.8 for loop in range(1, 9)}
     for code in cmstep_post.CODES:
         write_run(folder, code, zetas)
-    table = np.loadtxt(folder / "cmstep_31")
+    table = np.loadtxt(folder / "cmstep_servo_31")
     table[:, -1] = 0
-    np.savetxt(folder / "cmstep_31", table)
+    np.savetxt(folder / "cmstep_servo_31", table)
     assert cmstep_post.main() == 1
 
 

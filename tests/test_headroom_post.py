@@ -181,3 +181,13 @@ def test_series_devices_on_different_gates_are_both_judged():
     # a middle net with a third device on it is no stack
     tapped = stacked + [("c", NFET, "x", "y", "m")]
     assert len(headroom_post.saturated(tapped)) == 3
+
+
+def test_stack_drawn_as_fingers():
+    # two fingers below, two above, as the extraction gives them
+    fingers = [("l1", NFET, "m", "g", "s"), ("l2", NFET, "m", "g", "s"),
+               ("u1", NFET, "d", "g", "m"), ("u2", NFET, "d", "g", "m")]
+    assert sorted(d[0] for d in headroom_post.saturated(fingers)) == ["u1", "u2"]
+    # a middle net that also feeds a gate is no stack
+    gated = fingers + [("c", NFET, "x", "m", "y")]
+    assert len(headroom_post.saturated(gated)) == 5
