@@ -1,6 +1,6 @@
-majlad common-mode steps: 0.5 uA into each loop's gates in turn, every loop closed, codes 0, 16 and 31
+majlad common-mode steps: 0.5 uA into each cmfb loop's gates in turn and 50 nA into vtune, every loop closed, codes 0, 16 and 31
 .include benches/fixture.spice
-.param istep=0.5u
+.param istep=0.5u iservo=50n
 vvcm vcm_src 0 {vref}
 vsp sp 0 {incm}
 vsn sn 0 {incm}
@@ -9,7 +9,8 @@ xdut vdd 0 inp inn vcm trim4 trim3 trim2 trim1 trim0 outp outn
 
 * Loop n's step comes at t_n with 1 ns edges, each through a 0 V source that reads it for the post script.
 * The ladder and summer loops settle within a microsecond and the replica cmfb within 12 us. The servo's
-* step has a run of its own, because at slow its vtune takes tens of microseconds to settle.
+* step has a run of its own, because at slow its vtune takes tens of microseconds to settle, and it is
+* 50 nA, because the error amplifier's 1 uA tail drives vtune and a larger step slews it.
 .param t1=2u t2=6u t3=10u t4=14u t5=18u t6=22u t7=26u t8=1
 i1 0 j1 pwl(0 0 {t1} 0 {t1 + 1n} {istep})
 i2 0 j2 pwl(0 0 {t2} 0 {t2 + 1n} {istep})
@@ -18,7 +19,7 @@ i4 0 j4 pwl(0 0 {t4} 0 {t4 + 1n} {istep})
 i5 0 j5 pwl(0 0 {t5} 0 {t5 + 1n} {istep})
 i6 0 j6 pwl(0 0 {t6} 0 {t6 + 1n} {istep})
 i7 0 j7 pwl(0 0 {t7} 0 {t7 + 1n} {istep})
-i8 0 j8 pwl(0 0 {t8} 0 {t8 + 1n} {istep})
+i8 0 j8 pwl(0 0 {t8} 0 {t8 + 1n} {iservo})
 vj1 j1 g1 0
 vj2 j2 g2 0
 vj3 j3 g3 0

@@ -6,7 +6,6 @@ from pathlib import Path
 from majlad.measure import read_wrdata, step_onsets, step_overshoot
 
 CODES = (0, 16, 31)
-STEP_A = 0.5e-6
 
 # columns of the deck's files: the responses, then the current of each loop's step. The servo's step
 # (loop 8) has a run and a file of its own.
@@ -20,13 +19,18 @@ SERVO = 8
 JUDGED = {1: "x1", 2: "x2", 3: "x3", 4: "x4", 5: "x5", 6: "ys", 7: "replica", 8: "vtune"}
 COUPLED = {7: "vtune", 8: "replica"}
 
+# The servo's step goes into vtune, the error amplifier's output and the loop's dominant pole, so
+# vtune's response carries a zero at the loop's second pole and peaks even where the margin is
+# large. Its overshoot is printed on its own; the common-mode loops' figure leaves it out.
+COMMON_MODE_LOOPS = range(1, SERVO)
+
 
 def steps(path, names, loops):
     time_s, columns = read_wrdata(path, len(names) + len(loops), single_scale=True)
     responses = dict(zip(names, columns[:len(names)]))
     onsets = []
     for loop, current in zip(loops, columns[len(names):]):
-        found = step_onsets(time_s, current, STEP_A / 2)
+        found = step_onsets(time_s, current, current.max() / 2) if current.max() > 0 else []
         if len(found) != 1:
             raise ValueError(f"{path}: loop {loop}'s current steps {len(found)} times, not once")
         onsets.append(found[0])
@@ -46,6 +50,7 @@ def steps(path, names, loops):
 def figures(folder):
     lines = []
     worst = None
+    servo = None
     for code in CODES:
         runs = [steps(folder / f"cmstep_{code}", RESPONSES, range(1, SERVO)),
                 steps(folder / f"cmstep_servo_{code}", SERVO_RESPONSES, [SERVO])]
@@ -55,9 +60,11 @@ def figures(folder):
             if coupled is not None:
                 lines.append(f"code {code} loop {loop}: {COUPLED[loop]} with it moves "
                              f"{coupled.change * 1e3:.3f} mV, peak {coupled.peak * 1e3:.3f} mV")
-            if worst is None or step.overshoot_pct > worst:
-                worst = step.overshoot_pct
-    return lines, {"overshoot_max_pct": worst}
+            if loop in COMMON_MODE_LOOPS:
+                worst = step.overshoot_pct if worst is None else max(worst, step.overshoot_pct)
+            else:
+                servo = step.overshoot_pct if servo is None else max(servo, step.overshoot_pct)
+    return lines, {"overshoot_max_pct": worst, "servo_overshoot_pct": servo}
 
 
 def main():

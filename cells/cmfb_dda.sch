@@ -17,21 +17,20 @@ C {ipin.sym} 60 540 0 0 {name=p5 lab=vcm}
 C {ipin.sym} 60 660 0 0 {name=p6 lab=vbn}
 C {ipin.sym} 60 230 0 0 {name=p7 lab=vcn}
 C {ipin.sym} 1160 230 0 1 {name=p9 lab=vtune}
-C {ipin.sym} 1160 290 0 1 {name=p10 lab=vcp}
-C {opin.sym} 1160 150 0 0 {name=p8 lab=vlg}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 520 70 0 0 {name=MQ W=15 L=1.5 nf=6 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
-T {diode, beta x 10 uA in the loads' 2.5 um fingers, half the
-k = 1 load's width: with the stacked tails this lifts the slow
-nodes to where the input cell keeps its room at incm 0.95 V
-and vcm 0.85 V. No cascode: the lvt Vsg at fast leaves no room} 670 30 0 0 0.2 0.2 {}
+C {ipin.sym} 1160 290 0 1 {name=p10 lab=vcc}
+C {opin.sym} 1160 115 0 0 {name=p8 lab=vlg}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 520 70 0 0 {name=MQ W=15.2 L=1.5 nf=8 mult=1 ad=4.41 as=4.41 pd=31.98 ps=31.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+T {diode, beta x 10 uA, about half the k = 1 load's width: with
+the stacked tails this puts the slow nodes near vcm, where the
+input cell has the least room at incm 0.95 V and vcm 0.85 V.
+No cascode: the lvt Vsg at fast leaves no room for one} 670 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 440 0 0 {name=MA1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {sense pair A} 231 468 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 560 440 0 1 {name=MA2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/res_high_po.sym} 330 545 0 0 {name=RA W=1 L=310 model=res_high_po spiceprefix=X mult=1}
-T {85 k: linear over +-140 mV per pair,
+C {sky130_fd_pr/res_high_po.sym} 330 545 0 0 {name=RA W=1 L=220 model=res_high_po spiceprefix=X mult=1}
+T {60 k: linear over +-100 mV per pair,
 and it slows the loop to keep its
-margin at fast with the diode's
-mirror gain of two} 345 585 0 0 0.2 0.2 {}
+margin at fast} 345 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 660 0 0 {name=MTA1 W=8 L=2 nf=2 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 730 0 0 {name=MTA1L W=8 L=2 nf=2 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 T {5 uA, the 4/2 unit built as the cells' tails are, two 4 um
@@ -42,11 +41,18 @@ C {sky130_fd_pr/nfet3_01v8.sym} 560 730 0 1 {name=MTA2L W=8 L=2 nf=2 mult=1 ad=2
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 440 0 0 {name=MB2 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {sense pair B} 731 468 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1060 440 0 1 {name=MB1 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/res_high_po.sym} 850 545 0 0 {name=RB W=1 L=310 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 850 545 0 0 {name=RB W=1 L=220 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 660 0 0 {name=MTB2 W=8 L=2 nf=2 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 730 0 0 {name=MTB2L W=8 L=2 nf=2 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 1060 660 0 1 {name=MTB1 W=8 L=2 nf=2 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 1060 730 0 1 {name=MTB1L W=8 L=2 nf=2 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 520 160 0 0 {name=MK W=20 L=0.75 nf=2 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+T {output cascode copy on vcc, in the cells' 10 um M5
+fingers, so MS1 sees the drain voltage of the cells'
+M3. Without it MS1 passes more of q0 than M3 does, and
+the nodes sit up to 70 mV higher at code 0 than at 31} 140 95 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 160 0 0 {name=l50 lab=vcc}
+C {lab_wire.sym} 540 195 0 0 {name=l51 lab=qs}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 520 230 0 0 {name=MS1 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {steering copy, passes beta; at the cells'
 steering density so q0 sits at their dp} 270 185 0 0 0.2 0.2 {}
@@ -65,10 +71,11 @@ N 720 690 720 700 {lab=tb2}
 C {lab_pin.sym} 720 695 0 1 {name=l44 lab=tb2}
 N 1040 690 1040 700 {lab=tb1}
 C {lab_pin.sym} 1040 695 0 0 {name=l46 lab=tb1}
-N 540 100 540 200 {lab=vlg}
+N 540 100 540 130 {lab=vlg}
+N 540 190 540 200 {lab=qs}
 N 500 70 500 130 {lab=vlg}
 N 500 130 540 130 {lab=vlg}
-N 540 150 1160 150 {lab=vlg}
+N 540 115 1160 115 {lab=vlg}
 N 60 230 500 230 {lab=vcn}
 N 760 230 1160 230 {lab=vtune}
 N 720 200 720 180 {lab=VDD}

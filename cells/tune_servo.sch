@@ -19,7 +19,8 @@ the wrong sign, so its cmfb loop held only while that cmfb kept its gain} 900 -1
 T {replica: four k = 1 cells, their own cmfb, and R_L to turn
 the current error into a voltage} 1480 -120 0 0 0.3 0.3 {}
 T {I_N/2.5 taken from rop and given to ron, so it
-only moves the difference} 2480 -120 0 0 0.3 0.3 {}
+only moves the difference; the source at W/L 4 keeps
+its room at fast, 1.62 V, 125 C and code 31} 2480 -140 0 0 0.3 0.3 {}
 T {error amplifier, vtune rises with rop - ron; 1 uA tail keeps
 its gm low, and 32 um2 pairs keep its offset under 1 mV} 3600 -120 0 0 0.3 0.3 {}
 T {vcn: a steering copy on an input copy whose gates read rop
@@ -79,8 +80,8 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 100 0 1 {name=MFP1 W=4 L=1 nf=1 mult=1 
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1300 100 0 0 {name=MFP2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/nfet3_01v8.sym} 2700 480 0 0 {name=MsN1 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 2540 460 0 0 {name=MsN2 W=20.8 L=8 nf=2 mult=1 ad=6.032 as=6.032 pd=42.18 ps=42.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2540 100 0 0 {name=MpN1 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2700 100 0 0 {name=MpN2 W=16 L=8 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2540 100 0 0 {name=MpN1 W=32 L=8 nf=2 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2700 100 0 0 {name=MpN2 W=32 L=8 nf=2 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {gm_cell.sym} 1560 300 0 0 {name=xr1 k=1 rsk=1}
 C {gm_cell.sym} 1800 300 0 0 {name=xr2 k=1 rsk=1}
 C {gm_cell.sym} 2040 300 0 0 {name=xr3 k=1 rsk=1}
@@ -135,12 +136,12 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1820 1300 0 0 {name=Ctn W=10 L=20 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2100 1050 0 0 {name=MPd W=11.5 L=1.5 nf=1 mult=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/res_high_po.sym} 2120 1160 0 0 {name=RP W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 2100 1320 0 0 {name=MNs3 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 470 0 0 {name=CGr1 model=cap_mim_m3_1 W=32.24 L=32.24 MF=1 spiceprefix=X}
-T {2.1 pF per side: with the four cmfb
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 470 0 0 {name=CGr1 model=cap_mim_m3_1 W=35.19 L=35.19 MF=1 spiceprefix=X}
+T {2.5 pF per side: with the four cmfb
 diodes it holds the replica loop
 at 60 deg; more would slow the
 servo through R_L} 3100 515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 260 0 0 {name=CGr2 model=cap_mim_m3_1 W=32.24 L=32.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 260 0 0 {name=CGr2 model=cap_mim_m3_1 W=35.19 L=35.19 MF=1 spiceprefix=X}
 N 0 0 3880 0 {lab=VDD}
 N 0 600 4080 600 {lab=VSS}
 N 0 330 220 330 {lab=iN}
@@ -255,7 +256,7 @@ N 3360 300 3350 300 {lab=vcm}
 N 3360 320 3350 320 {lab=vbn}
 N 3360 340 3350 340 {lab=vcn}
 N 3480 320 3490 320 {lab=vloop}
-N 3480 340 3490 340 {lab=vcp}
+N 3480 340 3490 340 {lab=vcc}
 N 3480 300 3490 300 {lab=rfb}
 N 3680 130 3680 350 {lab=pe1}
 N 3640 100 3640 170 {lab=pe1}
@@ -397,7 +398,7 @@ C {lab_pin.sym} 3350 300 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 3350 320 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 3350 340 0 0 {name=l65 lab=vcn}
 C {lab_pin.sym} 3490 320 0 1 {name=l66 lab=vloop}
-C {lab_pin.sym} 3490 340 0 1 {name=l67 lab=vcp}
+C {lab_pin.sym} 3490 340 0 1 {name=l67 lab=vcc}
 C {lab_pin.sym} 3490 300 0 1 {name=l68 lab=rfb}
 C {lab_pin.sym} 3640 380 0 0 {name=l69 lab=rop}
 C {lab_pin.sym} 3920 380 0 1 {name=l70 lab=ron}
@@ -443,8 +444,8 @@ N 3360 840 3350 840 {lab=vcn}
 C {lab_pin.sym} 3350 840 0 0 {name=l204 lab=vcn}
 N 3480 820 3490 820 {lab=vloop}
 C {lab_pin.sym} 3490 820 0 1 {name=l205 lab=vloop}
-N 3480 840 3490 840 {lab=vcp}
-C {lab_pin.sym} 3490 840 0 1 {name=l206 lab=vcp}
+N 3480 840 3490 840 {lab=vcc}
+C {lab_pin.sym} 3490 840 0 1 {name=l206 lab=vcc}
 N 3480 800 3490 800 {lab=rfb}
 C {lab_pin.sym} 3490 800 0 1 {name=l207 lab=rfb}
 N 3420 740 3420 730 {lab=VDD}
@@ -464,8 +465,8 @@ N 3360 1040 3350 1040 {lab=vcn}
 C {lab_pin.sym} 3350 1040 0 0 {name=l214 lab=vcn}
 N 3480 1020 3490 1020 {lab=vloop}
 C {lab_pin.sym} 3490 1020 0 1 {name=l215 lab=vloop}
-N 3480 1040 3490 1040 {lab=vcp}
-C {lab_pin.sym} 3490 1040 0 1 {name=l216 lab=vcp}
+N 3480 1040 3490 1040 {lab=vcc}
+C {lab_pin.sym} 3490 1040 0 1 {name=l216 lab=vcc}
 N 3480 1000 3490 1000 {lab=rfb}
 C {lab_pin.sym} 3490 1000 0 1 {name=l217 lab=rfb}
 N 3420 940 3420 930 {lab=VDD}
@@ -485,8 +486,8 @@ N 3360 1240 3350 1240 {lab=vcn}
 C {lab_pin.sym} 3350 1240 0 0 {name=l224 lab=vcn}
 N 3480 1220 3490 1220 {lab=vloop}
 C {lab_pin.sym} 3490 1220 0 1 {name=l225 lab=vloop}
-N 3480 1240 3490 1240 {lab=vcp}
-C {lab_pin.sym} 3490 1240 0 1 {name=l226 lab=vcp}
+N 3480 1240 3490 1240 {lab=vcc}
+C {lab_pin.sym} 3490 1240 0 1 {name=l226 lab=vcc}
 N 3480 1200 3490 1200 {lab=rfb}
 C {lab_pin.sym} 3490 1200 0 1 {name=l227 lab=rfb}
 N 3420 1140 3420 1130 {lab=VDD}

@@ -19,7 +19,8 @@ set sizes {
     a3.M1  nfet_01v8_lvt 7.032108 0.5     2
     a3.MT  nfet_01v8     16       2.27528 4
     a3.MB  nfet_01v8     16       2.27528 4
-    cm.MQ  pfet_01v8_lvt 15       1.5     6
+    cm.MQ  pfet_01v8_lvt 15.2     1.5     8
+    cm.MK  nfet_01v8_lvt 20       0.75    2
     cm.MA  nfet_01v8_lvt 8        1       1
     cm.MTA nfet_01v8     8        2       2
     cm.MTL nfet_01v8     8        2       2
@@ -29,12 +30,12 @@ set sizes {
 set resistors {
     a3.Rs 2 75.0842 sp  sn  1
     a2.Rs 2 88.3105 sp  sn  1
-    cm.RA 1 310     sa1 sa2 2
-    cm.RB 1 310     sb1 sb2 2
+    cm.RA 1 220     sa1 sa2 2
+    cm.RB 1 220     sb1 sb2 2
 }
 # cap_mim_m3_1 side (um): the floating Cd halves and x3's grounded halves
-set mim_side 39.22
-set mimg_side 17.17
+set mim_side 39.14
+set mimg_side 17.88
 
 # Each cell's devices by row, from its schematic. A group lists its sides, which are matched to each
 # other; a side is one device, or a series stack from the rail, as size, drain, gate, source. Groups
@@ -51,7 +52,8 @@ set cells {
     }
     cmfb_dda {
         load  {{MQ vlg vlg VDD}}
-        steer {{MS vlg vcn q0} {MS VDD vtune q0}}
+        casc  {{MK vlg vcc qs}}
+        steer {{MS qs vcn q0} {MS VDD vtune q0}}
         input {{MA q0 vcm sa2} {MA q0 vcm sb2}}
         input {{MA VDD inp sa1} {MA VDD inn sb1}}
         tail  {{MTL ta2 vbn VSS MTA sa2 vbn ta2} {MTL tb2 vbn VSS MTA sb2 vbn tb2}}

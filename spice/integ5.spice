@@ -5,8 +5,8 @@ xa5 VDD VSS x5n x5p x5p x5n vbn vcn vcc vtune vcp lg gm_cell k={k_a5} rsk=1
 xb VDD VSS up un x5p x5n vbn vcn vcc vtune vcp lg gm_cell k={k_b} rsk=1
 * two cmfb_dda: x5 carries 2.3 units of load gate, and a second diode keeps the loop's
 * mirror pole high enough for 60 deg with the larger grounded halves
-xcm VDD VSS x5p x5n vcm vbn vcn vtune vcp fb cmfb_dda
-xcm2 VDD VSS x5p x5n vcm vbn vcn vtune vcp fb cmfb_dda
+xcm VDD VSS x5p x5n vcm vbn vcn vtune vcc fb cmfb_dda
+xcm2 VDD VSS x5p x5n vcm vbn vcn vtune vcc fb cmfb_dda
 xc1 x5p x5n sky130_fd_pr__cap_mim_m3_1 W={mim_x5} L={mim_x5} MF=1
 xc2 x5n x5p sky130_fd_pr__cap_mim_m3_1 W={mim_x5} L={mim_x5} MF=1
 * grounded halves hold the common-mode pole low, so the cmfb loop crosses well before its mirror pole

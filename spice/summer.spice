@@ -14,10 +14,10 @@ xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c5_cell} rsk={
 xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
 * four cmfb_dda: ys carries 2.6 units of load gate on a small grounded cap, because that cap
 * also sets the summer's output pole; four diodes keep the loop's mirror pole above its crossover
-xcm VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
-xcm2 VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
-xcm3 VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
-xcm4 VDD VSS ysp ysn vcm vbn vcn vtune vcp fb cmfb_dda
+xcm VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm2 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm3 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm4 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
 xg1 ysp VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_ys} L={mimg_ys} MF=1
 xg2 ysn VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_ys} L={mimg_ys} MF=1
 * estimated wiring, from spice/wireload.spice

@@ -95,7 +95,7 @@ def run_figures(capsys):
 
 
 def test_post_takes_the_worst_step_in_both_orders(folder, capsys):
-    for worst_loop in (2, 8):
+    for worst_loop in (2, 7):
         for code in cmstep_post.CODES:
             zetas = {loop: 0.8 for loop in range(1, 9)}
             if code == 16:
@@ -103,6 +103,17 @@ def test_post_takes_the_worst_step_in_both_orders(folder, capsys):
             write_run(folder, code, zetas)
         assert cmstep_post.main() == 0
         assert run_figures(capsys)["overshoot_max_pct"] == pytest.approx(peak_overshoot_pct(0.4), abs=0.3)
+
+
+def test_servo_step_is_its_own_figure(folder, capsys):
+    for code in cmstep_post.CODES:
+        zetas = {loop: 0.8 for loop in range(1, 9)}
+        zetas[8] = 0.4 if code == 0 else 0.7
+        write_run(folder, code, zetas)
+    assert cmstep_post.main() == 0
+    values = run_figures(capsys)
+    assert values["servo_overshoot_pct"] == pytest.approx(peak_overshoot_pct(0.4), abs=0.3)
+    assert values["overshoot_max_pct"] == pytest.approx(peak_overshoot_pct(0.8), abs=0.3)
 
 
 def test_post_fails_on_a_missing_step(folder, capsys):
