@@ -19,7 +19,7 @@ C {ipin.sym} 60 230 0 0 {name=p7 lab=vcn}
 C {ipin.sym} 1160 230 0 1 {name=p9 lab=vtune}
 C {ipin.sym} 1160 290 0 1 {name=p10 lab=vcc}
 C {opin.sym} 1160 115 0 0 {name=p8 lab=vlg}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 520 70 0 0 {name=MQ W=15.2 L=1.5 nf=8 mult=1 ad=4.41 as=4.41 pd=31.98 ps=31.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 520 70 0 0 {name=MQ W=14.8 L=1.5 nf=8 mult=1 ad=4.29 as=4.29 pd=31.18 ps=31.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 T {diode, beta x 10 uA, about half the k = 1 load's width: with
 the stacked tails this puts the slow nodes near vcm, where the
 input cell has the least room at incm 0.95 V and vcm 0.85 V.

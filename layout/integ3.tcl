@@ -19,7 +19,7 @@ set sizes {
     a3.M1  nfet_01v8_lvt 7.032108 0.5     2
     a3.MT  nfet_01v8     16       2.27528 4
     a3.MB  nfet_01v8     16       2.27528 4
-    cm.MQ  pfet_01v8_lvt 15.2     1.5     8
+    cm.MQ  pfet_01v8_lvt 14.8     1.5     8
     cm.MK  nfet_01v8_lvt 20       0.75    2
     cm.MA  nfet_01v8_lvt 8        1       1
     cm.MTA nfet_01v8     8        2       2
