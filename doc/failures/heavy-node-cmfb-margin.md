@@ -16,7 +16,6 @@ MHz, close to their mirror poles.
 Each node gets its own grounded cap (majlad/synthesis.py, NODE_GROUNDED), and the heavy nodes get more
 than one cmfb_dda in parallel: two on x5, four on ys and four on the replica, so the diode's gm grows
 with the load it drives. ys cannot take much more capacitance, because its grounded cap also sets the
-summer's output pole. Later the cmfb diode went to half the k = 1 load's width to lift the slow nodes
-(note "Stacked tails lowered the slow nodes"), which doubled the mirror's gain, and the sense pairs'
-degeneration went from 220 to 310 um to hold the loop gain. Every loop then has 57 deg or more at
-every corner and code; the figures of the final run are in the datasheet.
+summer's output pole. Later the cmfb diode went from 20 to 14.8 um to lift the slow nodes (note
+"Stacked tails lowered the slow nodes"), which raised the mirror's gain by a third, and the grounded
+caps grew to hold the margin. The figures of the final run are in the datasheet.

@@ -14,8 +14,13 @@ sit 100 mV above the nodes in that case, lost that much of its M1 room.
 
 ## Fix
 
-The sense tails are stacked too, so they track the cells' tails, and the cmfb diode MQ went from W = 20
-(two thirds of the k = 1 load) to W = 15 in the loads' 2.5 um fingers (half of it), which lifts every
-node by about 40 mV. The common-mode row reads -0.47 dB at slow and the headroom row 54.5 mV at fast
-(build/fh-a4). The diode's mirror gain of two then raised every cmfb loop's gain by a third, so the
-sense pairs' Rs went from 220 to 310 um.
+The sense tails are stacked too, so they track the cells' tails. A narrower cmfb diode alone (W = 15
+in six 2.5 um fingers) met the row but lifted the nodes 100 to 280 mV above vcm, most at fast code 0,
+because the nodes' common-mode error still followed beta; at fast, 1.62 V and 125 C the loads' cascodes
+and the servo's I_N source then fell into triode and the deviation row read 1.21 dB (whole-filter
+run on commit a7e29b1's merge, build/full-a). The fix that holds is the output cascode copy MK
+that the node common-mode attempts record proposed: MS1 now sees the drain voltage of the cells' M3,
+so the error no longer follows the code (within 10 mV over codes 0 to 31 at every corner), and the
+diode at W = 14.8 puts the slow nodes where the input cell keeps its room. The common-mode row reads
+-0.83 dB at slow, incm 0.95 V, vref 0.85 V, the headroom row 55.5 mV at fast (build/mq148-f and
+build/mq148-h, schematic), and the deviation row 0.32 dB at fast (build/drift-b).
