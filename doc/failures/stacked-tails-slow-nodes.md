@@ -18,7 +18,7 @@ The sense tails are stacked too, so they track the cells' tails. A narrower cmfb
 in six 2.5 um fingers) met the row but lifted the nodes 100 to 280 mV above vcm, most at fast code 0,
 because the nodes' common-mode error still followed beta; at fast, 1.62 V and 125 C the loads' cascodes
 and the servo's I_N source then fell into triode and the deviation row read 1.21 dB (whole-filter
-run on commit a7e29b1's merge, build/full-a). The fix that holds is the output cascode copy MK
+sign-off run on commit f478bac, build/full-a). The fix that holds is the output cascode copy MK
 that the node common-mode attempts record proposed: MS1 now sees the drain voltage of the cells' M3,
 so the error no longer follows the code (within 10 mV over codes 0 to 31 at every corner), and the
 diode at W = 14.8 puts the slow nodes where the input cell keeps its room. The common-mode row reads
