@@ -11,7 +11,7 @@ cc1 vbpc1 vdd1 3p
 * unit sink and cascoded unit source
 xsink dsink vbn1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 vsink dsink 0 0.7
-xsource mid vbp1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1
+xsource mid vbp1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=3.5 L=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 mult=1
 xcascode dsource vbpc1 mid vdd1 sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1
 vsource dsource 0 1.0
 

@@ -24,8 +24,9 @@ T {M1 is the unit sink
 so vbn is its gate} 691 358 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 420 0 0 {name=R1 W=2 L=91 model=res_high_po spiceprefix=X mult=1}
 T {R1 = 91 um / 2 um sets 5 uA at tt} 495 455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 860 80 0 0 {name=M6 L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
-T {M6 is the unit source (W=8 L=2)} 820 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 860 80 0 0 {name=M6 L=2 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X body=VDD}
+T {M6 is the unit source (W=3.5 L=2), narrow for the
+DAC's series unit pairs, which need 1.4 times the overdrive} 820 -122 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 860 330 0 0 {name=M5 L=2 W=4.15 nf=1 mult=1 ad=1.2035 as=1.2035 pd=8.88 ps=8.88 nrd=0.0699 nrs=0.0699 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 T {M5 is 4 % wider than the unit so that a cascoded unit
 source, at 0.3 V of Vsd, carries 5 uA} 820 -80 0 0 0.2 0.2 {}

@@ -30,10 +30,13 @@ vdsat; L=1.5 with the load for output resistance} 231 168 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 280 0 0 {name=M5p W='max(1,30*k)' L='0.75*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {cascode over the steering point: the twin holds dp
 at 1/gm; L=0.75, longer adds excess phase at cp} 231 308 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 420 0 0 {name=M3p W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 420 0 0 {name=M3p W='3*max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(9*k+0.5))' mult=1 ad='3*max(1,30*k)*0.29' as='3*max(1,30*k)*0.29' pd='2*(3*max(1,30*k)+0.29)' ps='2*(3*max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {steering, passes beta; wide, so the split stays
-near weak inversion with a low vdsat} 231 448 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 515 560 0 1 {name=M4p W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+near weak inversion with a low vdsat. L=1.5 at the
+same density (135 um2 at k = 1): the pair's offset
+moves beta most at low beta, which bends the trim
+law and every coefficient with the code} 231 448 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 515 560 0 1 {name=M4p W='3*max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(9*k+0.5))' mult=1 ad='3*max(1,30*k)*0.29' as='3*max(1,30*k)*0.29' pd='2*(3*max(1,30*k)+0.29)' ps='2*(3*max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {twin, dumps 1 - beta to VDD} 309 588 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 700 0 0 {name=M2 W='max(1,12*k)' L='0.5*max(1,12*k)/(12*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,12*k)*0.29' as='max(1,12*k)*0.29' pd='2*(max(1,12*k)+0.29)' ps='2*(max(1,12*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {input, gm/Id near 20 at tt: a low Vgs leaves the
@@ -47,14 +50,18 @@ bias device's threshold. Its high output resistance
 keeps a cell from feeding the common mode it reads into
 the node it drives. Exact fingers with L taking up the
 fraction, because a finger's width sets its current} 240 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 815 0 0 {name=Cl model=cap_mim_m3_1 W='sqrt(400*k/rsk)-0.15' L='sqrt(400*k/rsk)-0.15' MF=1 spiceprefix=X}
+T {phase lead across Rs, 0.8 pF x k/rsk: its zero
+cancels the steering pair's gate capacitance at
+dp, which otherwise peaks the passband} 620 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 575 815 0 0 {name=Rs W=rsw L='44*rsk/k*rsw/2' model=res_high_po spiceprefix=X mult=1}
 T {Rs, gm Rs/2 near 1 at tt; 2 um wide for
 matching, rsw narrows it for the c5 cell} 595 853 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 950 0 0 1 {name=MLn W='max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 950 140 0 1 {name=MCn W='max(1,60*k)' L='1.5*max(1,60*k)/(60*k)' nf='max(1,floor(12*k+0.5))' mult=1 ad='max(1,60*k)*0.29' as='max(1,60*k)*0.29' pd='2*(max(1,60*k)+0.29)' ps='2*(max(1,60*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 280 0 1 {name=M5n W='max(1,30*k)' L='0.75*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 420 0 1 {name=M3n W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 635 560 0 0 {name=M4n W='max(1,30*k)' L='0.5*max(1,30*k)/(30*k)' nf='max(1,floor(3*k+0.5))' mult=1 ad='max(1,30*k)*0.29' as='max(1,30*k)*0.29' pd='2*(max(1,30*k)+0.29)' ps='2*(max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 420 0 1 {name=M3n W='3*max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(9*k+0.5))' mult=1 ad='3*max(1,30*k)*0.29' as='3*max(1,30*k)*0.29' pd='2*(3*max(1,30*k)+0.29)' ps='2*(3*max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 635 560 0 0 {name=M4n W='3*max(1,30*k)' L='1.5*max(1,30*k)/(30*k)' nf='max(1,floor(9*k+0.5))' mult=1 ad='3*max(1,30*k)*0.29' as='3*max(1,30*k)*0.29' pd='2*(3*max(1,30*k)+0.29)' ps='2*(3*max(1,30*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 950 700 0 1 {name=M1 W='max(1,12*k)' L='0.5*max(1,12*k)/(12*k)' nf='max(1,floor(4*k+0.5))' mult=1 ad='max(1,12*k)*0.29' as='max(1,12*k)*0.29' pd='2*(max(1,12*k)+0.29)' ps='2*(max(1,12*k)+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 950 930 0 1 {name=MT1 W='4*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='4*max(1,floor(6*k+0.5))*0.29' as='4*max(1,floor(6*k+0.5))*0.29' pd='2*(4*max(1,floor(6*k+0.5))+0.29)' ps='2*(4*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 950 1000 0 1 {name=MB1 W='4*max(1,floor(6*k+0.5))' L='4*max(1,floor(6*k+0.5))/(12*k)' nf='max(1,floor(6*k+0.5))' mult=1 ad='4*max(1,floor(6*k+0.5))*0.29' as='4*max(1,floor(6*k+0.5))*0.29' pd='2*(4*max(1,floor(6*k+0.5))+0.29)' ps='2*(4*max(1,floor(6*k+0.5))+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
@@ -100,7 +107,9 @@ N 655 530 655 510 {lab=VDD}
 N 535 560 615 560 {lab=vtune}
 N 575 560 575 600 {lab=vtune}
 N 220 785 575 785 {lab=sn}
-N 575 845 930 845 {lab=sp}
+N 575 845 800 845 {lab=sp}
+N 800 845 930 845 {lab=sp}
+N 575 785 800 785 {lab=sn}
 N 320 1120 320 1100 {lab=sp}
 N 320 1180 320 1200 {lab=VSS}
 N 430 1120 430 1100 {lab=sn}

@@ -66,10 +66,12 @@ C {sky130_fd_pr/nfet3_01v8.sym} 600 420 0 0 {name=MsD2 W=5.2 L=8 nf=1 mult=1 ad=
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 100 0 0 {name=MpD1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 100 0 0 {name=MpD2 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 T {I_D/10 source} 831 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 220 0 0 {name=Rr1 W=2 L=75 model=res_high_po spiceprefix=X mult=1}
-T {R_ref half, 12.4 k, as
-wide as Rs so both track} 870 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 330 0 0 {name=Rr2 W=2 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 220 0 0 {name=Rr1 W=2 L=76.8 model=res_high_po spiceprefix=X mult=1}
+T {R_ref half, 12.7 k, as
+wide as Rs so both track; the
+length centres the corners and
+mismatch in the trim range} 870 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 330 0 0 {name=Rr2 W=2 L=76.8 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 330 0 1 {name=MF1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 330 0 1 {name=MF1b W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 N 980 300 1080 300 {lab=pf1}
@@ -104,8 +106,9 @@ C {sky130_fd_pr/nfet3_01v8.sym} 700 1320 0 0 {name=MNb0 W=4 L=2 nf=1 mult=1 ad=1
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 700 1050 0 0 {name=MPb0 W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 540 1050 0 1 {name=MPcn W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 880 1050 0 0 {name=MPcc W=32 L=2 nf=4 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
-C {sky130_fd_pr/nfet3_01v8.sym} 500 1150 0 0 {name=MN3r W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-T {steering copy, std Vt at W/L 6:
+C {sky130_fd_pr/nfet3_01v8.sym} 500 1150 0 0 {name=MN3r W=8 L=1.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {steering copy, std Vt at L=1.5 like
+the cells' steering pair, W/L 5.3:
 its Vgs over the follower's puts
 dp 50 mV above the input's vdsat
 at every corner, with less
@@ -127,12 +130,14 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1080 1320 0 0 {name=MNs2 W=8 L=2 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 140 1150 0 0 {name=MN1rn W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1280 1150 0 0 {name=MN1r2n W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 1100 0 0 {name=Rtp W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
-T {about 470 k, with 1.7 pF a
-pole near 200 kHz} 1515 1145 0 0 0.2 0.2 {}
+T {about 470 k, with 3.4 pF a
+pole near 100 kHz: the longer
+steering pairs make vcn's path
+into the replica stronger} 1515 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 1100 0 0 {name=Rtn W=0.35 L=470 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet3_01v8.sym} 1560 1300 0 0 {name=Ctp W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
-T {gate capacitor, about 1.7 pF} 1591 1328 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1820 1300 0 0 {name=Ctn W=10 L=20 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 1300 0 0 {name=Ctp W=20 L=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
+T {gate capacitor, about 3.4 pF} 1591 1328 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1820 1300 0 0 {name=Ctn W=20 L=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2100 1050 0 0 {name=MPd W=11.5 L=1.5 nf=1 mult=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/res_high_po.sym} 2120 1160 0 0 {name=RP W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8.sym} 2100 1320 0 0 {name=MNs3 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X body=VSS}
