@@ -53,11 +53,12 @@ M3. Without it MS1 passes more of q0 than M3 does, and
 the nodes sit up to 70 mV higher at code 0 than at 31} 140 95 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 160 0 0 {name=l50 lab=vcc}
 C {lab_wire.sym} 540 195 0 0 {name=l51 lab=qs}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 520 230 0 0 {name=MS1 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 520 230 0 0 {name=MS1 W=30 L=0.75 nf=2 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 T {steering copy, passes beta; at the cells'
-density (W/L 40, 10 uA) but L=0.5: a copy at their
-L=1.5 cost up to 9 deg at fast through q0} 270 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 740 230 0 1 {name=MS2 W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
+density (W/L 40, 10 uA) but L=0.75: at their L=1.5
+it costs up to 9 deg at fast through q0, and at
+L=0.5 q0 leaves the sense pairs 48 mV at slow} 270 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 740 230 0 1 {name=MS2 W=30 L=0.75 nf=2 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {capa.sym} 820 880 0 0 {name=Cw1 value=5f m=1}
 T {estimated wiring} 800 810 0 0 0.2 0.2 {}
 C {capa.sym} 930 880 0 0 {name=Cw2 value=10f m=1}

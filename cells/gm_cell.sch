@@ -50,10 +50,12 @@ bias device's threshold. Its high output resistance
 keeps a cell from feeding the common mode it reads into
 the node it drives. Exact fingers with L taking up the
 fraction, because a finger's width sets its current} 240 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 815 0 0 {name=Cl model=cap_mim_m3_1 W='sqrt(400*k/rsk)-0.15' L='sqrt(400*k/rsk)-0.15' MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 815 0 0 {name=Cl1 model=cap_mim_m3_1 W='sqrt(200*k/rsk)-0.15' L='sqrt(200*k/rsk)-0.15' MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 815 2 0 {name=Cl2 model=cap_mim_m3_1 W='sqrt(200*k/rsk)-0.15' L='sqrt(200*k/rsk)-0.15' MF=1 spiceprefix=X}
 T {phase lead across Rs, 0.8 pF x k/rsk: its zero
 cancels the steering pair's gate capacitance at
-dp, which otherwise peaks the passband} 620 900 0 0 0.2 0.2 {}
+dp, which otherwise peaks the passband. Two halves
+crossed, so sp and sn carry one bottom plate each} 620 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 575 815 0 0 {name=Rs W=rsw L='44*rsk/k*rsw/2' model=res_high_po spiceprefix=X mult=1}
 T {Rs, gm Rs/2 near 1 at tt; 2 um wide for
 matching, rsw narrows it for the c5 cell} 595 853 0 0 0.2 0.2 {}
@@ -108,8 +110,10 @@ N 535 560 615 560 {lab=vtune}
 N 575 560 575 600 {lab=vtune}
 N 220 785 575 785 {lab=sn}
 N 575 845 800 845 {lab=sp}
-N 800 845 930 845 {lab=sp}
+N 800 845 860 845 {lab=sp}
+N 860 845 930 845 {lab=sp}
 N 575 785 800 785 {lab=sn}
+N 800 785 860 785 {lab=sn}
 N 320 1120 320 1100 {lab=sp}
 N 320 1180 320 1200 {lab=VSS}
 N 430 1120 430 1100 {lab=sn}
