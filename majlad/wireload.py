@@ -200,6 +200,14 @@ def shielded_overlap(run, cell, tech):
     return dict(correction), rows
 
 
+def floating_plates(rows, node=NODE):
+    """Plate area (um2) and bottom-plate wiring (F) of the MIMs between a node's two sides, from the rows of
+    shielded_overlap. Other floating MIMs (the gm_cells' lead capacitors across Rs) are not the node's."""
+    sides = {f"{node}p", f"{node}n"}
+    mine = [r for r in rows if set(r[:2]) == sides]
+    return sum(r[5] for r in mine), sum(r[6] for r in mine)
+
+
 def lumped(caps, a, b):
     """Side (F, the mean of each side to every net but the other) and across (F) of a pair of nets."""
     side = [sum(v for pair, v in caps.items() if net in pair and other not in pair) for net, other in ((a, b), (b, a))]
@@ -398,8 +406,7 @@ def main(argv=None):
     correction, rows = shielded_overlap(run, DRAWN, tech)
     links, blocks = connections(args.spice)
     width = flat_width(run, DRAWN)
-    floating = [r for r in rows if "VSS" not in r[:2]]
-    plates = (sum(r[5] for r in floating), sum(r[6] for r in floating))
+    plates = floating_plates(rows)
     result = estimates(caps, correction, plates, width, tech, links, blocks)
 
     side_x, across_x = lumped(caps, f"{NODE}p", f"{NODE}n")

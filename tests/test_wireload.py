@@ -127,6 +127,17 @@ def test_shielded_overlap_needs_its_plates(tmp_path):
         wireload.shielded_overlap(run, "integ3", FIGURES)
 
 
+def test_floating_plates_are_the_nodes_own():
+    rows = [("x3p", "x3n", 15.0, 10.0, 1e-15, 1500.0, 30e-15),
+            ("x3n", "x3p", 15.0, 10.0, 1e-15, 1500.0, 31e-15),
+            ("x3p", "VSS", 5.0, 4.0, 1e-16, 300.0, 9e-15),
+            ("xa2_sn", "xa2_sp", 2.0, 3.0, 1e-16, 195.0, 4e-15)]
+    area, wiring = wireload.floating_plates(rows)
+    assert area == pytest.approx(3000.0)
+    assert wiring == pytest.approx(61e-15)
+    assert wireload.floating_plates(rows, node="x2") == (0, 0)
+
+
 def test_lumped_sides_and_across():
     caps = {("VSS", "x3p"): 10e-15, ("VDD", "x3p"): 2e-15, ("VSS", "x3n"): 8e-15, ("x3n", "x3p"): 5e-15}
     side, across = wireload.lumped(caps, "x3p", "x3n")
