@@ -6,16 +6,16 @@ set sizes {
     a2.ML  pfet_01v8_lvt 14.94726 1.5     6
     a2.MC  pfet_01v8_lvt 29.89452 1.5     6
     a2.M5  nfet_01v8_lvt 14.94726 0.75    1
-    a2.M3  nfet_01v8_lvt 14.94726 0.5     1
-    a2.M4  nfet_01v8_lvt 14.94726 0.5     1
+    a2.M3  nfet_01v8_lvt 44.84178 1.5     4
+    a2.M4  nfet_01v8_lvt 44.84178 1.5     4
     a2.M1  nfet_01v8_lvt 5.978904 0.5     2
     a2.MT  nfet_01v8     12       2.00706 3
     a2.MB  nfet_01v8     12       2.00706 3
     a3.ML  pfet_01v8_lvt 17.58027 1.5     7
     a3.MC  pfet_01v8_lvt 35.16054 1.5     7
     a3.M5  nfet_01v8_lvt 17.58027 0.75    2
-    a3.M3  nfet_01v8_lvt 17.58027 0.5     2
-    a3.M4  nfet_01v8_lvt 17.58027 0.5     2
+    a3.M3  nfet_01v8_lvt 52.74081 1.5     5
+    a3.M4  nfet_01v8_lvt 52.74081 1.5     5
     a3.M1  nfet_01v8_lvt 7.032108 0.5     2
     a3.MT  nfet_01v8     16       2.27528 4
     a3.MB  nfet_01v8     16       2.27528 4
@@ -36,6 +36,11 @@ set resistors {
 # cap_mim_m3_1 side (um): the floating Cd halves and x3's grounded halves
 set mim_side 39.14
 set mimg_side 17.88
+# cap_mim_m3_1 lead capacitor across each cell's Rs: side (um), top plate and bottom plate nets
+set leads {
+    a2.Cl 13.96725 sn sp
+    a3.Cl 15.16024 sn sp
+}
 
 # Each cell's devices by row, from its schematic. A group lists its sides, which are matched to each
 # other; a side is one device, or a series stack from the rail, as size, drain, gate, source. Groups
@@ -191,8 +196,17 @@ proc row_fingers {inst row} {
         if {$k == 2 && $::turned($inst)} { set units [lreverse $units] }
         lassign [pattern $k $m] l c r
         if {[llength $c]} {
-            if {[llength $core]} { error "$inst $row: only the innermost group may have an odd finger count" }
-            set core [lmap s $c {expr {$s < 0 ? [list dummy [lindex $units 0]] : [list live [lindex $units $s]]}}]
+            if {![llength $core]} {
+                set core_units $units
+            } elseif {$k == 2 && [llength $core_units] == 2} {
+                # a second odd pair: both pairs' cores merge into one about a single dummy, in which each
+                # of the four sides' three places add up to zero
+                set core_units [concat $core_units $units]
+                set c {1 2 0 3 0 3 -1 1 2 2 3 1 0}
+            } else {
+                error "$inst $row: no common centroid for these odd groups"
+            }
+            set core [lmap s $c {expr {$s < 0 ? [list dummy [lindex $core_units 0]] : [list live [lindex $core_units $s]]}}]
         }
         lappend left [lmap s $l {list live [lindex $units $s]}]
         set right [concat [list [lmap s $r {list live [lindex $units $s]}]] $right]
@@ -522,6 +536,34 @@ foreach {inst cell map} $instances {
             }
         }
         vwire m3 $xv [lmin $ys] [lmax $ys]
+    }
+}
+
+# Lead capacitors over their own cell's tail and input rows, centred on its middle, where no metal3 or
+# metal4 runs. The generator contacts the top plate on a metal4 strip at one edge and the bottom plate at
+# the other, so each plate gets a mirrored tab out past the plate to its net's tail track, turned towards
+# that net's own bank.
+set y_lead [expr {($railof(tail) + $railof(steer)) / 2}]
+set n_lead 0
+foreach {key a top bottom} $leads {
+    set inst [lindex [split $key .] 0]
+    set xm [expr {$fx0($inst) + $fw($inst) / 2}]
+    set h [expr {$a / 2.0}]
+    set tnet [net $inst $top]
+    set bnet [net $inst $bottom]
+    set i [lsearch -exact $chan($inst) $tnet]
+    if {$i < 0} { error "$key: no channel for $tnet" }
+    set d [expr {[lindex $chan($inst) [expr {$i + 1}]] > $xm ? 1 : -1}]
+    place l[incr n_lead] $xm $y_lead [expr {$d > 0 ? "h" : 0}] sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $a l $a wmax $a lmax $a ccov +10
+    # the vias sit 1.6 um past the bottom plate, clear of other metal3's spacing to a MIM
+    foreach net [list $tnet $bnet] dir [list $d [expr {-$d}]] inner [list $h [expr {$h + 0.5}]] {
+        set xp [expr {$xm + $dir * ($h + 0.93 + 1.6)}]
+        set yp $trk(tail,$inst,$net)
+        hwire m4 $yp [expr {$xm + $dir * $inner}] $xp 0.25
+        via3 $xp $yp
+        via2 $xp $yp
+        lappend tspan(tail,$inst,$net) $xp
     }
 }
 
