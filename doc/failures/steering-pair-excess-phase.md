@@ -33,3 +33,16 @@ at (1 + gm Rs/2) times that, a phase lead that cancels the lag at dp. With the p
 A fixed lead cannot follow the lag exactly over the corners, but 0.8 pF holds all three: 0.6 pF left up to
 0.24 dB at slow and 1.0 pF up to 0.18 dB at fast. The c5 cell's Rs is rsk = 4.85
 times longer than its k asks, so its Cl is divided by rsk.
+
+On the cells of commit c49515e, at the production trim's conditions (27 C, 1.8 V, code 16, the fit of the
+trim program), the scale fit leaves these residuals in dB rms (scratch decks from the trimdac runs):
+
+| Cl | 0.5 pF k | 0.65 pF k | 0.8 pF k | 1.0 pF k | 1.2 pF k |
+|---|---|---|---|---|---|
+| slow | 0.187 | 0.165 | 0.180 | 0.240 | 0.319 |
+| fast | 0.255 | 0.194 | 0.151 | 0.143 | 0.188 |
+
+0.8 pF times k stays, because it holds both corners. With the 10 mismatch seeds the worst seed leaves 0.221
+dB at slow and 0.169 dB at fast against the trim's 0.25 dB bound, where the cells with the short steering
+pairs left 0.251 and 0.252 dB (seed 8 at both). Cl is drawn as two crossed halves, so that sp and sn each
+carry one bottom plate.

@@ -29,11 +29,15 @@ vcn copy 60.4 deg).
 - The vcn copy MN3r moves to the cells' L: std Vt W = 8 L = 1.5 (was W = 3 L = 0.5). Its Vgs falls by 51,
   54 and 51 mV at tt, slow and fast, a few mV more than the cells' pair, which gives c5's narrower M3 its
   room back.
-- The cmfb_dda's copy MS1, MS2 stays at W = 20 L = 0.5, the cells' density.
 - The filter capacitors Ctp and Ctn double (W = 20 L = 20, about 3.4 pF), which puts the filter's pole near
   100 kHz. In the scratch runs the replica's loop at slow, code 0 went to 75.0 deg, and the servo at fast,
   code 0 from 81.5 to 75.9 deg.
+- The cmfb_dda's copy MS1, MS2 first stayed at W = 20 L = 0.5. With the cmfb's output cascode copy MK in
+  place (commit c49515e), the lower vcn took q0 down with it, and the sense device MA2 on q0 read 48.1 mV at
+  slow, code 31 (`headroom --schematic`, build/e in a scratch worktree). The copy is now W = 30 L = 0.75,
+  still at the cells' density, which raises q0 by about 20 mV for 2.25 times the gate capacitance.
 
-With them, the headroom bench reads 54.5, 56.8 and 55.2 mV at tt, slow and fast, the cmfb loops' worst
-margin is 69.2, 75.0 and 63.2 deg and the servo's 84.2, 86.6 and 75.9 deg (`signoff sim ... headroom` and
-`stability --schematic`, build/v5, on the commit that landed the change).
+On the cells of commit c49515e with these changes, the headroom bench reads 55.4, 57.5 and 52.5 mV at tt,
+slow and fast (the replica's M5p at fast, code 0), the cmfb loops' worst margin is 60.6 deg at fast and the
+servo's 71.0 deg (`headroom` and `stability --schematic`, build/e2 in the same scratch worktree). The
+first figures of this note come from a scratch worktree on commit e4bfb8b with the cells edited.
