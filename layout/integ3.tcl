@@ -24,7 +24,7 @@ set sizes {
     cm.MA  nfet_01v8_lvt 8        1       1
     cm.MTA nfet_01v8     8        2       2
     cm.MTL nfet_01v8     8        2       2
-    cm.MS  nfet_01v8_lvt 20       0.5     1
+    cm.MS  nfet_01v8_lvt 30       0.75    2
 }
 # res_high_po: W, L (um), the nets at its ends, and the halves in series it is drawn as
 set resistors {
@@ -36,10 +36,11 @@ set resistors {
 # cap_mim_m3_1 side (um): the floating Cd halves and x3's grounded halves
 set mim_side 39.14
 set mimg_side 17.88
-# cap_mim_m3_1 lead capacitor across each cell's Rs: side (um), top plate and bottom plate nets
+# cap_mim_m3_1 lead capacitor across each cell's Rs, in two crossed halves: side (um) of a half, and the
+# first half's top and bottom plate nets, which the second half swaps
 set leads {
-    a2.Cl 13.96725 sn sp
-    a3.Cl 15.16024 sn sp
+    a2.Cl 9.83240 sn sp
+    a3.Cl 10.67598 sn sp
 }
 
 # Each cell's devices by row, from its schematic. A group lists its sides, which are matched to each
@@ -539,11 +540,15 @@ foreach {inst cell map} $instances {
     }
 }
 
-# Lead capacitors over their own cell's tail and input rows, centred on its middle, where no metal3 or
-# metal4 runs. The generator contacts the top plate on a metal4 strip at one edge and the bottom plate at
-# the other, so each plate gets a mirrored tab out past the plate to its net's tail track, turned towards
-# that net's own bank.
+# Lead capacitor halves over their own cell's tail and input rows, either side of its middle, where no
+# metal3 or metal4 runs. The second half is the mirror image of the first with its plates' nets swapped,
+# so that sp and sn each carry one top and one bottom plate with the same surroundings. The generator
+# contacts the top plate on a metal4 strip at one edge and the bottom plate at the other. The top plates
+# face outwards, the first towards its net's own bank, and each plate gets a tab out past its half to
+# its net's tail track.
 set y_lead [expr {($railof(tail) + $railof(steer)) / 2}]
+# between the halves' bottom plates, room for both inner vias 1.2 um apart
+set lead_gap 4.4
 set n_lead 0
 foreach {key a top bottom} $leads {
     set inst [lindex [split $key .] 0]
@@ -554,16 +559,19 @@ foreach {key a top bottom} $leads {
     set i [lsearch -exact $chan($inst) $tnet]
     if {$i < 0} { error "$key: no channel for $tnet" }
     set d [expr {[lindex $chan($inst) [expr {$i + 1}]] > $xm ? 1 : -1}]
-    place l[incr n_lead] $xm $y_lead [expr {$d > 0 ? "h" : 0}] sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w $a l $a wmax $a lmax $a ccov +10
-    # the vias sit 1.6 um past the bottom plate, clear of other metal3's spacing to a MIM
-    foreach net [list $tnet $bnet] dir [list $d [expr {-$d}]] inner [list $h [expr {$h + 0.5}]] {
-        set xp [expr {$xm + $dir * ($h + 0.93 + 1.6)}]
-        set yp $trk(tail,$inst,$net)
-        hwire m4 $yp [expr {$xm + $dir * $inner}] $xp 0.25
-        via3 $xp $yp
-        via2 $xp $yp
-        lappend tspan(tail,$inst,$net) $xp
+    foreach t [list $tnet $bnet] b [list $bnet $tnet] dir [list $d [expr {-$d}]] {
+        set xc [expr {$xm + $dir * ($lead_gap / 2 + $h + 0.93)}]
+        place l[incr n_lead] $xc $y_lead [expr {$dir > 0 ? "h" : 0}] sky130::sky130_fd_pr__cap_mim_m3_1 \
+            w $a l $a wmax $a lmax $a ccov +10
+        # the vias sit 1.6 um past the bottom plate, clear of other metal3's spacing to a MIM
+        foreach net [list $t $b] out [list $dir [expr {-$dir}]] inner [list $h [expr {$h + 0.5}]] {
+            set xp [expr {$xc + $out * ($h + 0.93 + 1.6)}]
+            set yp $trk(tail,$inst,$net)
+            hwire m4 $yp [expr {$xc + $out * $inner}] $xp 0.25
+            via3 $xp $yp
+            via2 $xp $yp
+            lappend tspan(tail,$inst,$net) $xp
+        }
     }
 }
 

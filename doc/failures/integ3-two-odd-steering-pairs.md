@@ -18,5 +18,7 @@ places add up to zero, so it would need dummies of its own.
 When a row holds two odd pairs, their three innermost fingers a side share one core of thirteen places
 about a single dummy, in the order 1 2 0 3 0 3 - 1 2 2 3 1 0 (sides 0 and 1 of the first pair, 2 and 3 of
 the second), where each side's places add up to zero. The rest of each pair stays palindromic around it.
-a3's steering row is then 23 fingers long, 1.45 um wider than its tail row, every steering pair reads
-0.000 um, and integ3 is 34,533 um2 (`signoff run signoff/integ3.toml` on the commit that added this note).
+a3's steering row is then 23 fingers long, 1.45 um wider than its tail row, and every steering pair reads
+0.000 um (`signoff run signoff/integ3.toml` on the commit that added this note). integ3 is 35,475 um2 with
+the cmfb_dda steering copy at W = 30, L = 0.75 and the lead capacitors in crossed halves
+(`signoff run signoff/integ3.toml` on the commit that drew those halves).
