@@ -43,7 +43,12 @@ def steps(path, names, loops):
         judged = step_overshoot(time_s, responses[JUDGED[loop]], start, stop)
         coupled = None
         if loop in COUPLED:
-            coupled = step_overshoot(time_s, responses[COUPLED[loop]], start, stop)
+            # only printed: a disturbance under 10 uV (the servo's step barely reaches the replica at
+            # fast, code 0) gives no figure, and its reason is printed in place of one
+            try:
+                coupled = step_overshoot(time_s, responses[COUPLED[loop]], start, stop)
+            except ValueError as error:
+                coupled = str(error)
         yield loop, judged, coupled
 
 
@@ -57,7 +62,9 @@ def figures(folder):
         for loop, step, coupled in (found for run in runs for found in run):
             lines.append(f"code {code} loop {loop}: {JUDGED[loop]} moves {step.change * 1e3:.3f} mV, "
                          f"peak {step.peak * 1e3:.3f} mV, overshoot {step.overshoot_pct:.2f} %")
-            if coupled is not None:
+            if isinstance(coupled, str):
+                lines.append(f"code {code} loop {loop}: {COUPLED[loop]} with it gives no figure: {coupled}")
+            elif coupled is not None:
                 lines.append(f"code {code} loop {loop}: {COUPLED[loop]} with it moves "
                              f"{coupled.change * 1e3:.3f} mV, peak {coupled.peak * 1e3:.3f} mV")
             if loop in COMMON_MODE_LOOPS:

@@ -126,6 +126,21 @@ def test_post_fails_on_a_missing_step(folder, capsys):
     assert cmstep_post.main() == 1
 
 
+def test_a_still_coupled_loop_is_printed_but_a_still_judged_loop_fails(folder, capsys):
+    zetas = {loop: 0.8 for loop in range(1, 9)}
+    for code in cmstep_post.CODES:
+        write_run(folder, code, zetas)
+    names = list(cmstep_post.SERVO_RESPONSES)
+    table = np.loadtxt(folder / "cmstep_servo_31")
+    table[:, 1 + names.index("replica")] = 0.9   # the servo's step leaves the replica where it was
+    np.savetxt(folder / "cmstep_servo_31", table)
+    assert cmstep_post.main() == 0
+    assert "code 31 loop 8: replica with it gives no figure: no step" in capsys.readouterr().out
+    table[:, 1 + names.index("vtune")] = 0.9     # and the judged response too
+    np.savetxt(folder / "cmstep_servo_31", table)
+    assert cmstep_post.main() == 1
+
+
 def test_post_fails_without_its_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert cmstep_post.main() == 2

@@ -17,7 +17,7 @@ against the 2 % row. So the centre of the range must sit midway between slow and
 the spread must fall.
 
 The refusals come from the response shape. With mismatch, each cell's steering pair (W = 30k, L = 0.5 lvt,
-about 1.5 mV of threshold sigma at k = 1, in weak inversion) moves that cell's beta by about 2 %, so every
+about 1.5 mV of threshold sigma at k = 1, in weak inversion) moves that cell's beta by a few percent, so every
 ladder coefficient moves by its own amount. At 27 C and 1.8 V the scale fit at code 16 leaves 0.10 to
 0.25 dB rms over the seeds, against 0.12 dB nominal at slow and fast (scratch decks at the trim's
 conditions from the trimdac runs, build/tdm-slow and build/tdm-fast on commit c49515e).
@@ -29,3 +29,8 @@ capacitor across Rs for the phase their gate capacitance adds at dp (failure not
 pairs). The trim DAC's units are two devices in series, and R_ref is set so that tt sits at the middle of
 the range for the new cells. Both trim rows at slow and fast now have their own project rows, with 10
 seeds each.
+
+In the signoff run on commit 50b5bae every one of the 20 seeds at slow and fast was trimmed, to -1.57 to
++1.78 % (fscale_trimmed_mismatch), the spans are 25.23 % down and 31.44 % up at worst, the largest step with
+mismatch is 1.910 % at tt and 1.929 % at slow and fast, and the untrimmed scale spread at tt is 0.0169
+against 0.01, which stays open.
