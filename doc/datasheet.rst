@@ -49,40 +49,45 @@ exit status 1.
 Results
 -------
 
-Every figure comes from the clean-clone CI run on commit d8323b8, which ends with ``signoff run`` on
+Every figure comes from the clean-clone CI run on commit eb167b6, which ends with ``signoff run`` on
 both configurations. The source column says what was simulated. *Filter* is the whole filter at transistor
-level, integ3 from its extraction and every other block from its schematic with estimated wiring. *Cell*
-is one leaf cell on its own, from its schematic. *Model* is the Verilog-A model, with its parameters
-taken from block simulations at the same corner.
+level, integ3 from its extraction and every other block from its schematic with wire loads estimated from
+integ3's extraction. *Cell* is one leaf cell on its own, from its schematic. *Model* is the Verilog-A
+model, with its parameters taken from block simulations at the same corner.
 
-=================================================================  ================  ===========  ===========  ===========  ======
-figure                                                             limit             tt           slow         fast         source
-=================================================================  ================  ===========  ===========  ===========  ======
-gain at 100 kHz, code 16, from power-up                            -1 to 1 dB        -0.26 dB     -0.48 dB     -0.18 dB     filter
-same, inputs and vcm at either end of 0.85 to 0.95 V (worst)       -1 to 1 dB        -0.41 dB     -0.90 dB     -0.27 dB     filter
-attenuation at 2 MHz, code 16                                      40 dB min         55.8 dB      62.7 dB      53.3 dB      filter
-least attenuation 1.5 to 5 times the edge, trimmed code            48 dB min         52.2 dB      53.2 dB      51.5 dB      filter
-trimmed code (27 C, 1.8 V)                                                           16           28           1            filter
-scale error after the production trim                              +-3 %             +0.22 %      -1.13 %      +0.19 %      filter
-scale drift, code held, -40 to 125 C, 1.62 to 1.98 V               +-12 %            -6.6/+3.9 %  -6.7/+4.0 %  -6.6/+3.8 %  filter
-deviation from the scale-fitted T(s), code held, worst             1 dB max          0.26 dB      0.29 dB      0.26 dB      filter
-state RMS spread, white input                                      2 dB max          0.31 dB      0.35 dB      0.20 dB      filter
-THD, 200 mVpp at 100 kHz, trimmed code                             -35 dBc max       -50.0 dBc    -45.8 dBc    -55.2 dBc    filter
-THD, 200 mVpp at 100 kHz, code 16                                  -40 dBc (goal)    -49.1 dBc    -45.9 dBc    -55.7 dBc    model
-output noise 10 kHz to 2 MHz, worst of codes 0, 16, 31             400 uVrms max     279 uVrms    227 uVrms    352 uVrms    filter
-power, idle                                                        2.2 mW max (tt)   1.30 mW                                filter
-cmfb / servo phase margin, worst code                              45 deg min        75 / 83 deg  79 / 87 deg  72 / 79 deg  filter
-start-up, worst case and code                                      100 us max        29 us        43 us        25 us        filter
-trim span down / up from code 16                                   25 % min          25.1 / 31.5  25.1 / 31.4  25.1 / 31.6  filter
-largest trim step                                                  2 % max           1.88 %       1.86 %       1.91 %       filter
-model scale against the transistors', code 16                      +-2 %             +0.13 %      +0.25 %      +0.14 %      model
-least vds - vdsat over every block, codes 0, 16, 31                50 mV min         58.6 mV      62.8 mV      52.3 mV      filter
-buffer bandwidth into 2 pF                                         20 MHz min        63 MHz       57 MHz       70 MHz       cell
-=================================================================  ================  ===========  ===========  ===========  ======
+=================================================================  ================  =============  =============  =============  ======
+figure                                                             limit             tt             slow           fast           source
+=================================================================  ================  =============  =============  =============  ======
+gain at 100 kHz, code 16, from power-up                            -1 to 1 dB        -0.27 dB       -0.50 dB       -0.13 dB       filter
+same, inputs and vcm at either end of 0.85 to 0.95 V (worst)       -1 to 1 dB        -0.43 dB       -0.97 dB       -0.20 dB       filter
+attenuation at 2 MHz, code 16                                      40 dB min         55.6 dB        61.2 dB        52.5 dB        filter
+least attenuation 1.5 to 5 times the edge, trimmed code            48 dB min         51.5 dB        52.1 dB        51.0 dB        filter
+trimmed code (27 C, 1.8 V)                                                           17             29             2              filter
+scale error after the production trim                              +-3 %             +0.21 %        -1.07 %        -0.02 %        filter
+same, 10 mismatch seeds at slow and fast                           +-3 %                            -1.57/+0.59 %  -0.36/+1.78 %  filter
+scale drift, code held, -40 to 125 C, 1.62 to 1.98 V               +-12 %            -5.9/+3.4 %    -6.0/+3.7 %    -5.8/+3.2 %    filter
+deviation from the scale-fitted T(s), code held, worst             1 dB max          0.32 dB        0.70 dB        0.43 dB        filter
+state RMS spread, white input                                      2 dB max          0.22 dB        0.11 dB        0.31 dB        filter
+THD, 200 mVpp at 100 kHz, trimmed code                             -35 dBc max       -49.0 dBc      -46.3 dBc      -53.0 dBc      filter
+THD, 200 mVpp at 100 kHz, code 16                                  -40 dBc (goal)    -50.0 dBc      -43.9 dBc      -61.5 dBc      model
+output noise 10 kHz to 2 MHz, worst of codes 0, 16, 31             400 uVrms max     259 uVrms      208 uVrms      331 uVrms      filter
+power, idle                                                        2.2 mW max (tt)   1.50 mW                                      filter
+cmfb / servo phase margin, worst loop and code, loaded             45 deg min        66.4 / 75.4    73.0 / 76.6    60.7 / 71.0    filter
+common-mode step overshoot, worst loop, codes 0, 16, 31            10 % max          3.4 %          6.4 %          9.2 %          filter
+start-up, worst case and code                                      100 us max        40 us          69 us          27 us          filter
+trim span down / up from code 16                                   25 % min          25.2 / 31.4    25.3 / 31.5    25.2 / 31.5    filter
+largest trim step                                                  2 % max           1.86 %         1.86 %         1.89 %         filter
+largest trim step, 10 mismatch seeds                               2 % max           1.91 %         1.92 %         1.93 %         filter
+model scale against the transistors', code 16                      +-2 %             +1.00 %        +0.91 %        +1.09 %        model
+least vds - vdsat over every block, codes 0, 16, 31                50 mV min         55.4 mV        57.5 mV        52.5 mV        filter
+buffer bandwidth, driven by its summer, into 2 pF                  20 MHz min        8.6 MHz        7.3 MHz        9.8 MHz        filter
+=================================================================  ================  =============  =============  =============  ======
 
 The drift and deviation rows hold the code that the trim picked for that process and run at -40, 27 and
-125 C and at 1.62 and 1.98 V. The same run signs off integ3 as drawn: zero DRC errors, an LVS match, and
-its gain and phase at 500 kHz inside their rows at every corner.
+125 C and at 1.62 and 1.98 V. The phase margins are measured by double injection with every loop closed,
+and taken as the worst over every 0 dB crossing. The same run signs off integ3 as drawn: zero DRC errors,
+an LVS match, and its gain and phase at 500 kHz inside their rows at every corner. The buffer bandwidth
+row is open: the pole is at the summer's output, and the buffer alone reaches 56 to 69 MHz.
 
 .. figure:: response.png
    :width: 70 %
@@ -100,36 +105,37 @@ Rejection and overload
 Supply and common-mode rejection are taken at code 16 with mismatch, over 10 fixed seeds at tt, as the
 differential gain over the gain from an ac source on VDD (PSRR) or on both inputs together (CMRR) to the
 differential output. Without mismatch CMRR is above 120 dB at slow and fast (psrr bench at slow and
-fast on commit 166732e).
+fast on commit 166732e, not run again on the present cells).
 
 =============  ========  ======  ======  ======
 figure         row       least   median  most
 =============  ========  ======  ======  ======
-PSRR, 100 kHz  40 dB     47.7    58.8    65.3
-PSRR, 1 MHz    30 dB     37.5    43.1    50.9
-CMRR, 100 kHz  50 dB     60.0    66.5    92.9
-CMRR, 1 MHz    40 dB     60.4    66.0    90.5
+PSRR, 100 kHz  40 dB     50.5    65.4    75.7
+PSRR, 1 MHz    30 dB     37.1    42.2    50.3
+CMRR, 100 kHz  50 dB     73.6    82.4    92.5
+CMRR, 1 MHz    40 dB     73.1    80.0    84.0
 =============  ========  ======  ======  ======
 
 A 2x overload (400 mVpp at 100 kHz for four periods, dropping to the rated 200 mVpp at a zero crossing)
-peaks at 205, 225 and 198 mV at the output at tt, slow and fast. The filter stays linear there, so the
+peaks at 205, 214 and 207 mV at the output at tt, slow and fast. The filter stays linear there, so the
 first output half-cycle after the drop is already within 1 % of its steady value (recovery 0 us against
-20 us), and the final gain is within 0.29 dB of T(s). Harsher overloads (a drop at a peak, larger or
+20 us), and the final gain is within 0.31 dB of T(s). Harsher overloads (a drop at a peak, larger or
 longer bursts) were not run.
 
 Linearity
 ---------
 
 THD and IM3 against amplitude come from the model, with parameters from the nominal corners at the
-trimmed code (``make model-records`` on commit 6f7b9b2, recorded in the Model records document). At the
-rated 200 mVpp the model gives -49.1, -45.3 and -55.0 dBc THD at tt, slow and fast, within 0.9 dB of the
-transistor figures above, and IM3 of -45.6, -42.0 and -50.0 dBc for two tones at 400 and 500 kHz. THD
-reaches the -35 dBc row at about 450 mVpp at tt and 360 mVpp at slow.
+trimmed code (``make model-records`` on commit 6f7b9b2, recorded in the Model records document). Those
+records were made on the cells before their steering pairs went to nine times their area, and were not
+made again. On them the model gave -49.1, -45.3 and -55.0 dBc THD at the rated 200 mVpp at tt, slow and
+fast, and IM3 of -45.6, -42.0 and -50.0 dBc for two tones at 400 and 500 kHz. THD reached the -35 dBc row
+at about 450 mVpp at tt and 360 mVpp at slow. The present transistor figures are in the table above.
 
 .. figure:: model-thd.png
    :width: 70 %
 
-   THD against input amplitude on the model.
+   THD against input amplitude on the model (the records on commit 6f7b9b2).
 
 Behavioural model
 -----------------
@@ -139,49 +145,54 @@ state. Each coefficient cell is a Gm with tanh compression (its cubic term from 
 a delay for its excess phase, and each node has its own capacitance and conductance. The model bench
 measures all of them at the run's corner and code: every cell's Gm and output resistance, and each node's
 admittance with its integrator, cmfb and reading cells in place. It then compares the model's fitted scale
-with the transistors' (+0.13, +0.25 and +0.14 % at tt, slow and fast in the CI run above). The excess
-phase matters: without it the model's scale is 0.3 % lower and its deviation from T(s) at tt is 0.62 dB
-instead of 0.22 dB (the model parameters of the CI run above, with the delay set to zero). Over the 27 drift points the
-model and the transistors agree within 0.53 % (Model records document).
+with the transistors' (+1.00, +0.91 and +1.09 % at tt, slow and fast in the CI run above). The excess
+phase matters: on commit d8323b8, without it, the model's scale was 0.3 % lower and its deviation from T(s)
+at tt 0.62 dB instead of 0.22 dB. Over the 27 drift points the model and the transistors agreed within
+0.53 % in the Model records document (commit 6f7b9b2).
 
 Trim
 ----
 
-The trim law spans 25 % down and 31 % up from code 16 at every corner, in steps under 2 % without
-mismatch. With mismatch the largest step reaches 2.17 % (5 of 10 seeds over 2 %), and the untrimmed scale
-at code 16 spreads by 3.6 % (sigma over mean) against the 1 % row. Both stay open; the replica's steering
-pairs bend the law (see the failure note on the replica steering offset).
+The trim law spans 25.2 % down and 31.4 % up from code 16 at every corner, in steps of 1.89 % at most
+without mismatch and 1.93 % at most over 10 mismatch seeds at each of tt, slow and fast. The untrimmed
+scale at code 16 spreads by 1.69 % (sigma over mean) against the 1 % row, which stays open; the trim takes
+it out, and 10 mismatch seeds at each of slow and fast trim to within -1.57 and +1.78 %.
 
 .. figure:: trim-law.png
    :width: 90 %
 
-   Fitted scale against code at the three corners and for 10 mismatch seeds at tt, and the step between
-   adjacent codes.
+   Fitted scale against code at the three corners, each at its own temperature and supply, and for 10
+   mismatch seeds at tt, and the step between adjacent codes.
 
 Area
 ----
 
-integ3 as drawn is 133 by 146 um (19,410 um2), and its extraction adds 855 fF of wiring capacitance, of
-which 144 and 135 fF sit on the two integrator nodes. The whole macro is not drawn. Its area is an
+integ3 as drawn is 248.6 by 142.7 um (35,475 um2), and its extraction adds 1,748 fF of wiring capacitance,
+of which 169.5 and 167.7 fF sit on the two integrator nodes. The whole macro is not drawn. Its area is an
 estimate from the device and MIM areas of every block (``doc/area.py`` on the tt model run of the CI run
-above): integ3's drawn area is 3.87 times its own sum of gate, resistor and MIM area, and every other block
-is taken at that factor, except the trim DAC's array of large unit devices, taken at 1.3 times its gate area.
-The wiring of the bias nets between blocks is left out.
+above): integ3's drawn area is 5.73 times its own sum of gate, resistor and MIM area, and every other
+block is taken at that factor, except the trim DAC's array of large unit devices, taken at 1.3 times its
+gate area. The wiring of the bias nets between blocks is left out.
 
-==================  ================================  ====================
-block               device and MIM area (um2)         estimate (um2)
-==================  ================================  ====================
-integ1 to integ5    25,130                            97,186 (integ3 drawn)
-summer              2,784                             10,769
-buffer              140                               541
-bias_core           336                               1,301
-trim_dac            21,750                            28,276
-tune_servo          6,247                             24,158
-macro               56,387                            162,231 (0.16 mm2)
-==================  ================================  ====================
+================  ===========  ===========  ===========  ===========  ===========
+block             MOS (um2)    res (um2)    MIM (um2)    sum (um2)    est. (um2) 
+================  ===========  ===========  ===========  ===========  ===========
+integ1                    998          564         3592         5154        29535
+integ2                   1526          743         3777         6046        34649
+integ3 (drawn)           1710          777         3703         6191        35475
+integ4                   1754          708         3871         6333        36291
+integ5                   2915         1259         4113         8287        47485
+summer                   3764         2367          838         6969        39937
+buffer                    140            0            0          140          802
+bias_core                 143          185            0          327         1876
+trim_dac                43250            0            0        43250        56226
+tune_servo               8699         2893            0        11592        66428
+macro                                                          94290       348705
+================  ===========  ===========  ===========  ===========  ===========
 
-The estimate is twice the plan's 0.08 mm2, mostly because the DAC array holds 21,750 um2 of gate area
-against the plan's 7,000 um2, and the replica servo is larger than an integrator.
+The estimate, 0.35 mm2, is 4.4 times the plan's 0.08 mm2: the DAC array holds 43,250 um2 of gate area (two devices a
+unit, for the step with mismatch) against the plan's 7,000 um2, the replica servo is larger than an
+integrator, and integ3's layout factor grew from 3.87 to 5.73 as integ3 was redrawn.
 
 .. figure:: integ3-layout.png
    :width: 60 %
@@ -191,10 +202,11 @@ against the plan's 7,000 um2, and the replica servo is larger than an integrator
 Open items
 ----------
 
-These rows are not met in the run above and are listed in ``signoff/pending``: the trim step and scale
-spread with mismatch, the gm_cell's own coefficient accuracy (3.08 % at slow against 0.3 %), output
-resistance (0.64 MOhm per side at fast, code 0, against 40, which is mostly the bench's; 6.9 MOhm with the
-outputs at the filter's node level) and HD3 (-34.0 dBc at slow against -45), and
-the output offset (24.7 mV sigma against the 5 mV stretch goal). The crossings of the specification's ranges
-miss the headroom row at four of seven crossings (worst 29.6 mV, on the replica tail at ss, 125 C and
-vcm 0.85 V), recorded in the Crossings document. Each open row has its attempts recorded.
+These rows are not met in the run above and are listed in ``signoff/pending``: the untrimmed scale spread
+with mismatch (0.0169 against 0.01), the buffer bandwidth in place (7.3 MHz at slow against 20), the
+gm_cell's own coefficient accuracy (3.36 % at slow against 0.3 %), output resistance (1.27 MOhm per side
+at fast, code 0, against 40, with the outputs held at vcm while the filter's nodes sit 88 to 118 mV
+higher there) and HD3 (-33.5 dBc at tt against -45), and the output offset (26.4 mV sigma against the
+5 mV stretch goal). The crossings of the specification's ranges miss the headroom row at four of seven
+crossings (worst 29.6 mV, on the replica tail at ss, 125 C and vcm 0.85 V, on commit d8323b8), recorded in
+the Crossings document. Each open row has its attempts recorded.

@@ -331,8 +331,10 @@ run that shows it.
        21,750 um2 of gate area (plan 7,000) and the replica servo 6,150 um2 of device area.
      - minor
      - Not changed: the DAC's unit size sets its step matching. The datasheet gives the estimate and how
-       it was made.
-     - ``doc/area.py`` on the tt model run of the clean-clone CI run on commit 6b37a60
+       it was made. With the DAC's units of two devices in series (D24) and integ3 redrawn, the estimate is
+       0.35 mm2 (DAC 43,250 um2 of gate area, servo 11,592 um2) on the tt model run of the clean-clone CI
+       run on commit eb167b6. Open for the plan's area budget.
+     - ``doc/area.py`` on the tt model run of the clean-clone CI runs on commits 6b37a60 and eb167b6
    * - D8
      - The headroom bench read integ3's twins in integ2 and integ4, because the extraction renumbers the
        drawn devices.
@@ -433,7 +435,7 @@ run that shows it.
      - The script builds each row from the cells' matched groups and its size table: an even count as a
        palindrome, an odd one about a dummy in the middle (B A A - B B A), a matched device of one finger
        in two halves, and the groups of one row nested about its middle. All 27 matched pairs read 0.000
-       um on commit 080db4c, and all 31 pairs of the redrawn core within 3 nm on commit 50b5bae. A trial of stacked tails, M3 and M4 at twice W and L, a cmfb cascode and
+       um on commit 080db4c, and all 31 pairs of the redrawn core within 3 nm in the clean-clone CI run on commit eb167b6. A trial of stacked tails, M3 and M4 at twice W and L, a cmfb cascode and
        other grounded MIMs, made by editing only the table and the row lists, passed DRC and LVS with
        every pair within 3 nm. The halved devices run 0.8 to 7.7 % below their one-finger schematics at
        the same bias (failure note on the odd finger counts), so their schematics should carry nf = 2.
@@ -455,7 +457,7 @@ run that shows it.
        between them (54.9 before). Nets under 1 fF differ by up to 0.2 fF (vcm 0.58 and 0.39 fF). integ3
        grew from 19,410 to 24,932 um2, and its gain row reads 1.452, -0.210 and 3.171 dB at tt, slow and
        fast. The whole filter at tt, with the former estimates elsewhere, gives -0.260 dB pass gain and
-       55.78 dB at 2 MHz (``function``). Redrawn for the cells of D23 and D24 (commit 50b5bae), x3p and x3n
+       55.78 dB at 2 MHz (``function``). Redrawn for the cells of D23 and D24, in the clean-clone CI run on commit eb167b6, x3p and x3n
        carry 74.38 and 74.30 fF to VSS, 9.06 and 8.84 fF to VDD, 169.5 and 167.7 fF in all, and 39.4 fF
        between them; integ3 is 35,475 um2, and its gain row reads 1.471, -0.205 and 3.260 dB at tt, slow
        and fast. a3's source nodes differ by 12 fF (64.0 against 52.0 fF), which is listed as open.
@@ -497,7 +499,7 @@ run that shows it.
        deg at fast and the servo 72.2 deg (commit 02a9f04). A 0.5 uA step into each loop's gates, every
        loop closed, overshoots by 4.1 % at most at fast (``cmstep``). After the steering pairs grew (D23,
        D24) the worst loop has 60.7 deg at fast and the servo 71.0 deg, and the step overshoots by 9.2 % at
-       most, at ys at fast code 31 (``signoff run signoff/majlad.toml`` on commit 50b5bae).
+       most, at ys at fast code 31 (the clean-clone CI run on commit eb167b6).
      - ``cmfb_stability``, ``servo_stability`` (``stability``), ``cmfb_step`` (``cmstep``)
    * - D22
      - Margins were read at one crossing of a loop gain whose sign was wrong. The servo replica's cmfb
@@ -522,9 +524,9 @@ run that shows it.
      - The steering pairs are three times as wide and long in every cell, with a lead capacitor across Rs
        for the phase their gate capacitance adds, and R_ref (75.3 um) puts tt at the middle of the range
        (failure note on the trim range with mismatch). fscale_trimmed_mismatch reads -1.57 to +1.78 %
-       over 20 seeds at slow and fast, and the spans 25.23 % down and 31.44 % up (``signoff run
-       signoff/majlad.toml`` on commit 50b5bae). The untrimmed scale spread falls from 0.0358 to 0.0169
-       against 0.01, which stays open.
+       over 20 seeds at slow and fast, and the spans 25.23 % down and 31.44 % up (the clean-clone CI
+       run on commit eb167b6). The untrimmed scale spread falls from 0.0358 to 0.0169 against 0.01, which
+       stays open.
      - ``fscale_trimmed_mismatch`` (``trim`` with 10 seeds at slow and fast), ``trim_span_down``,
        ``trim_span_up``, ``trim_scale_spread``
    * - D24
@@ -535,5 +537,5 @@ run that shows it.
      - The larger steering pairs of D23 in every cell, ladder and replica alike, and DAC units of two
        devices in series. trim_step_mismatch reads 1.910 % at most over 10 seeds at tt and
        trim_step_mismatch_corners 1.929 % over 10 seeds each at slow and fast, under the 1.95 % design
-       target too (``signoff run signoff/majlad.toml`` on commit 50b5bae).
+       target too (the clean-clone CI run on commit eb167b6).
      - ``trim_step_mismatch``, ``trim_step_mismatch_corners`` (``trimdac``)

@@ -44,7 +44,7 @@ def finish(figure, axes, ylabel, title, path):
 def response(spec, label, out):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=120)
     for corner in CORNERS:
-        folder = one(spec / "trim", f"{corner}_temp_27*_vdd_1.8*")
+        folder = one(spec / "trim", f"{corner}_temp_27*_vdd_1.8")
         code = int((folder / "code.txt").read_text())
         f_hz, gain_db = measure.differential_gain_db(folder / "trimmed.txt")
         axes.semilogx(f_hz, gain_db, color=COLOURS[corner], label=f"{corner}, code {code}")
@@ -93,13 +93,14 @@ def trim_law(spec, label, out):
     law.axhline(1.0, color="black", linestyle="--", linewidth=1)
     steps.axhline(2.0, color="black", linestyle="--", linewidth=1)
     law.set_xlabel("trim code")
-    law.set_ylabel("fitted scale at 27 C")
+    law.set_ylabel("fitted scale")
     steps.set_xlabel("trim code")
     steps.set_ylabel("step from the code below, %")
     law.grid(True, alpha=0.3)
     steps.grid(True, alpha=0.3)
     law.legend(fontsize=7)
-    figure.suptitle(f"Trim law, untrimmed corners and mismatch seeds at tt\n{label}", fontsize=8)
+    figure.suptitle("Trim law at tt (27 C, 1.8 V), slow (-40 C, 1.62 V) and fast (125 C, 1.98 V), "
+                     f"and mismatch seeds at tt\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "trim-law.png")
     plt.close(figure)

@@ -47,44 +47,49 @@ corners, so the edge follows the code alone once the part is trimmed.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit d8323b8 (`.ci/run`, which ends with
+Every figure below comes from the clean-clone CI run on commit eb167b6 (`.ci/run`, which ends with
 `signoff run signoff/majlad.toml` and `signoff run signoff/integ3.toml`). The whole filter runs with integ3
-extracted and every other block from its schematic. The datasheet gives the same
-figures with their sources, the main curves and the area. slow is ss, 1.62 V, -40 C with res and cap high; fast is
-ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in `signoff/pending`.
+extracted and every other block from its schematic, with wire loads estimated from integ3's extraction. The
+datasheet gives the same figures with their sources, the main curves and the area. slow is ss, 1.62 V,
+-40 C with res and cap high; fast is ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in
+`signoff/pending`.
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.26 dB | -0.48 dB | -0.18 dB | met |
-| same, inputs and vcm at either end of 0.85..0.95 V | -1..1 dB | -0.41 dB | -0.90 dB | -0.27 dB | met |
-| attenuation at 2 MHz | 40 dB min | 55.8 dB | 62.7 dB | 53.3 dB | met |
-| least attenuation from 1.5 to 5 times the edge, trimmed code | 48 dB min | 52.2 dB | 53.2 dB | 51.5 dB | met |
-| scale error after the production trim (27 C, 1.8 V), core extracted | +-3 % | +0.22 % | -1.13 % | +0.19 % | met |
-| scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -6.6..+3.9 % | -6.7..+4.0 % | -6.6..+3.8 % | met |
-| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.26 dB | 0.29 dB | 0.26 dB | met |
-| state RMS spread, trimmed code | 2 dB max | 0.31 dB | 0.35 dB | 0.20 dB | met |
-| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -50.0 dBc | -45.8 dBc | -55.2 dBc | met |
-| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 279 uVrms | 227 uVrms | 352 uVrms | met |
-| power | 2.2 mW max | 1.30 mW | | | met |
-| cmfb / servo phase margin, worst code | 45 deg min | 75 / 83 deg | 79 / 87 deg | 72 / 79 deg | met |
-| start-up settling, worst case and code | 100 us max | 29 us | 43 us | 25 us | met |
-| trim span down / up from code 16 | 25 % min | 25.10 / 31.5 % | 25.07 / 31.4 % | 25.13 / 31.6 % | met |
-| largest trim step | 2 % max | 1.88 % | 1.86 % | 1.91 % | met |
-| largest trim step, 10 mismatch seeds | 2 % max | 1.80..2.17 % | | | open |
-| headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 58.6 mV | 62.8 mV | 52.3 mV | met |
-| model's fitted scale against the transistors', code 16 | +-2 % | +0.13 % | +0.25 % | +0.14 % | met |
-| THD on the model, 200 mVpp at 100 kHz, code 16 (stretch) | -40 dBc | -49.1 dBc | -45.9 dBc | -55.7 dBc | met |
-| PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 47.7 / 37.5 dB | | | met |
-| CMRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 50 / 40 dB min | 60.0 / 60.4 dB | | | met |
+| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.27 dB | -0.50 dB | -0.13 dB | met |
+| same, inputs and vcm at either end of 0.85..0.95 V | -1..1 dB | -0.43 dB | -0.97 dB | -0.20 dB | met |
+| attenuation at 2 MHz | 40 dB min | 55.6 dB | 61.2 dB | 52.5 dB | met |
+| least attenuation from 1.5 to 5 times the edge, trimmed code | 48 dB min | 51.5 dB | 52.1 dB | 51.0 dB | met |
+| scale error after the production trim (27 C, 1.8 V), core extracted | +-3 % | +0.21 % | -1.07 % | -0.02 % | met |
+| same, 10 mismatch seeds | +-3 % | | -1.57..+0.59 % | -0.36..+1.78 % | met |
+| scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -5.9..+3.4 % | -6.0..+3.7 % | -5.8..+3.2 % | met |
+| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.32 dB | 0.70 dB | 0.43 dB | met |
+| state RMS spread, trimmed code | 2 dB max | 0.22 dB | 0.11 dB | 0.31 dB | met |
+| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -49.0 dBc | -46.3 dBc | -53.0 dBc | met |
+| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 259 uVrms | 208 uVrms | 331 uVrms | met |
+| power | 2.2 mW max | 1.50 mW | | | met |
+| cmfb / servo phase margin, worst loop and code, measured loaded | 45 deg min | 66.4 / 75.4 deg | 73.0 / 76.6 deg | 60.7 / 71.0 deg | met |
+| common-mode step overshoot, worst loop, codes 0, 16, 31 | 10 % max | 3.4 % | 6.4 % | 9.2 % | met |
+| start-up settling, worst case and code | 100 us max | 40 us | 69 us | 27 us | met |
+| trim span down / up from code 16 | 25 % min | 25.24 / 31.44 % | 25.25 / 31.48 % | 25.23 / 31.48 % | met |
+| largest trim step | 2 % max | 1.86 % | 1.86 % | 1.89 % | met |
+| largest trim step, 10 mismatch seeds | 2 % max | 1.83..1.91 % | 1.83..1.92 % | 1.83..1.93 % | met |
+| untrimmed code 16 scale spread, 10 mismatch seeds (sigma/mean) | 0.01 max | 0.0169 | | | open |
+| headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 55.4 mV | 57.5 mV | 52.5 mV | met |
+| model's fitted scale against the transistors', code 16 | +-2 % | +1.00 % | +0.91 % | +1.09 % | met |
+| THD on the model, 200 mVpp at 100 kHz, code 16 (stretch) | -40 dBc | -50.0 dBc | -43.9 dBc | -61.5 dBc | met |
+| PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 50.5 / 37.1 dB | | | met |
+| CMRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 50 / 40 dB min | 73.6 / 73.1 dB | | | met |
 | recovery from a 2x overload to within 1 % | 20 us max | 0 us | 0 us | 0 us | met |
-| output offset sigma, 30 seeds (stretch) | 5 mV | 24.7 mV | | | unmet |
+| buffer bandwidth, driven by its summer | 20 MHz min | 8.6 MHz | 7.3 MHz | 9.8 MHz | open |
+| output offset sigma, 30 seeds (stretch) | 5 mV | 26.4 mV | | | unmet |
 
 The scale drift, deviation and THD rows hold the code that the production trim picked at 27 C and 1.8 V for
-that process corner (16 at tt, 28 at slow, 1 at fast). The project's own block rows (gm_cell output
+that process corner (17 at tt, 29 at slow, 2 at fast). The project's own block rows (gm_cell output
 resistance, coefficient accuracy and HD3, bias core, trim DAC and buffer) are in `signoff/majlad.toml`, and
 their figures come from the same run. The same run signs off integ3 as drawn (zero DRC errors, LVS match,
-its gain and phase at 500 kHz against the schematic's). It is 133 by 146 um (19,410 um2), and its
-extraction adds 855 fF of wiring capacitance, of which 144 and 135 fF sit on the two integrator nodes.
+its gain and phase at 500 kHz against the schematic's). It is 248.6 by 142.7 um (35,475 um2), and its
+extraction adds 1,748 fF of wiring capacitance, of which 169.5 and 167.7 fF sit on the two integrator nodes.
 The crossings of the specification's ranges are recorded in the Crossings document.
 
 ## Using it

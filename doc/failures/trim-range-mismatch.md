@@ -30,7 +30,7 @@ pairs). The trim DAC's units are two devices in series, and R_ref is set so that
 the range for the new cells. Both trim rows at slow and fast now have their own project rows, with 10
 seeds each.
 
-In the signoff run on commit 50b5bae every one of the 20 seeds at slow and fast was trimmed, to -1.57 to
+In the clean-clone CI run on commit eb167b6 every one of the 20 seeds at slow and fast was trimmed, to -1.57 to
 +1.78 % (fscale_trimmed_mismatch), the spans are 25.23 % down and 31.44 % up at worst, the largest step with
 mismatch is 1.910 % at tt and 1.929 % at slow and fast, and the untrimmed scale spread at tt is 0.0169
 against 0.01, which stays open.
