@@ -100,14 +100,17 @@ test: build/python.stamp
 	$(PYTHON) -m pytest -q
 
 # the main job: the whole filter at tt, from power-up, 100 kHz and 2 MHz tones
-filter: setup
+filter: setup layout
+	@echo "whole filter at tt, integ3 extracted: power-up, then 100 kHz and 2 MHz tones, at the nominal"
+	@echo "common modes and at the four ends of their ranges (five transient runs, about two minutes)"
 	signoff sim signoff/majlad.toml function --corner tt
 
 # one result at one corner: make noise CORNER=slow
-$(BENCHES): setup
+$(BENCHES): setup layout
+	@echo "bench $@ at $(CORNER)"
 	signoff sim signoff/majlad.toml $@ --corner $(CORNER)
 
-signoff: setup
+signoff: setup layout
 	signoff run signoff/majlad.toml
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
@@ -117,7 +120,7 @@ CROSSINGS := ss_hv_cold ff_lv_hot_rclow ss_lv_hot_rclow_vcm085 ss_hv_hot_rclow_v
 CROSSING_BENCHES := function startup stability headroom gmcell bias_core trim_dac buffer
 JOBS ?= 4
 
-crossings: setup
+crossings: setup layout
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$corner >build/crossings-$$corner.log 2>&1 || status=1; \
@@ -130,7 +133,7 @@ TRIM_CODES := tt:16 slow:28 fast:1
 TRIM_CODES_FROM := the clean-clone CI run on commit 1727620
 RECORD_LABEL ?= make model-records on commit $(shell git rev-parse --short HEAD)
 
-model-records: setup
+model-records: setup layout
 	@for pair in $(TRIM_CODES); do corner=$${pair%:*}; code=$${pair#*:}; \
 	  signoff sim signoff/majlad.toml model --corner $$corner --at temp=-40,27,125 --at vdd=1.62,1.8,1.98 \
 	    --at code=$$code --samples 0 -j $(JOBS) --out build/model-records/$$corner \

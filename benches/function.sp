@@ -13,24 +13,24 @@ tran 10n 180u 0 10n
 * tone amplitudes by quadrature over whole periods: 100 kHz over 100..120 us, 2 MHz over 160..180 us
 let vout = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
-let os1 = vout*sin(2*pi*1e5*time)
-let oc1 = vout*cos(2*pi*1e5*time)
-let is1 = vin*sin(2*pi*1e5*time)
-let ic1 = vin*cos(2*pi*1e5*time)
-let os2 = vout*sin(2*pi*2e6*time)
-let oc2 = vout*cos(2*pi*2e6*time)
-let is2 = vin*sin(2*pi*2e6*time)
-let ic2 = vin*cos(2*pi*2e6*time)
-meas tran mos1 integ os1 from=100u to=120u
-meas tran moc1 integ oc1 from=100u to=120u
-meas tran mis1 integ is1 from=100u to=120u
-meas tran mic1 integ ic1 from=100u to=120u
-meas tran mos2 integ os2 from=160u to=180u
-meas tran moc2 integ oc2 from=160u to=180u
-meas tran mis2 integ is2 from=160u to=180u
-meas tran mic2 integ ic2 from=160u to=180u
-let pass_gain_db = 20*log10(sqrt(mos1^2 + moc1^2)/sqrt(mis1^2 + mic1^2))
-let stop_atten_db = -20*log10(sqrt(mos2^2 + moc2^2)/sqrt(mis2^2 + mic2^2))
+let out_sine_100k = vout*sin(2*pi*1e5*time)
+let out_cosine_100k = vout*cos(2*pi*1e5*time)
+let in_sine_100k = vin*sin(2*pi*1e5*time)
+let in_cosine_100k = vin*cos(2*pi*1e5*time)
+let out_sine_2meg = vout*sin(2*pi*2e6*time)
+let out_cosine_2meg = vout*cos(2*pi*2e6*time)
+let in_sine_2meg = vin*sin(2*pi*2e6*time)
+let in_cosine_2meg = vin*cos(2*pi*2e6*time)
+meas tran out_sine_100khz_vs integ out_sine_100k from=100u to=120u
+meas tran out_cosine_100khz_vs integ out_cosine_100k from=100u to=120u
+meas tran in_sine_100khz_vs integ in_sine_100k from=100u to=120u
+meas tran in_cosine_100khz_vs integ in_cosine_100k from=100u to=120u
+meas tran out_sine_2mhz_vs integ out_sine_2meg from=160u to=180u
+meas tran out_cosine_2mhz_vs integ out_cosine_2meg from=160u to=180u
+meas tran in_sine_2mhz_vs integ in_sine_2meg from=160u to=180u
+meas tran in_cosine_2mhz_vs integ in_cosine_2meg from=160u to=180u
+let pass_gain_db = 20*log10(sqrt(out_sine_100khz_vs^2 + out_cosine_100khz_vs^2)/sqrt(in_sine_100khz_vs^2 + in_cosine_100khz_vs^2))
+let stop_atten_db = -20*log10(sqrt(out_sine_2mhz_vs^2 + out_cosine_2mhz_vs^2)/sqrt(in_sine_2mhz_vs^2 + in_cosine_2mhz_vs^2))
 meas tran out_cm_v avg v(outp) from=100u to=120u
 print pass_gain_db stop_atten_db
 .endc

@@ -23,6 +23,11 @@ NODE_CURRENT = 0.5
 # a cell that reads its own node adds its Gm to that node's admittance
 SELF_READER = {"x5": "a5", "ys": "gl"}
 
+# one period of the tanh's output; its harmonics are exact well below a part in 1e9 at this count
+TANH_SAMPLES = 4096
+# HD3 of a square wave, the limit of a hard-driven tanh, less a margin that keeps the bisection bounded
+TANH_HD3_LIMIT = 0.33
+
 MODEL_FILE = Path(__file__).resolve().parents[1] / "model" / "majlad.va"
 
 
@@ -43,20 +48,39 @@ def excess_delay(gm, f_hz):
     return max(lag, 0.0) / (2 * math.pi * (f_hz[1] - f_hz[0]))
 
 
+def tanh_hd3_ratio(drive):
+    """Third harmonic over fundamental of tanh(drive sin(wt)), from one period sampled finely."""
+    phase = np.linspace(0, 2 * math.pi, TANH_SAMPLES, endpoint=False)
+    wave = np.tanh(drive * np.sin(phase))
+    first = abs(np.dot(wave, np.sin(phase)))
+    third = abs(np.dot(wave, np.sin(3 * phase)))
+    return third / first
+
+
 def cubic_from_hd3(hd3_dbc, peak_v):
-    """k3 of i = gm (v - k3 v^3) whose HD3 at a peak differential input peak_v is hd3_dbc.
+    """k3 of the model's cell, v_lin tanh(v / v_lin) with v_lin = 1 / sqrt(3 k3), whose HD3 at a peak
+    differential input peak_v is hd3_dbc.
 
-    The model's tanh has the same cubic term, and its fifth-order term moves HD3 by under 0.1 dB
-    for the swings the cells see (3 k3 A^2/4 below 0.05).
-
-    For v = A sin(wt) the third harmonic is k3 A^3/4 against A (1 - 3 k3 A^2/4).
+    The drive peak_v / v_lin is found by bisection on the tanh's own HD3, so the fifth and higher
+    terms are included. A tanh gives at most a third of the fundamental (a square wave).
     """
     if not peak_v > 0:
         raise ValueError("the tone's peak must be positive")
     ratio = 10 ** (hd3_dbc / 20)
-    if not 0 < ratio < 0.25:
-        raise ValueError(f"HD3 of {hd3_dbc:.1f} dBc is outside the range a cubic can give")
-    return 4 * ratio / (peak_v**2 * (1 + 3 * ratio))
+    if not 0 < ratio < TANH_HD3_LIMIT:
+        raise ValueError(f"HD3 of {hd3_dbc:.1f} dBc is outside the range a tanh can give")
+
+    low, high = 0.0, 1.0
+    while tanh_hd3_ratio(high) < ratio:
+        high *= 2
+    for _ in range(80):
+        middle = (low + high) / 2
+        if tanh_hd3_ratio(middle) < ratio:
+            low = middle
+        else:
+            high = middle
+    drive = (low + high) / 2
+    return drive**2 / (3 * peak_v**2)
 
 
 def model_parameters(f_hz, blocks, k3):
@@ -96,7 +120,8 @@ def output_resistance(blocks):
 
 
 def model_card(params, name="majlad_model"):
-    """A .model line for ngspice, every parameter given."""
+    """A .model line for ngspice with the parameters given; v_ocm, the output common mode, keeps the
+    default in model/majlad.va, because the model's figures are all differential."""
     fields = " ".join(f"{key}={value:.8g}" for key, value in params.items())
     return f".model {name} majlad {fields}"
 

@@ -43,15 +43,27 @@ def blocks(tau=0.0, capacitance=6.5e-12, conductance=50e-9, self_gm=None):
     return vectors
 
 
-def test_cubic_from_hd3_round_trip():
-    # i = v - k3 v^3 at 0.12 V peak: HD3 = k3 A^2/4 / (1 - 3 k3 A^2/4)
+def tanh_hd3_dbc_by_fft(k3, amplitude):
+    """HD3 of v_lin tanh(A sin / v_lin), by an FFT of one period, for a check independent of the model's."""
+    v_lin = 1 / math.sqrt(3 * k3)
+    wave = v_lin * np.tanh(amplitude * np.sin(2 * np.pi * np.arange(1024) / 1024) / v_lin)
+    spectrum = np.abs(np.fft.rfft(wave))
+    return 20 * math.log10(spectrum[3] / spectrum[1])
+
+
+def test_cubic_from_hd3_round_trip_through_the_tanh():
+    for k3, amplitude in ((3.0, 0.12), (0.75, 0.12), (6.0, 0.12), (3.0, 0.24)):
+        hd3 = tanh_hd3_dbc_by_fft(k3, amplitude)
+        assert cubic_from_hd3(hd3, amplitude) == pytest.approx(k3, rel=1e-6)
+
+
+def test_cubic_from_hd3_small_swings_follow_the_cubic():
+    # i = v - k3 v^3 at a small peak: HD3 = k3 A^2/4 / (1 - 3 k3 A^2/4), the tanh's fifth term negligible
     k3 = 3.0
-    amplitude = 0.12
+    amplitude = 0.01
     third = k3 * amplitude**2 / 4
     hd3 = 20 * math.log10(third / (1 - 3 * third))
-    assert cubic_from_hd3(hd3, amplitude) == pytest.approx(k3, rel=1e-9)
-    # the same HD3 at twice the swing needs a quarter of the cubic term
-    assert cubic_from_hd3(hd3, 2 * amplitude) == pytest.approx(k3 / 4, rel=1e-9)
+    assert cubic_from_hd3(hd3, amplitude) == pytest.approx(k3, rel=1e-3)
 
 
 def test_cubic_from_hd3_rejects_impossible():
