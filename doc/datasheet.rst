@@ -69,8 +69,9 @@ Results
 Every figure comes from the clean-clone CI run on commit eb167b6, which ends with ``signoff run`` on
 both configurations. The source column says what was simulated. *Filter* is the whole filter at transistor
 level, integ3 from its extraction and every other block from its schematic with estimated wire loads.
-*Model* is the Verilog-A model, with its parameters taken from block simulations at the same corner. The
-phase margins are measured by double injection with every loop closed, at the worst 0 dB crossing.
+*Model* is the Verilog-A model, with its parameters taken from block simulations at the same corner. Its
+THD row comes from ``signoff sim`` of the model bench on commit 592ac3f, where the model's tanh was fitted to
+give the measured HD3 exactly. The phase margins are measured by double injection with every loop closed, at the worst 0 dB crossing.
 
 =================================================================  ================  =============  =============  =============  ======  ======
 figure                                                             limit             tt             slow           fast           source  status
@@ -100,6 +101,7 @@ recovery from a 2x overload to within 1 %                          20 us max    
 buffer bandwidth, driven by its summer, into 2 pF                  20 MHz min        8.6 MHz        7.3 MHz        9.8 MHz        filter  open
 output offset sigma, 30 seeds                                      5 mV (goal)       26.4 mV                                      filter  unmet
 model scale against the transistors', code 16                      +-2 %             +1.00 %        +0.91 %        +1.09 %        model   met
+THD, 200 mVpp at 100 kHz, code 16 (commit 592ac3f)                 -40 dBc (goal)    -49.5 dBc      -42.9 dBc      -61.4 dBc      model   met
 =================================================================  ================  =============  =============  =============  ======  ======
 
 The drift and deviation rows hold the code that the trim picked for that process, and run at -40, 27 and

@@ -73,11 +73,11 @@ datasheet gives the same figures with their sources, the main curves and the are
 | start-up settling, worst case and code | 100 us max | 40 us | 69 us | 27 us | met |
 | trim span down / up from code 16 | 25 % min | 25.24 / 31.44 % | 25.25 / 31.48 % | 25.23 / 31.48 % | met |
 | largest trim step | 2 % max | 1.86 % | 1.86 % | 1.89 % | met |
-| largest trim step, 10 mismatch seeds | 2 % max | 1.83..1.91 % | 1.83..1.92 % | 1.83..1.93 % | met |
+| largest trim step, 10 mismatch seeds | 2 % max | 1.83..1.91 % | 1.82..1.92 % | 1.83..1.93 % | met |
 | untrimmed code 16 scale spread, 10 mismatch seeds (sigma/mean) | 0.01 max | 0.0169 | | | open |
 | headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 55.4 mV | 57.5 mV | 52.5 mV | met |
 | model's fitted scale against the transistors', code 16 | +-2 % | +1.00 % | +0.91 % | +1.09 % | met |
-| THD on the model, 200 mVpp at 100 kHz, code 16 (stretch) | -40 dBc | -50.0 dBc | -43.9 dBc | -61.5 dBc | met |
+| THD on the model, 200 mVpp at 100 kHz, code 16 (stretch), `signoff sim` on commit 592ac3f | -40 dBc | -49.5 dBc | -42.9 dBc | -61.4 dBc | met |
 | PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 50.5 / 37.1 dB | | | met |
 | CMRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 50 / 40 dB min | 73.6 / 73.1 dB | | | met |
 | recovery from a 2x overload to within 1 % | 20 us max | 0 us | 0 us | 0 us | met |
