@@ -38,3 +38,6 @@ behind it) for the row to hold. Any of these would do it:
 ## Status
 
 Open, listed in `signoff/pending`.
+
+Later: after the steering pairs grew, the row reads 8.6, 7.3 and 9.8 MHz at tt, slow and fast in the clean-clone CI run on commit eb167b6,
+so the ys pole must now rise about 2.7 times at slow.

@@ -18,3 +18,6 @@ thirtieth of the area. The gmcell bench prints every coefficient's error and pha
 reads +1.9 % and 0.5 degrees of lag at 1 MHz at tt (+7.9 % at slow, -2.9 % at fast), and the function
 bench's 2 MHz attenuation went from 44.1 to 55.9 dB at tt. The 4 % trim on k takes out the long devices'
 extra gm; the spread over the corners comes from the 14 um long tail.
+
+Later: c5 runs at three times its k with an Rs scale of 4.85 (design review row D10). Its error reads -1.58,
++2.77 and -5.13 % at tt, slow and fast in the clean-clone CI run on commit eb167b6.

@@ -20,3 +20,6 @@ source sits about 0.19 V under vcm at every corner. The load cascodes went to L=
 to L=0.75 for more gm ro, and the cmfb diode's cascode was matched. The cell's output resistance is now
 12 and 8 MOhm at tt (codes 0 and 31) and 4 MOhm at fast, still short of the 40 MOhm target, which the
 kit's lvt devices do not reach in this stack's headroom.
+
+Later: with the present cells the output resistance per side reads 28.6 and 44.4 MOhm at tt (codes 0
+and 31) and 1.27 and 3.01 MOhm at fast in the clean-clone CI run on commit eb167b6.

@@ -98,3 +98,5 @@ rout-att, not signoff runs):
 So the levels are worth about 15 % of output resistance. The 40 MOhm rows need more gm ro from the devices
 themselves (the L = 0.5 steering device, the L = 0.75 lvt cascode and the L = 1.5 loads), which are the
 ladder's drawn sizes and were left alone.
+
+Later: c5 went to three times its k (design review row D10).

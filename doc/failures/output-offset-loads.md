@@ -23,3 +23,5 @@ share comparable to the loads'.
 Open (stretch row). What is left needs common-centroid pairs with 4 to 10 times the gate area in the pair, the
 tails and the loads, which costs node capacitance and the cmfb loop's margin, or an offset trim, which the
 row excludes.
+
+Later: the offset reads 26.4 mV sigma over 30 seeds at tt in the clean-clone CI run on commit eb167b6.

@@ -123,3 +123,6 @@ These follow attempts 1 to 3 and were made on the cell as it is now.
 With what is left to this block (the replica cells, R_L, CGr and the DAC), neither row can be met. The
 steering offset needs a longer steering pair in every cell (attempt 6), or a larger V_R (R_ref and the
 I_N copies), and the spread also needs a smaller error amplifier offset and larger I_D/10 mirrors.
+
+Later: the steering pairs went to three times W and L in every cell (failure note on the trim range with
+mismatch), and trim_step_mismatch is met at 1.910 % over 10 seeds at tt in the clean-clone CI run on commit eb167b6.

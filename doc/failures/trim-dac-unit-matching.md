@@ -16,3 +16,5 @@ The unit is now W=5 L=20 (100 um2) at a similar W/L, so it still carries 0.3 uA 
 30 samples give a 15 to 16 step of 1.72 to 1.96 % (sigma 0.058 %) and a largest step of 1.970 %. The carry
 margin is still only about two sigma. A further gain needs units of about 300 um2, which exceed the kit's
 20 um length limit at this W/L, or a local gate voltage with a larger overdrive.
+
+Later: each DAC unit became two devices in series for the step with mismatch (design review row D24).
