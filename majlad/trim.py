@@ -1,6 +1,9 @@
 """Production trim: fit the frequency scale from 27 C gain readings and pick the code."""
 
+from __future__ import annotations
+
 import argparse
+import itertools
 import math
 import os
 import re
@@ -9,10 +12,17 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
+# A tester must never take a broken installation for a bad part, so a failure here is kept for main to
+# report with its own exit status. Only the standard library is imported above this point.
+try:
+    import numpy as np
 
-from majlad.response import (FIT_FLOOR_DB, MIN_READINGS, SCALE_RANGE, ScaleFit, above_floor, fit_scale,
-                             scale_error_pct)
+    from majlad.response import (F_EDGE, FIT_FLOOR_DB, MIN_READINGS, SCALE_RANGE, ScaleFit, above_floor,
+                                 fit_scale, scale_error_pct, target_response)
+except Exception as error:
+    IMPORT_FAILURE = error
+else:
+    IMPORT_FAILURE = None
 
 HEADER = ("code", "freq_hz", "gain_db")
 COMMENT = "#"
@@ -23,8 +33,37 @@ SCALE_LIMIT_PCT = 3.0
 # 1 dB passband ripple. doc/failures/trim-edge-fit.md gives the runs and the margin for tester noise.
 MAX_RMS_RESIDUAL_DB = 0.25
 
+# skirt readings
+# Passband readings alone leave the scale almost free, so a sweep must go on down the skirt past the fitted
+# edge. 6 dB down is clear of the 1 dB ripple wherever the fit puts the edge. The 23 trim bench files of
+# the clean-clone CI run on commit eb167b6 (tt, slow and fast, and 10 mismatch seeds at slow and at fast)
+# have two or more such readings, fast seed 9 the fewest (-6.02 and -13.48 dB). Cut short after each of
+# their readings in turn, they moved the scale by at most 0.2 % while one such reading was left and by up
+# to 34 % once none was.
+SKIRT_LEVEL_DB = -6.0
+SKIRT_READINGS = 1
+
+# stopband readings
+# Below the fit floor each reading is compared with the fitted T(s) in amplitude, as a fraction of the
+# passband, because the notches of T(s) (inside the sweep at slow, where the scale is 0.75 to 0.8) and the
+# tester's own floor make a figure in dB meaningless there. The same 23 files stay within 0.17 % (slow
+# seed 3, beside the first notch), and a 7th-order elliptic lowpass at 1 MHz misses by 44 % at 1.04 MHz.
+MAX_STOPBAND_DEVIATION_PCT = 0.4
+
+# law misfit
+# Largest misfit between two codes' fitted scales and the DAC law in percent of log scale, by code
+# distance: the trimdac bench (400 readings a decade) in the clean-clone CI run on commit eb167b6, nominal
+# and 10 mismatch seeds at each of tt, slow and fast.
+DAC_MISFIT_PCT = ((1, 0.124), (2, 0.236), (4, 0.463), (8, 0.875), (16, 1.736), (31, 3.352))
+
+# The same responses read at the trim bench's frequencies (40 a decade up to 1.5 MHz) fit up to 0.34 % away
+# from the bench's own fits at a code that passes the skirt rule, and 0.1 dB rms of tester noise moves a fit
+# by 0.07 % sigma. Two codes' fits can therefore disagree by 2 x 0.34 % and, at three sigma, by another 0.3 %.
+FIT_MARGIN_PCT = 1.0
+
 EXIT_OUT_OF_LIMIT = 1
 EXIT_BAD_READINGS = 2
+EXIT_BROKEN = 3
 
 INTEGER = re.compile(r"[+-]?\d+")
 
@@ -46,7 +85,8 @@ def read_readings(path):
     """Readings per code as {code: (freq_hz, gain_db)}, or ReadingsError."""
     path = Path(path)
     try:
-        text = path.read_text()
+        # utf-8-sig, because a spreadsheet's CSV UTF-8 export starts with a byte-order mark
+        text = path.read_text(encoding="utf-8-sig")
     except FileNotFoundError:
         raise ReadingsError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
@@ -65,6 +105,8 @@ def read_readings(path):
     readings = {}
     for number, line in lines[1:]:
         where = f"{path}:{number}"
+        if line.startswith(COMMENT):
+            raise ReadingsError(f"{where}: comment line after the header; comments may only come before it")
         fields = [field.strip() for field in line.split(",")]
         if len(fields) != len(HEADER):
             raise ReadingsError(f"{where}: {len(fields)} fields, expected {len(HEADER)}")
@@ -102,16 +144,17 @@ class CodeFit:
     code: int
     fit: ScaleFit
     used: int
-    total: int
+    f_hz: np.ndarray
+    gain_db: np.ndarray
 
     def describe(self):
         fit = self.fit
         return (f"code {self.code}: scale {fit.scale:.5f} ({scale_error_pct(fit.scale):+.2f} %), "
                 f"gain {fit.gain_db:+.2f} dB, residual {fit.rms_residual_db:.2f} dB rms "
-                f"{fit.max_residual_db:.2f} dB max, {self.used} of {self.total} readings")
+                f"{fit.max_residual_db:.2f} dB max, {self.used} of {len(self.f_hz)} readings")
 
     def check(self):
-        """ReadingsError unless the fit is one that this filter could give."""
+        """ReadingsError unless the fit is one that this filter could give, from a sweep that pins it."""
         fit = self.fit
         if not fit.inside_range:
             low, high = SCALE_RANGE
@@ -122,6 +165,33 @@ class CodeFit:
             raise ReadingsError(f"code {self.code}: fit residual {fit.rms_residual_db:.2f} dB rms at scale "
                                 f"{fit.scale:.5f} is over {MAX_RMS_RESIDUAL_DB:g} dB, so the readings do not "
                                 f"look like this filter")
+        self.check_stopband()
+        self.check_skirt()
+
+    def check_stopband(self):
+        fit = self.fit
+        below = self.gain_db < FIT_FLOOR_DB
+        measured = 10 ** ((self.gain_db[below] - fit.gain_db) / 20)
+        expected = np.abs(target_response(self.f_hz[below], fit.scale))
+        deviation_pct = 100 * np.abs(measured - expected)
+        if np.any(deviation_pct > MAX_STOPBAND_DEVIATION_PCT):
+            worst = int(np.argmax(deviation_pct))
+            f_hz = self.f_hz[below][worst]
+            expected_db = 20 * math.log10(max(float(expected[worst]), 1e-15)) + fit.gain_db
+            raise ReadingsError(f"code {self.code}: {self.gain_db[below][worst]:.1f} dB at {f_hz / 1e3:.1f} kHz "
+                                f"against {expected_db:.1f} dB from T(s) at scale {fit.scale:.5f}, "
+                                f"{deviation_pct[worst]:.2g} % of the passband apart (at most "
+                                f"{MAX_STOPBAND_DEVIATION_PCT:g} % below {FIT_FLOOR_DB:g} dB), so the readings "
+                                f"do not look like this filter")
+
+    def check_skirt(self):
+        edge_hz = self.fit.scale * F_EDGE
+        skirt = (self.f_hz > edge_hz) & (self.gain_db <= SKIRT_LEVEL_DB) & (self.gain_db >= FIT_FLOOR_DB)
+        if np.count_nonzero(skirt) < SKIRT_READINGS:
+            raise ReadingsError(f"code {self.code}: the sweep ends at {self.f_hz.max() / 1e3:.1f} kHz with no "
+                                f"reading between {SKIRT_LEVEL_DB:g} and {FIT_FLOOR_DB:g} dB past the fitted "
+                                f"edge at {edge_hz / 1e3:.0f} kHz, so the scale is not pinned down and the "
+                                f"sweep must go on into the stopband")
 
 
 def fit_code(code, f_hz, gain_db):
@@ -137,7 +207,32 @@ def fit_code(code, f_hz, gain_db):
         raise ReadingsError(f"code {code}: {len(used_f)} readings at or above {FIT_FLOOR_DB:g} dB, "
                             f"at least {MIN_READINGS} needed")
 
-    return CodeFit(code, fit_scale(used_f, used_gain, fit_gain=True), len(used_f), len(f_hz))
+    return CodeFit(code, fit_scale(used_f, used_gain, fit_gain=True), len(used_f), f_hz, gain_db)
+
+
+def misfit_bound_pct(distance):
+    """Largest misfit to the DAC law allowed between two codes this far apart, in percent."""
+    distances, misfits = zip(*DAC_MISFIT_PCT)
+    return float(np.interp(distance, distances, misfits)) + FIT_MARGIN_PCT
+
+
+def check_law(scales):
+    """ReadingsError when two codes' fitted scales disagree with the DAC law by more than the bound.
+
+    A stale code column, or one that changes inside a code's sweep, shows up here.
+    """
+    def misfit_pct(low, high):
+        return 100 * (math.log(scales[high] / scales[low]) - math.log(dac_law(high) / dac_law(low)))
+
+    pairs = list(itertools.combinations(sorted(scales), 2))
+    if not pairs:
+        return
+    low, high = max(pairs, key=lambda pair: abs(misfit_pct(*pair)) / misfit_bound_pct(pair[1] - pair[0]))
+    misfit, bound = misfit_pct(low, high), misfit_bound_pct(high - low)
+    if abs(misfit) > bound:
+        raise ReadingsError(f"codes {low} and {high}: scales {scales[low]:.5f} and {scales[high]:.5f} are "
+                            f"{misfit:+.2f} % off the DAC law between them, over the {bound:.2f} % allowed "
+                            f"at a code distance of {high - low}, so the code column does not match the sweeps")
 
 
 def choose_code(scales):
@@ -181,10 +276,12 @@ def trim(readings_path, out_path, confirm_path=None, stream=None):
         fit.check()
         fits.append(fit)
 
-    code, predicted, misfit_pct = choose_code({fit.code: fit.fit.scale for fit in fits})
+    scales = {fit.code: fit.fit.scale for fit in fits}
+    code, predicted, misfit_pct = choose_code(scales)
     residual_db = max(fit.fit.rms_residual_db for fit in fits)
     if len(fits) > 1:
         print(f"law fit over {len(fits)} codes: largest misfit {misfit_pct:.2f} %", file=stream)
+        check_law(scales)
     error_pct = scale_error_pct(predicted)
     print(f"chosen code {code}: predicted scale {predicted:.5f} ({error_pct:+.2f} %), "
           f"fit residual {residual_db:.2f} dB rms", file=stream)
@@ -210,14 +307,24 @@ def trim(readings_path, out_path, confirm_path=None, stream=None):
     return code
 
 
+def broken(message):
+    """Report a fault of the program or its installation on one line, and return its exit status."""
+    print(f"majlad.trim: broken: {' '.join(message.split())}", file=sys.stderr)
+    return EXIT_BROKEN
+
+
 def main(argv=None):
+    """Exit status 0 with the code written, 1 for a part out of limit, 2 for unusable readings, 3 when broken."""
     parser = argparse.ArgumentParser(
-        prog="python3 -m majlad.trim",
+        prog="build/venv/bin/python -m majlad.trim",
         description="Fit the frequency scale from 27 C readings and write the trim code.",
         epilog="CODE_FILE gets the code as one decimal line, only on success, and any old CODE_FILE is "
-               "removed first. Exit status 2 means the readings cannot be used (garbled, missing, or "
-               "not the shape of this filter), 1 that they are good but the part misses the +-3 % "
-               "scale limit. Lines starting with # before the header are skipped.")
+               "removed first. Exit status 1 means that the readings are good but the part misses the "
+               "+-3 % scale limit. Exit status 2 means that the readings cannot be used: garbled or "
+               "missing, not the shape of this filter, a sweep that stops before the skirt, or codes whose "
+               "scales do not follow the DAC law. Exit status 3 means that the program or its installation "
+               "is broken (a missing module, a CODE_FILE that cannot be written, or any other fault), and "
+               "says nothing about the part. Lines starting with # may come before the header.")
     parser.add_argument("readings", type=Path, metavar="READINGS", help="CSV readings: code,freq_hz,gain_db")
     parser.add_argument("--out", type=Path, required=True, metavar="CODE_FILE",
                         help="file that gets the chosen code")
@@ -227,16 +334,18 @@ def main(argv=None):
     try:
         # an old code must not survive a failed run
         args.out.unlink(missing_ok=True)
+        if IMPORT_FAILURE is not None:
+            return broken(f"cannot import ({type(IMPORT_FAILURE).__name__}: {IMPORT_FAILURE}); "
+                          f"run make setup and use build/venv/bin/python")
         trim(args.readings, args.out, args.confirm)
-    except (ReadingsError, ValueError) as error:
+    except ReadingsError as error:
         print(f"majlad.trim: error: {error}", file=sys.stderr)
         return EXIT_BAD_READINGS
     except TrimFailure as error:
         print(f"majlad.trim: fail: {error}", file=sys.stderr)
         return EXIT_OUT_OF_LIMIT
-    except OSError as error:
-        print(f"majlad.trim: error: {error}", file=sys.stderr)
-        return EXIT_BAD_READINGS
+    except Exception as error:
+        return broken(f"{type(error).__name__}: {error}")
     return 0
 
 

@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from majlad import trim
 from majlad.response import target_db
-from majlad.trim import MAX_RMS_RESIDUAL_DB, choose_code, dac_law, read_readings, ReadingsError
+from majlad.trim import (DAC_MISFIT_PCT, EXIT_BROKEN, FIT_MARGIN_PCT, MAX_RMS_RESIDUAL_DB, ReadingsError, check_law,
+                         choose_code, dac_law, fit_code, misfit_bound_pct, read_readings)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -30,7 +32,7 @@ def part_scale(code, scale_at_16):
 
 def wobbled_lines(code, scale, wobble_db):
     """Readings of T(s) with +-wobble_db on alternate points, which leaves wobble_db rms."""
-    f = np.geomspace(100e3, 1.3e6, 40)
+    f = np.geomspace(100e3, 1.6e6, 40)
     gains = target_db(f, scale) + wobble_db * (-1) ** np.arange(len(f))
     return [f"{code},{f:.0f},{g:.4f}\n" for f, g in zip(f, gains)]
 
@@ -327,14 +329,133 @@ def test_case_file(tmp_path, case):
         assert "fit residual" in result.stdout
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
-def test_simulated_readings_name_their_run_and_code(corner):
-    first = (CASES / f"readings_{corner}.csv").read_text().splitlines()[0]
-    assert first.startswith("# trim bench readings at code 16, 27 C, 1.8 V, from signoff sim trim at "
-                            f"{corner} on commit ")
-    listed = [case for case in CASE_TABLE if case["file"] == f"readings_{corner}.csv"]
-    assert len(listed) == 1
-    assert first.endswith(f", whose trim picked code {listed[0]['code']}")
+SIMULATED = [case for case in CASE_TABLE if Path(case["file"]).name.startswith("readings_")]
+
+
+@pytest.mark.parametrize("case", SIMULATED, ids=[case["file"] for case in SIMULATED])
+def test_simulated_readings_name_their_run_and_code(case):
+    first = (CASES / case["file"]).read_text().splitlines()[0]
+    corner = Path(case["file"]).stem.split("_")[1]
+    assert first.startswith("# trim bench readings at code 16, 27 C, 1.8 V, from the clean-clone CI run on "
+                            f"commit eb167b6 at {corner}, ")
+    assert first.endswith(f", whose trim picked code {case['code']}")
+    assert case["exit"] == 0
+
+
+def test_every_simulated_part_is_listed():
+    assert len(SIMULATED) == 23
+    assert {case["file"] for case in SIMULATED} == {
+        str(path.relative_to(CASES)) for path in CASES.rglob("readings_*.csv")}
+
+
+RELABELLED = ["relabel_17_first.csv", "relabel_17_last.csv", "relabel_0_first.csv", "relabel_0_last.csv",
+              "relabel_24_first.csv", "relabel_24_last.csv", "stale_16_24.csv", "stale_24_16.csv"]
+
+
+@pytest.mark.parametrize("name", RELABELLED)
+def test_law_check_alone_catches_wrong_codes(name):
+    # the skirt check stops most of these first, so the law check is tried on its own here
+    scales = {code: fit_code(code, *data).fit.scale for code, data in read_readings(CASES / name).items()}
+    with pytest.raises(ReadingsError, match="off the DAC law"):
+        check_law(scales)
+
+
+def test_misfit_bound_covers_the_bench():
+    for distance, misfit in DAC_MISFIT_PCT:
+        assert misfit_bound_pct(distance) == pytest.approx(misfit + FIT_MARGIN_PCT)
+    bounds = [misfit_bound_pct(distance) for distance in range(1, 32)]
+    assert all(later > earlier for earlier, later in zip(bounds, bounds[1:]))
+
+
+@pytest.mark.parametrize("misfit, status", [(0.9, 0), (1.3, 2)])
+@pytest.mark.parametrize("high_first", [True, False])
+def test_law_bound_between_neighbours(tmp_path, misfit, status, high_first):
+    # codes 16 and 17 a code apart may differ from the law by 0.124 + 1.0 %
+    low = reading_lines(16, part_scale(16, 1.0), seed=1)
+    high = reading_lines(17, part_scale(17, 1.0) * math.exp(misfit / 100), seed=2)
+    lines = high + low if high_first else low + high
+    result, out = run_trim(tmp_path, HEADER + "".join(lines))
+    assert result.returncode == status, result.stderr
+    if status:
+        assert "codes 16 and 17:" in result.stderr
+        assert "over the 1.12 % allowed at a code distance of 1" in result.stderr
+
+
+@pytest.mark.parametrize("top, status", [(1.0e6, 2), (1.06e6, 2), (1.12e6, 0)])
+def test_sweep_must_reach_the_skirt(tmp_path, top, status):
+    # T(s) at scale 1 is -0.5 dB at 990.5 kHz, -5.8 dB at 1050.3 kHz and -13.1 dB at 1113.6 kHz
+    f_hz = np.geomspace(50e3, 2e6, 64)
+    f_hz = f_hz[f_hz <= top]
+    lines = [f"16,{f:.1f},{g:.4f}\n" for f, g in zip(f_hz, target_db(f_hz, 1.0))]
+    result, out = run_trim(tmp_path, HEADER + "".join(lines))
+    assert result.returncode == status, result.stderr
+    assert out.exists() == (status == 0)
+    if status:
+        assert f"code 16: the sweep ends at {f_hz[-1] / 1e3:.1f} kHz with no reading between -6 and -30 dB" \
+            in result.stderr
+
+
+@pytest.mark.parametrize("module", ["numpy", "scipy"])
+def test_broken_installation_has_its_own_status(tmp_path, module):
+    shadow = tmp_path / "shadow"
+    shadow.mkdir()
+    (shadow / f"{module}.py").write_text(f"raise ImportError('{module} planted as missing')\n")
+    (tmp_path / "readings.csv").write_text(_good())
+    out = tmp_path / "code.txt"
+    out.write_text("16\n")
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(shadow), str(ROOT)]))
+    result = subprocess.run([sys.executable, "-m", "majlad.trim", "readings.csv", "--out", str(out)],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, check=False)
+    assert result.returncode == EXIT_BROKEN == 3
+    assert result.stderr.count("\n") == 1
+    assert result.stderr.startswith("majlad.trim: broken: cannot import (ImportError: ")
+    assert f"{module} planted as missing" in result.stderr
+    assert not out.exists()
+
+
+def test_unexpected_exception_has_its_own_status(tmp_path, monkeypatch, capsys):
+    def fault(*arguments, **keywords):
+        raise ZeroDivisionError("planted fault")
+
+    (tmp_path / "readings.csv").write_text(_good())
+    out = tmp_path / "code.txt"
+    out.write_text("16\n")
+    monkeypatch.setattr(trim, "fit_scale", fault)
+    assert trim.main([str(tmp_path / "readings.csv"), "--out", str(out)]) == EXIT_BROKEN
+    stderr = capsys.readouterr().err
+    assert stderr == "majlad.trim: broken: ZeroDivisionError: planted fault\n"
+    assert not out.exists()
+
+
+def test_unwritable_code_file_is_not_a_reading_error(tmp_path):
+    (tmp_path / "readings.csv").write_text(_good())
+    result = subprocess.run([sys.executable, "-m", "majlad.trim", "readings.csv", "--out", "absent/code.txt"],
+                            cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True,
+                            text=True, check=False)
+    assert result.returncode == EXIT_BROKEN
+    assert result.stderr.startswith("majlad.trim: broken: FileNotFoundError")
+
+
+def test_usage_names_the_command_as_it_runs():
+    result = subprocess.run([sys.executable, "-m", "majlad.trim", "--help"], cwd=ROOT, capture_output=True,
+                            text=True, check=False)
+    assert result.returncode == 0
+    assert result.stdout.startswith("usage: build/venv/bin/python -m majlad.trim ")
+    assert "Exit status 3 means" in " ".join(result.stdout.split())
+
+
+def test_byte_order_mark_before_the_header(tmp_path):
+    path = tmp_path / "readings.csv"
+    path.write_bytes(b"\xef\xbb\xbf" + _good().encode())
+    result, out = run_command(tmp_path, [str(path)])
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == "11\n"
+
+
+def test_comment_inside_the_readings(tmp_path):
+    result, _ = run_trim(tmp_path, _replace_line(3, "# tester paused\n"))
+    assert result.returncode == 2
+    assert "comments may only come before it" in result.stderr
 
 
 def test_confirm_of_another_shape_fails(tmp_path):

@@ -1,22 +1,123 @@
 # majlad.trim on whole files: exit 0 writes code, 1 and 2 print message on stderr and write nothing.
 # code is the chosen code; a case that fails stays listed with miss = "what fails" (an expected failure).
-# make_trim_cases.py writes the files that are not readings_*.csv.
+# make_trim_cases.py writes every file here but the readings_*.csv ones, which the trim bench wrote.
 
 # trim bench readings at each corner
 [[case]]
 file = "readings_tt.csv"
 exit = 0
-code = 16
+code = 17
 
 [[case]]
 file = "readings_slow.csv"
 exit = 0
-code = 28
+code = 29
 
 [[case]]
 file = "readings_fast.csv"
 exit = 0
+code = 2
+
+# the same with mismatch, 10 seeds at slow and at fast
+[[case]]
+file = "mismatch/readings_slow_sample_1.csv"
+exit = 0
+code = 31
+
+[[case]]
+file = "mismatch/readings_slow_sample_2.csv"
+exit = 0
+code = 29
+
+[[case]]
+file = "mismatch/readings_slow_sample_3.csv"
+exit = 0
+code = 30
+
+[[case]]
+file = "mismatch/readings_slow_sample_4.csv"
+exit = 0
+code = 29
+
+[[case]]
+file = "mismatch/readings_slow_sample_5.csv"
+exit = 0
+code = 30
+
+[[case]]
+file = "mismatch/readings_slow_sample_6.csv"
+exit = 0
+code = 30
+
+[[case]]
+file = "mismatch/readings_slow_sample_7.csv"
+exit = 0
+code = 29
+
+[[case]]
+file = "mismatch/readings_slow_sample_8.csv"
+exit = 0
+code = 31
+
+[[case]]
+file = "mismatch/readings_slow_sample_9.csv"
+exit = 0
+code = 28
+
+[[case]]
+file = "mismatch/readings_slow_sample_10.csv"
+exit = 0
+code = 30
+
+[[case]]
+file = "mismatch/readings_fast_sample_1.csv"
+exit = 0
+code = 4
+
+[[case]]
+file = "mismatch/readings_fast_sample_2.csv"
+exit = 0
+code = 2
+
+[[case]]
+file = "mismatch/readings_fast_sample_3.csv"
+exit = 0
+code = 3
+
+[[case]]
+file = "mismatch/readings_fast_sample_4.csv"
+exit = 0
+code = 2
+
+[[case]]
+file = "mismatch/readings_fast_sample_5.csv"
+exit = 0
+code = 3
+
+[[case]]
+file = "mismatch/readings_fast_sample_6.csv"
+exit = 0
+code = 3
+
+[[case]]
+file = "mismatch/readings_fast_sample_7.csv"
+exit = 0
+code = 2
+
+[[case]]
+file = "mismatch/readings_fast_sample_8.csv"
+exit = 0
+code = 4
+
+[[case]]
+file = "mismatch/readings_fast_sample_9.csv"
+exit = 0
 code = 1
+
+[[case]]
+file = "mismatch/readings_fast_sample_10.csv"
+exit = 0
+code = 3
 
 # no filter of this kind gives these
 [[case]]
@@ -39,20 +140,94 @@ file = "sign_swapped.csv"
 exit = 2
 message = "do not look like this filter"
 
+# another product, whose passband alone fits T(s) with 0.05 dB rms
+[[case]]
+file = "elliptic_7th.csv"
+exit = 2
+message = "-30.3 dB at 1038.2 kHz against -6.6 dB from T(s)"
+
+# sweeps that stop before the skirt
+[[case]]
+file = "stops_tt_145k.csv"
+exit = 2
+message = "code 16: the sweep ends at 144.1 kHz"
+
+[[case]]
+file = "stops_tt_345k.csv"
+exit = 2
+message = "code 16: the sweep ends at 344.4 kHz"
+
+[[case]]
+file = "stops_tt_700k.csv"
+exit = 2
+message = "code 16: the sweep ends at 691.3 kHz"
+
+[[case]]
+file = "stops_fast_620k.csv"
+exit = 2
+message = "code 16: the sweep ends at 615.5 kHz"
+
+# a code column that changes inside a sweep, which leaves one code's sweep short
+[[case]]
+file = "relabel_17_first.csv"
+exit = 2
+message = "code 17: the sweep ends at 144.1 kHz"
+
+[[case]]
+file = "relabel_17_last.csv"
+exit = 2
+message = "code 16: the sweep ends at 487.9 kHz"
+
+[[case]]
+file = "relabel_0_first.csv"
+exit = 2
+message = "code 0: the sweep ends at 144.1 kHz"
+
+[[case]]
+file = "relabel_0_last.csv"
+exit = 2
+message = "code 16: the sweep ends at 487.9 kHz"
+
+[[case]]
+file = "relabel_24_first.csv"
+exit = 2
+message = "code 24: the sweep ends at 204.2 kHz"
+
+[[case]]
+file = "relabel_24_last.csv"
+exit = 2
+message = "code 16: the sweep ends at 344.4 kHz"
+
+# a stale code column: whole sweeps that do not follow the DAC law
+[[case]]
+file = "stale_16_24.csv"
+exit = 2
+message = "codes 16 and 24: scales 0.98365 and 0.98365 are -14.92 % off the DAC law"
+
+[[case]]
+file = "stale_24_16.csv"
+exit = 2
+message = "codes 16 and 24: scales 0.98365 and 0.98365 are -14.92 % off the DAC law"
+
 # good readings of parts the trim cannot reach
 [[case]]
 file = "beyond_fast.csv"
 exit = 1
 code = 0
-message = "code 0 leaves a scale error of +18.8"
+message = "code 0 leaves a scale error of +16.66"
 
 [[case]]
 file = "beyond_slow.csv"
 exit = 1
 code = 31
-message = "code 31 leaves a scale error of -7.4"
+message = "code 31 leaves a scale error of -9.01"
 
-# garbled or missing
+# file format
+[[case]]
+file = "byte_order_mark.csv"
+exit = 0
+code = 17
+
 [[case]]
 file = "truncated.csv"
 exit = 2
@@ -61,7 +236,7 @@ message = "2 fields, expected 3"
 [[case]]
 file = "comment_inside.csv"
 exit = 2
-message = "1 fields, expected 3"
+message = ":13: comment line after the header; comments may only come before it"
 
 [[case]]
 file = "absent.csv"
