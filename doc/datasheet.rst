@@ -47,7 +47,7 @@ from 50 kHz to 1.5 MHz and hands the readings to the production trim program::
 
     build/venv/bin/python -m majlad.trim READINGS --out CODE_FILE
 
-READINGS holds ``code,freq_hz,gain_db`` lines, and ``#`` comment lines may come before the header. The
+READINGS holds ``code,freq_hz,gain_db`` lines, and ``#`` comment lines may come only before the header. The
 program fits the frequency scale against the target T(s), picks the code from the DAC law
 I_N/I_D = (92 + k)/(123 - k), and writes it to CODE_FILE. Its exit status tells the tester what to do:
 
@@ -56,8 +56,9 @@ status  meaning
 ======  ==========================================================================================
 0       the code is written
 1       the readings are good, but no code brings the part within +-3 %; the part is rejected
-2       the readings cannot be used (garbled, missing, cut short, or not the shape of this filter);
-        the message says what to fix, and the part is read again
+2       the readings cannot be used (garbled or missing lines, a sweep that stops before the skirt,
+        readings off T(s) in the stopband, or codes that disagree with the DAC law); the message
+        says what to fix, and the part is read again
 3       the program itself could not run (a broken installation or an unexpected fault)
 ======  ==========================================================================================
 

@@ -593,3 +593,68 @@ run that shows it.
        trim_step_mismatch_corners 1.929 % over 10 seeds each at slow and fast, under the 1.95 % design
        target too (the clean-clone CI run on commit eb167b6).
      - ``trim_step_mismatch``, ``trim_step_mismatch_corners`` (``trimdac``)
+   * - D25
+     - A sweep that stops before the edge left the scale free with a residual near zero, and the trim
+       wrote a wrong code with exit status 0: codes 14, 11 and 18 instead of 17 for the tt readings of the
+       clean-clone CI run on commit eb167b6 cut at 144, 344 and 691 kHz, and code 6 instead of 2 for the
+       fast readings cut at 615 kHz.
+     - high
+     - A sweep must hold a reading between -6 and -30 dB past the fitted edge, or the trim exits 2 and
+       names the last frequency read (failure note on the damaged readings).
+     - trim cases ``stops_tt_145k``, ``stops_tt_345k``, ``stops_tt_700k``, ``stops_fast_620k``,
+       ``tests/test_trim.py``
+   * - D26
+     - A code column that changes inside a block was taken as good readings: blocks relabelled as code
+       17, 0 or 24 at the start or the end gave codes 16 to 19 and 7 to 11, and the sweep given twice as
+       16 and 24 gave code 21, with the law misfit printed (7.74 %) but not judged.
+     - high
+     - Any two codes must fit the DAC law within the law's own misfit with mismatch at their code
+       distance, from the trimdac bench over 10 seeds at every corner (0.124 % at one code apart to
+       3.352 % at 31 in the clean-clone CI run on commit eb167b6), plus 1.0 % for the fit's spread.
+     - trim cases ``relabel_17_first`` to ``relabel_24_last``, ``stale_16_24`` and ``stale_24_16``,
+       ``tests/test_trim.py``
+   * - D27
+     - Run from the project root with a Python that lacks scipy, the trim stopped with exit status 1,
+       which means a part outside +-3 %, so a tester would scrap good parts.
+     - medium
+     - The numerical imports are guarded, and an import failure or any unexpected fault gives exit status
+       3. The documents give the command as it runs, ``build/venv/bin/python -m majlad.trim``.
+     - ``tests/test_trim.py`` (a planted module that fails to import, a planted fault, an unwritable code
+       file)
+   * - D28
+     - Another product's readings (a 7th-order elliptic lowpass at 1 MHz) got code 17, because only
+       readings above -30 dB were compared. A UTF-8 byte-order mark was refused with a message whose two
+       strings looked the same, and a comment line inside the data was reported as a short line.
+     - low
+     - Every reading below -30 dB must lie within 0.4 % of the passband amplitude of the fitted T(s). A
+       byte-order mark is accepted, and a comment line after the header is named as such.
+     - trim cases ``elliptic_7th``, ``byte_order_mark``, ``comment_inside``
+   * - D29
+     - On a fresh clone ``make filter`` stopped with "there is no file build/lvs/integ3.spice", because
+       the whole-filter targets depended on the set-up and not on integ3's layout.
+     - high
+     - ``filter``, every bench target, ``signoff``, ``crossings`` and ``model-records`` depend on
+       ``layout``. A fresh clone with an empty HOME ran ``make filter`` through in 2 min 29 s on commit
+       b07b93e.
+     - ``make filter`` on a fresh clone, and ``.ci/run``
+   * - D30
+     - ``make filter`` printed nothing for about a minute and then measure names such as ``mos1``.
+     - low
+     - The target says what runs before it starts, and the function bench's tone integrals carry whole
+       words and their unit (``out_sine_100khz_vs``).
+     - ``make filter``
+   * - D31
+     - The README, the datasheet and this table gave figures from older runs, or from no run, as the
+       design's.
+     - medium
+     - Every figure names its run: the design's come from the clean-clone CI run on commit eb167b6, the
+       model's THD from ``signoff sim`` on commit 592ac3f, and earlier states carry their own commit.
+     - reading the documents against the run's logs
+   * - D32
+     - The model's cubic term was fitted as a bare cubic, and its tanh then gave 0.5, 1.0 and 0.1 dB less
+       HD3 than the cell measured at tt, slow and fast, so the model's THD was optimistic.
+     - low
+     - The tanh's drive is found by bisection on its own HD3, so the model gives the measured HD3 exactly.
+       The model's THD reads -49.5, -42.9 and -61.4 dBc at tt, slow and fast (``signoff sim`` of the
+       model bench on commit 592ac3f).
+     - ``tests/test_model.py``, ``thd_model`` (``model``)

@@ -131,12 +131,16 @@ records document). `.ci/run` is what CI runs on a fresh clone.
 | `doc/` | datasheet, design review table, crossings, model records, design failures, plots and their scripts |
 
 The production trim is `build/venv/bin/python -m majlad.trim READINGS --out CODE_FILE`. READINGS holds
-tester-style lines `code,freq_hz,gain_db` taken at 27 C, and `#` comment lines may come before the header.
-The program fits the frequency scale against T(s), picks the code from the DAC law and writes it, and the
-chosen code's line gives the fit's rms residual. Readings that are garbled or missing, or that no filter of
-this kind could give (a fit at the edge of the 0.5 to 2 scale search range, or over 0.25 dB rms residual),
-stop it with exit status 2 and no code written. Good readings of a part whose best code still leaves more
-than +-3 % give exit status 1.
+tester-style lines `code,freq_hz,gain_db` taken at 27 C (a UTF-8 byte-order mark is accepted), and `#`
+comment lines may come only before the header. The program fits the frequency scale against T(s), picks the
+code from the DAC law and writes it, and the chosen code's line gives the fit's rms residual. Exit status 0
+writes the code. Status 1 means good readings of a part whose best code still leaves more than +-3 %.
+Status 2 means readings that cannot be used, with a message that says what to fix: garbled or missing
+lines, a fit at the edge of the 0.5 to 2 scale search or over 0.25 dB rms residual, a sweep with no reading
+between -6 and -30 dB past the fitted edge, a reading below -30 dB further than 0.4 % of the passband
+amplitude from the fitted T(s), or codes whose scales disagree with the DAC law by more than the law's
+own mismatch allows. Status 3 means the program could not run (a broken installation or an unexpected
+fault) and says nothing about the part. No code file is left unless the status is 0.
 
 Three planted faults, each a patch that the sign-off applies to a copy of the project, check that the
 rows catch a designer's slip: a coefficient cell sized with its neighbour's k (caught by the model row), an

@@ -42,3 +42,5 @@ Tester noise of sigma dB adds in quadrature to a part's own residual. With the b
 like the simulated ones (0.11 dB) tolerates a tester noise of 0.22 dB rms, and the worst mismatch figure
 (0.22 dB) tolerates 0.12 dB. Noise only raises the residual of a wrong shape, so it cannot bring a flat
 line under the bound.
+
+Later: the checks grew to the skirt, the stopband and the DAC law (failure note on the damaged readings).
