@@ -157,14 +157,19 @@ each node's admittance with its integrator, cmfb and reading cells in place. The
 without it, on commit d8323b8, the model's scale was 0.3 % lower and its deviation from T(s) at tt 0.62 dB
 instead of 0.22 dB.
 
-THD and IM3 against amplitude come from the model (``make model-records``, recorded with its commit in the
-Model records document). Those records were made on commit 6f7b9b2, before the cells' steering pairs grew
-and before the tanh was fitted to give the measured HD3 exactly, and were not made again.
+THD and IM3 against amplitude come from the model at the code the trim picked for each corner
+(``make model-records`` on commit 592ac3f, recorded in the Model records document). At 200 mVpp the model
+gives -49.2, -44.7 and -45.9 dBc THD at tt, slow and fast, and IM3 of -45.7, -41.6 and -41.3 dBc for two
+tones at 400 and 500 kHz. THD reaches -35 dBc between 400 and 500 mVpp at tt and between 300 and 400 mVpp
+at slow and fast. The model takes one cubic term for every cell from the k = 1 cell's HD3 at that code,
+and at fast, code 2, that cell reads -36.8 dBc, so the model's THD there is 7 dB worse than the
+transistors' -53.0 dBc in the table above. Over the 27 drift points the model's scale agrees with the
+transistors' within +0.85 to +1.62 %.
 
 .. figure:: model-thd.png
    :width: 70 %
 
-   THD against input amplitude on the model, from the records on commit 6f7b9b2.
+   THD against input amplitude on the model, from the records on commit 592ac3f.
 
 Area
 ----
