@@ -297,8 +297,8 @@ missed as at the sign-off corners, and the HD3 rows are worst at the slow, cold 
      - 63.62
      - 60.7
 
-Final run, integ3 extracted
----------------------------
+Second run, integ3 extracted
+----------------------------
 
 ``make crossings JOBS=8`` on commit 140c1e4, with integ3 extracted in every whole-filter bench and the
 cascode levels that follow the replica's output common mode. The function, common-mode, stability,
@@ -650,7 +650,7 @@ Run after the level and c5 changes
 its k and the headroom bench reading integ3's own drawn devices. The function, common-mode, stability,
 start-up, bias core, trim DAC and buffer rows still hold at every crossing, and the gm_cell's own rows
 miss as they do at the sign-off corners. The least stopband at 2 MHz is 45.3 dB at ss, 1.62 V, -40 C, res
-and cap low. The headroom row holds at three crossings, one more than in the final run above (the servo's
+and cap low. The headroom row holds at three crossings, one more than in the second run above (the servo's
 vcc source at ff, 1.62 V, 125 C, res low now has 51.5 mV), and is missed at four:
 
 .. list-table::
@@ -893,3 +893,272 @@ Every row at every crossing:
      - 45.05
      - 64.36
      - 60.84
+
+Run on the present cells
+------------------------
+
+``make crossings JOBS=4`` on commit 3b4b1cb, with the steering pairs at three times W and L in every cell
+and integ3 redrawn for them. The function, common-mode, stability, start-up, bias core and trim DAC rows
+hold at every crossing, and the gm_cell's own rows and the buffer bandwidth miss as they do at the
+sign-off corners. The least stopband at 2 MHz is 51.8 dB and the least pass gain over the common-mode ends
+-0.69 dB, both at ss, 1.62 V, -40 C, res and cap low. The least cmfb margin is 61.1 deg at ff, 1.62 V,
+125 C, res low, and the servo's 72.2 deg at ss, 1.98 V, 125 C, res low, vcm 0.85 V. The buffer's source
+devices now have 96 mV or more at the two hot vcm 0.85 V crossings. The headroom row holds at three
+crossings (ff, 1.62 V, 125 C, res low by 0.1 mV) and is missed at four:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - least margin
+     - device, code
+   * - ss_lv_hot_rclow_vcm085
+     - 37.0 mV
+     - replica input device ``xservo.xr3.xm1``, code 31
+   * - ss_hv_hot_rclow_vcm085
+     - 35.0 mV
+     - replica input device ``xservo.xr1.xm1``, code 31
+   * - ff_hv_cold_rchigh
+     - 36.7 mV
+     - c5 steering device ``xsum.xc5.xm3n``, code 31
+   * - ff_lv_hot_rchigh
+     - 41.7 mV
+     - c5 steering device ``xsum.xc5.xm3p``, code 31
+
+Every row at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss_hv_cold
+     - ff_lv_hot_rclow
+     - ss_lv_hot_rclow_vcm085
+     - ss_hv_hot_rclow_vcm085
+     - ss_lv_cold_rclow
+     - ff_hv_cold_rchigh
+     - ff_lv_hot_rchigh
+   * - function_pass_typical
+     - -0.3639
+     - -0.2034
+     - -0.2314
+     - -0.2075
+     - -0.2833
+     - -0.4411
+     - -0.4059
+   * - function_stop_typical
+     - 54.83
+     - 52.82
+     - 56.37
+     - 56.11
+     - 51.75
+     - 62.04
+     - 59.94
+   * - function_pass
+     - -0.3639
+     - -0.2034
+     - -0.2314
+     - -0.2075
+     - -0.2833
+     - -0.4411
+     - -0.4059
+   * - function_stop
+     - 54.83
+     - 52.82
+     - 56.37
+     - 56.11
+     - 51.75
+     - 62.04
+     - 59.94
+   * - cmfb_stability
+     - 70.84
+     - 61.12
+     - 63.31
+     - 63.31
+     - 68.14
+     - 70.7
+     - 66.04
+   * - servo_stability
+     - 75.05
+     - 73.44
+     - 74.21
+     - 72.2
+     - 75.81
+     - 75.8
+     - 75.04
+   * - startup
+     - 46.36
+     - 28.13
+     - 29.36
+     - 25.54
+     - 47.89
+     - 52.68
+     - 38.48
+   * - startup_late_vcm
+     - 40.88
+     - 27.9
+     - 27.63
+     - 25.54
+     - 45.77
+     - 46.99
+     - 33.38
+   * - startup_slow_ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - startup_forced
+     - 24.82
+     - 19.71
+     - 20.07
+     - 18.91
+     - 22.44
+     - 30
+     - 26.21
+   * - startup_final_state
+     - 2.912e-05
+     - 6.705e-05
+     - 0.0001467
+     - 8.584e-05
+     - 6.165e-05
+     - 0.0001469
+     - 5.246e-05
+   * - stability_sign
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gmcell_unit_gm
+     - 42.8
+     - **45.52 missed**
+     - **46.54 missed**
+     - **46.43 missed**
+     - **50.62 missed**
+     - **36.45 missed**
+     - **33.87 missed**
+   * - gmcell_degeneration
+     - 0.9959
+     - 0.8969
+     - 0.918
+     - 0.9422
+     - 0.9696
+     - 0.9482
+     - 0.8755
+   * - gmcell_coefficients
+     - **3.101 missed**
+     - **1.62 missed**
+     - **1.517 missed**
+     - **1.501 missed**
+     - **2.946 missed**
+     - **3.372 missed**
+     - **1.96 missed**
+   * - gmcell_rout_code0
+     - **29.68 missed**
+     - **1.775 missed**
+     - **6.233 missed**
+     - **4.103 missed**
+     - **33.81 missed**
+     - **17.24 missed**
+     - **3.373 missed**
+   * - gmcell_rout_code31
+     - **25.36 missed**
+     - **6.032 missed**
+     - **19.14 missed**
+     - **8.098 missed**
+     - 89.87
+     - **13.61 missed**
+     - **11.73 missed**
+   * - gmcell_hd3_240
+     - **-32.97 missed**
+     - **-42.35 missed**
+     - **-42.96 missed**
+     - **-43.65 missed**
+     - **-35.86 missed**
+     - **-32.32 missed**
+     - **-38.36 missed**
+   * - gmcell_hd3_280
+     - **-30.6 missed**
+     - **-39.48 missed**
+     - **-40.09 missed**
+     - **-40.79 missed**
+     - **-32.77 missed**
+     - **-29.73 missed**
+     - **-35.85 missed**
+   * - headroom
+     - 64.23
+     - 50.11
+     - **36.99 missed**
+     - **34.96 missed**
+     - 65.66
+     - **36.74 missed**
+     - **41.67 missed**
+   * - bias_core_forced
+     - 0.5175
+     - 0.6867
+     - 0.7195
+     - 0.5308
+     - 0.6651
+     - 0.4511
+     - 0.7657
+   * - bias_core_slow_ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_dac_float
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - trim_dac_step
+     - 1.915
+     - 1.916
+     - 1.915
+     - 1.916
+     - 1.915
+     - 1.916
+     - 1.916
+   * - buffer_bandwidth
+     - **8.996 missed**
+     - **9.835 missed**
+     - **10.01 missed**
+     - **9.989 missed**
+     - **11.68 missed**
+     - **7.165 missed**
+     - **6.291 missed**
+   * - buffer_hd3
+     - -83.12
+     - -94.59
+     - -74.33
+     - -74.25
+     - -80.35
+     - -99.31
+     - -101.3
+   * - function_pass_common_mode
+     - -0.6793
+     - -0.2858
+     - -0.3183
+     - -0.2767
+     - -0.6946
+     - -0.573
+     - -0.4511
+   * - function_stop_common_mode
+     - 54.66
+     - 52.83
+     - 55.82
+     - 55.5
+     - 51.35
+     - 61.61
+     - 59.8

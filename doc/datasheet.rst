@@ -219,8 +219,8 @@ gm_cell output resistance per side, code 0     40 MOhm min      28.6 tt, 41.9 sl
 gm_cell output resistance per side, code 31    40 MOhm min      44.4 tt, 113.8 slow, 3.01 fast
 gm_cell HD3 at 240 mVpp                        -45 dBc max      -33.5 tt, -35.7 slow, -43.0 fast
 gm_cell HD3 at 280 mVpp                        -45 dBc max      -31.5 tt, -32.5 slow, -40.1 fast
-headroom at the crossings of the ranges        50 mV min        29.6 mV, replica tail at ss, 125 C,
-                                                                vcm 0.85 V (commit d8323b8)
+headroom at the crossings of the ranges        50 mV min        35.0 mV, replica input at ss, 1.98 V,
+                                                                125 C, vcm 0.85 V (commit 3b4b1cb)
 =============================================  ===============  ==========================================
 
 The output resistance at fast is mostly the cell bench's, which holds the outputs at vcm while the

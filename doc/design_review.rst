@@ -285,8 +285,9 @@ commit before which it held. Each fix was made at the cause, and no limit moved.
      - ``make crossings`` runs each block's shortest bench at seven crossings from a configuration outside
        ``signoff/``. The first run (commit 497bfb0) found the headroom row missed at every crossing and
        nothing else outside the cell rows. The run on commit d8323b8 misses the headroom row at four
-       crossings (D10, D11), and every other row outside the cell rows holds. No later crossing run is
-       recorded.
+       crossings (D10, D11), and every other row outside the cell rows holds. The run on commit 3b4b1cb,
+       on the present cells, again misses it at four crossings and holds every other row outside the cell
+       rows and the buffer bandwidth.
      - ``make crossings``, recorded in the Crossings document
    * - C
      - The trimmed-scale row must hold with the core extracted.
@@ -388,7 +389,8 @@ run that shows it.
      - c5 runs at three times its k with an Rs scale of 4.85, so its devices match the other cells'. A
        lower vcn met the row at every ff crossing but cost the common-mode row at slow (-1.23 dB, commit
        7fbcf40), so it was reverted. ``make crossings`` on commit d8323b8 reads 35.7 and 42.2 mV on M3 at
-       code 31 (integ3's own a3 M3 39.2 and 45.9 mV). Open: vcn must fall at ff and not at ss.
+       code 31 (integ3's own a3 M3 39.2 and 45.9 mV), and on commit 3b4b1cb 36.7 and 41.7 mV. Open: vcn
+       must fall at ff and not at ss.
      - ``headroom`` at the ff crossings (attempts record on the c5 crossing)
    * - D11
      - Headroom at the crossings: at ss, 125 C, vcm 0.85 V the replica's input and its low-side tail share
@@ -397,8 +399,10 @@ run that shows it.
        commit c47d4de).
      - minor
      - Open. ``make crossings`` on commit d8323b8 reads 29.6 mV on the replica's tail at code 0 at both
-       crossings. By estimate, tails at twice their W/L would give about 60 mV more, in every gm_cell and
-       in integ3's layout. The buffer case was found behind the replica's and is listed too.
+       crossings. On commit 3b4b1cb, after the steering pairs grew, the least margin there is the
+       replica's input device M1 at code 31 (37.0 and 35.0 mV), and the buffer's source devices have 96 mV
+       or more. By estimate, tails at twice their W/L would give about 60 mV more, in every gm_cell and in
+       integ3's layout.
      - ``headroom`` at those crossings (attempts record on the replica tail)
    * - D12
      - The gm_cell coefficient errors (3.08 % at slow, clean-clone CI runs on commits 6b37a60 and edd2e54)
