@@ -29,11 +29,11 @@ xa2 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a2}
 xa3 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a3}
 xa4 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a4}
 xa5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a5}
-xb vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_b}
+xb vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_b_cell} rsk={rsk_b}
 xc1 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c1}
 xc3 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c3}
 xc5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c5_cell} rsk={rsk_c5} rsw={rsw_c5}
-xgl vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_gl}
+xgl vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_gl_cell} rsk={rsk_gl}
 vc0 c0 0 dc {vref}
 
 * the fixture's filter outputs are not used here

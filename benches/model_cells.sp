@@ -28,11 +28,11 @@ xga2 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a2}
 xga3 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a3}
 xga4 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a4}
 xga5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_a5}
-xgb vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_b}
+xgb vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_b_cell} rsk={rsk_b}
 xgc1 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c1}
 xgc3 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c3}
 xgc5 vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_c5_cell} rsk={rsk_c5} rsw={rsw_c5}
-xggl vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_gl}
+xggl vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k={k_gl_cell} rsk={rsk_gl}
 xgu vdd tip tin vcm vbn vcn vcc vtune vcp c0 c0 probe k=1
 
 * output resistance: inputs still, outputs driven 1 V differential
@@ -43,11 +43,11 @@ xra2 vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_a2}
 xra3 vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_a3}
 xra4 vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_a4}
 xra5 vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_a5}
-xrb vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_b}
+xrb vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_b_cell} rsk={rsk_b}
 xrc1 vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_c1}
 xrc3 vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_c3}
 xrc5 vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_c5_cell} rsk={rsk_c5} rsw={rsw_c5}
-xrgl vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_gl}
+xrgl vdd sp sn vcm vbn vcn vcc vtune vcp rp rn probe k={k_gl_cell} rsk={rsk_gl}
 
 * node loading: each integrator with its inputs held at vcm, the cells that read its node, and a
 * differential test current; its own cmfb holds the node's common mode as in the filter

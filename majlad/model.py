@@ -83,9 +83,10 @@ def cubic_from_hd3(hd3_dbc, peak_v):
     return drive**2 / (3 * peak_v**2)
 
 
-def model_parameters(f_hz, blocks, k3):
-    """The model's parameters: each cell's Gm at the high frequency, one shared excess delay, and each
-    node's capacitance and conductance from its admittance there, less any cell that reads the node."""
+def model_parameters(f_hz, blocks, k3, k3_wide):
+    """The model's parameters: each cell's Gm at the high frequency, one shared excess delay, each
+    node's capacitance and conductance from its admittance there, less any cell that reads the node,
+    and the cubic terms of the coefficient cells (k3) and of the wider b and gL cells (k3_wide)."""
     omega = 2 * math.pi * f_hz[1]
     tau = excess_delay(blocks["gm_unit"], f_hz)
     params = {f"gm_{cell}": float(abs(blocks[f"gm_{cell}"][1])) for cell in CELLS}
@@ -110,6 +111,7 @@ def model_parameters(f_hz, blocks, k3):
 
     params["g_buf"] = float(abs(blocks["vbuf"][0] / blocks["vys"][0]))
     params["k3"] = float(k3)
+    params["k3_wide"] = float(k3_wide)
     params["tau"] = tau
     return params
 

@@ -29,7 +29,7 @@ CD_GROUNDED = 0.5e-12
 # Grounded cap of each node in units of CD_GROUNDED. A node's common-mode loop gain follows the load
 # width on it, so the nodes with more cells get more, to keep each loop's crossing low enough for
 # 60 deg of margin in place. ys has no floating Cd, and its cap also sets the summer's output pole.
-NODE_GROUNDED = {"x1": 1.0, "x2": 1.5, "x3": 1.3, "x4": 1.75, "x5": 2.4, "ys": 1.7}
+NODE_GROUNDED = {"x1": 1.0, "x2": 1.5, "x3": 1.3, "x4": 1.75, "x5": 3.0, "ys": 1.3}
 LADDER_NODES = ("x1", "x2", "x3", "x4", "x5")
 
 # sky130_fd_pr__cap_mim_m3_1 at nominal: sw_cap_mim_ca (F/um2) and sw_cap_mim_dw (in um).

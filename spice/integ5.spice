@@ -1,9 +1,16 @@
 * integ5: node x5, fed by -a4 from x4, -a5 from itself (the ladder's termination) and b from the input
+
+* b reads the full input swing, so it runs at 1.5 times its k with a longer Rs, as gL does in the summer:
+* the same Gm with more current to steer. Its Rs is a little shorter than gL's, which lifts the passband
+* gain by 0.12 dB, because the common-mode ends of the input range take it near -1 dB at slow. The gmcell
+* and model benches read the same parameters.
+.param k_b_cell={1.5*k_b} rsk_b=1.96
+
 .subckt integ5 VDD VSS vcm vbn vcn vcc vtune vcp fb lg x5p x5n x4p x4n up un
 xa4 VDD VSS x4n x4p x5p x5n vbn vcn vcc vtune vcp lg gm_cell k={k_a4} rsk=1
 xa5 VDD VSS x5n x5p x5p x5n vbn vcn vcc vtune vcp lg gm_cell k={k_a5} rsk=1
-xb VDD VSS up un x5p x5n vbn vcn vcc vtune vcp lg gm_cell k={k_b} rsk=1
-* two cmfb_dda: x5 carries 2.3 units of load gate, and a second diode keeps the loop's
+xb VDD VSS up un x5p x5n vbn vcn vcc vtune vcp lg gm_cell k={k_b_cell} rsk={rsk_b}
+* two cmfb_dda: x5 carries 2.5 units of load gate, and a second diode keeps the loop's
 * mirror pole high enough for 60 deg with the larger grounded halves
 xcm VDD VSS x5p x5n vcm vbn vcn vtune vcc fb cmfb_dda
 xcm2 VDD VSS x5p x5n vcm vbn vcn vtune vcc fb cmfb_dda

@@ -6,18 +6,28 @@
 * the same parameters.
 .param k_c5_cell={3*k_c5} rsk_c5=4.85 rsw_c5=0.35
 
+* ys carries the output swing on top of the ladder's offsets, so gL runs at 1.5 times its k with Rs 2 times
+* longer: the same Gm with 1.5 times the current to steer. b is sized nearly the same way, because b's
+* distortion of the input is what gL's own curvature used to cancel, and alike the two track out of the
+* passband gain.
+.param k_gl_cell={1.5*k_gl} rsk_gl=2.003
+
 .subckt summer VDD VSS vcm vbn vcn vcc vtune vcp fb lg ysp ysn x1p x1n x3p x3n x5p x5n
 xc1 VDD VSS x1p x1n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c1} rsk=1
 xc3 VDD VSS x3p x3n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c3} rsk=1
 xc5 VDD VSS x5p x5n ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_c5_cell} rsk={rsk_c5} rsw={rsw_c5}
 * gL reads ys crossed, so it draws current like a resistor of 1/Gm
-xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl} rsk=1
-* four cmfb_dda: ys carries 2.6 units of load gate on a small grounded cap, because that cap
-* also sets the summer's output pole; four diodes keep the loop's mirror pole above its crossover
+xgl VDD VSS ysn ysp ysp ysn vbn vcn vcc vtune vcp lg gm_cell k={k_gl_cell} rsk={rsk_gl}
+* eight cmfb_dda: ys carries 3 units of load gate on a small grounded cap, because that cap
+* also sets the summer's output pole; eight diodes keep the loop's mirror pole above its crossover
 xcm VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
 xcm2 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
 xcm3 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
 xcm4 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm5 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm6 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm7 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
+xcm8 VDD VSS ysp ysn vcm vbn vcn vtune vcc fb cmfb_dda
 xg1 ysp VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_ys} L={mimg_ys} MF=1
 xg2 ysn VSS sky130_fd_pr__cap_mim_m3_1 W={mimg_ys} L={mimg_ys} MF=1
 * estimated wiring, from spice/wireload.spice

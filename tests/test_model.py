@@ -18,7 +18,7 @@ def ideal_params(**changes):
     params = {f"gm_{cell}": GM_U * k for cell, k in COEFFICIENTS.items()}
     params.update({f"c_x{i}": CD for i in range(1, 6)})
     params.update({f"g_x{i}": 0.0 for i in range(1, 6)})
-    params.update(c_ys=0.0, g_ys=0.0, g_buf=0.85, k3=0.0, tau=0.0)
+    params.update(c_ys=0.0, g_ys=0.0, g_buf=0.85, k3=0.0, k3_wide=0.0, tau=0.0)
     params.update(changes)
     return params
 
@@ -82,7 +82,7 @@ def test_excess_delay_known_and_sign():
 
 
 def test_parameters_from_known_blocks():
-    params = model_parameters(F_TEST, blocks(tau=1e-9, capacitance=6.6e-12, conductance=40e-9), 3.1)
+    params = model_parameters(F_TEST, blocks(tau=1e-9, capacitance=6.6e-12, conductance=40e-9), 3.1, 0.8)
     assert params["gm_a2"] == pytest.approx(GM_U * 0.498242, rel=1e-9)
     assert params["tau"] == pytest.approx(1e-9, rel=1e-4)
     for node in ("x1", "x3", "x5", "ys"):
@@ -90,13 +90,14 @@ def test_parameters_from_known_blocks():
         assert params[f"g_{node}"] == pytest.approx(40e-9, rel=1e-2)
     assert params["g_buf"] == pytest.approx(0.85)
     assert params["k3"] == 3.1
+    assert params["k3_wide"] == 0.8
 
 
 def test_parameters_reject_a_dead_node():
     vectors = blocks()
     vectors["vx3"] = np.zeros(2, dtype=complex)
     with pytest.raises(ValueError, match="x3"):
-        model_parameters(F_TEST, vectors, 0.0)
+        model_parameters(F_TEST, vectors, 0.0, 0.0)
 
 
 def test_output_resistance_per_side():
@@ -153,9 +154,19 @@ def test_model_hd3_follows_the_square_of_the_swing(tmp_path):
     compile_model(tmp_path)
     levels = []
     for peak in (0.2, 0.1):
-        time_s, output = tone_response(tmp_path, "tone", ideal_params(k3=3.0), [(1e5, peak)], 200e-6)
+        time_s, output = tone_response(tmp_path, "tone", ideal_params(k3=3.0, k3_wide=3.0), [(1e5, peak)],
+                                        200e-6)
         levels.append(measure.harmonic_dbc(time_s, output, 1e5, 4, 3))
     assert levels[0] - levels[1] == pytest.approx(12.0, abs=0.5)
 
     time_s, output = tone_response(tmp_path, "linear", ideal_params(), [(1e5, 0.2)], 200e-6)
     assert measure.harmonic_dbc(time_s, output, 1e5, 4, 3) < -90
+
+
+def test_b_and_gl_take_the_wide_cubic(tmp_path):
+    # With k3_wide alone only b and gL bend. At 0.1 V peak b compresses by about k3 A^2/4 = 0.75 % and gL,
+    # which sees about 0.1/0.85 V, expands by about 1.04 %, so the two nearly cancel. This model reads
+    # -49.8 dBc; the same model with the wide cubic on gL alone read -39.5 dBc, and on b alone -43.4 dBc.
+    compile_model(tmp_path)
+    time_s, output = tone_response(tmp_path, "wide", ideal_params(k3_wide=3.0), [(1e5, 0.1)], 200e-6)
+    assert measure.harmonic_dbc(time_s, output, 1e5, 4, 3) == pytest.approx(-49.8, abs=1.0)

@@ -91,9 +91,9 @@ def test_mim_side(design):
 
 
 def test_grounded_mim_sides(design):
-    # 0.5 pF to VSS per side on x1: sqrt(0.5e-12 / 2e-15) - 0.15 = 15.661 um, x5 1.2 pF
+    # 0.5 pF to VSS per side on x1: sqrt(0.5e-12 / 2e-15) - 0.15 = 15.661 um, x5 1.5 pF: 27.236 um
     assert design.mim_grounded_sides["x1"] == pytest.approx(15.66, abs=1e-9)
-    assert design.mim_grounded_sides["x5"] == pytest.approx(24.34, abs=1e-9)
+    assert design.mim_grounded_sides["x5"] == pytest.approx(27.24, abs=1e-9)
     assert set(design.mim_grounded_sides) == {"x1", "x2", "x3", "x4", "x5", "ys"}
     assert set(design.mim_sides) == {"x1", "x2", "x3", "x4", "x5"}
     # every ladder node keeps Cd = 6.5 pF, and more to VSS means a smaller floating half
