@@ -308,7 +308,8 @@ def test_chosen_line_carries_worst_residual(tmp_path, wobbles):
 
 def case_param(case):
     marks = [pytest.mark.xfail(strict=False, reason=case["miss"])] if "miss" in case else []
-    return pytest.param(case, id=case["file"], marks=marks)
+    name = case["file"] + (f" --confirm {case['confirm']}" if "confirm" in case else "")
+    return pytest.param(case, id=name, marks=marks)
 
 
 CASE_TABLE = tomllib.loads((CASES / "trim_cases.toml").read_text())["case"]
@@ -316,7 +317,10 @@ CASE_TABLE = tomllib.loads((CASES / "trim_cases.toml").read_text())["case"]
 
 @pytest.mark.parametrize("case", [case_param(case) for case in CASE_TABLE])
 def test_case_file(tmp_path, case):
-    result, out = run_command(tmp_path, [str(CASES / case["file"])])
+    arguments = [str(CASES / case["file"])]
+    if "confirm" in case:
+        arguments += ["--confirm", str(CASES / case["confirm"])]
+    result, out = run_command(tmp_path, arguments)
     assert result.returncode == case["exit"], result.stdout + result.stderr
     if case["exit"] == 0:
         assert out.read_text() == f"{case['code']}\n"

@@ -1,6 +1,7 @@
 # majlad.trim on whole files: exit 0 writes code, 1 and 2 print message on stderr and write nothing.
-# code is the chosen code; a case that fails stays listed with miss = "what fails" (an expected failure).
-# make_trim_cases.py writes every file here but the readings_*.csv ones, which the trim bench wrote.
+# code is the chosen code, and confirm a file handed over as --confirm; a case that fails stays listed with
+# miss = "what fails" (an expected failure). make_trim_cases.py writes every file here but the readings_*.csv
+# and misses_*.csv ones, which the trim bench wrote.
 
 # trim bench readings at each corner
 [[case]]
@@ -118,6 +119,22 @@ code = 1
 file = "mismatch/readings_fast_sample_10.csv"
 exit = 0
 code = 3
+
+# a part with mismatch at slow that code 31 leaves at -3.30 % by the trim bench's own fit, read at code 16
+# and then at code 31; no code may be written for it
+[[case]]
+file = "mismatch/misses_slow_sample_20.csv"
+exit = 2
+code = 31
+message = "read the part at code 31 and run again with those readings as --confirm"
+miss = "the program predicts -2.45 % at code 31 from the code 16 reading and the DAC law, exits 0 and writes code 31"
+
+[[case]]
+file = "mismatch/misses_slow_sample_20.csv"
+confirm = "mismatch/misses_slow_sample_20_code31.csv"
+exit = 1
+code = 31
+message = "confirmed scale error -3.32 % at code 31"
 
 # no filter of this kind gives these
 [[case]]
