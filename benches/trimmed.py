@@ -93,25 +93,45 @@ class Run:
         return f_hz, gain_db, self.conditions(name, log)
 
     def trim(self):
-        """Readings at the reading code at 27 C and 1.8 V, the trim program's code, and the response there."""
+        """The tester's flow at 27 C and 1.8 V: readings at the reading code, the trim program's code, and
+        where the program asks for it a confirming reading at that code; then the response there."""
         header = self.header_at(TRIM_TEMP, TRIM_VDD)
-        f_hz, gain_db, used = self.gain("readings", header, READING_CODE)
-        print(f"trim step ran at {used[0]:g} C and {used[1]:g} V")
-        readings = self.folder / "readings.csv"
-        band = (f_hz >= 50e3) & (f_hz <= 1.5e6)
-        measure.write_readings(readings, READING_CODE, f_hz[band], gain_db[band])
+        responses = {}
 
+        def read(code, path):
+            f_hz, gain_db, used = self.gain(f"readings_{code}", header, code)
+            print(f"readings at code {code} ran at {used[0]:g} C and {used[1]:g} V")
+            responses[code] = f_hz, gain_db, used
+            band = (f_hz >= 50e3) & (f_hz <= 1.5e6)
+            measure.write_readings(path, code, f_hz[band], gain_db[band])
+            return path
+
+        readings = read(READING_CODE, self.folder / "readings.csv")
         code_file = self.folder / "code.txt"
-        result = subprocess.run([sys.executable, "-m", "majlad.trim", str(readings), "--out", str(code_file)],
-                                capture_output=True, text=True, check=False)
-        sys.stdout.write(result.stdout.replace(" = ", ": "))
+        arguments = [str(readings), "--out", str(code_file)]
+        result = self.run_program(arguments)
+        asked = re.search(r"read the part at code (\d+) and run again", result.stderr)
+        if result.returncode == 2 and asked:
+            confirm = read(int(asked.group(1)), self.folder / "confirm.csv")
+            result = self.run_program(arguments + ["--confirm", str(confirm)])
         if result.returncode != 0 or not code_file.exists():
             raise BenchError(f"production trim failed ({result.returncode}): {result.stderr.strip()}")
         code = int(code_file.read_text().strip())
 
-        f_hz, gain_db, used = self.gain("trimmed", header, code)
+        if code not in responses:
+            f_hz, gain_db, used = self.gain("trimmed", header, code)
+            responses[code] = f_hz, gain_db, used
+        f_hz, gain_db, used = responses[code]
         figures = measure.scale_and_deviation(f_hz, gain_db)
         return code, figures, used, (f_hz, gain_db)
+
+    def run_program(self, arguments):
+        result = subprocess.run([sys.executable, "-m", "majlad.trim", *arguments],
+                                capture_output=True, text=True, check=False)
+        sys.stdout.write(result.stdout.replace(" = ", ": "))
+        if result.returncode == 2:
+            sys.stdout.write(result.stderr)
+        return result
 
 
 def extracted_core(netlist):

@@ -66,12 +66,12 @@ C {sky130_fd_pr/nfet3_01v8.sym} 600 420 0 0 {name=MsD2 W=5.2 L=8 nf=1 mult=1 ad=
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 600 100 0 0 {name=MpD1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 800 100 0 0 {name=MpD2 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X body=VDD}
 T {I_D/10 source} 831 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 220 0 0 {name=Rr1 W=2 L=75.3 model=res_high_po spiceprefix=X mult=1}
-T {R_ref half, 12.45 k, as
+C {sky130_fd_pr/res_high_po.sym} 820 220 0 0 {name=Rr1 W=2 L=74.0 model=res_high_po spiceprefix=X mult=1}
+T {R_ref half, 12.2 k, as
 wide as Rs so both track; the
 length centres the corners and
 mismatch in the trim range} 870 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 330 0 0 {name=Rr2 W=2 L=75.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 330 0 0 {name=Rr2 W=2 L=74.0 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1100 330 0 1 {name=MF1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1000 330 0 1 {name=MF1b W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X body=VSS}
 N 980 300 1080 300 {lab=pf1}

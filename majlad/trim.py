@@ -61,6 +61,11 @@ DAC_MISFIT_PCT = ((1, 0.124), (2, 0.236), (4, 0.463), (8, 0.875), (16, 1.736), (
 # by 0.07 % sigma. Two codes' fits can therefore disagree by 2 x 0.34 % and, at three sigma, by another 0.3 %.
 FIT_MARGIN_PCT = 1.0
 
+# One fit can stand 0.34 % and, at three sigma of tester noise, another 0.21 % from the bench's own fit.
+# A code is written only when its scale error is inside +-3 % by this margin, and by the law's misfit too
+# when the code was not read itself.
+READING_MARGIN_PCT = 0.55
+
 EXIT_OUT_OF_LIMIT = 1
 EXIT_BAD_READINGS = 2
 EXIT_BROKEN = 3
@@ -74,6 +79,10 @@ class ReadingsError(Exception):
 
 class TrimFailure(Exception):
     """The readings are good, but the part misses the scale limit."""
+
+
+class ReadAgain(ReadingsError):
+    """The readings are good, but they do not place the chosen code inside the limit; read that code."""
 
 
 def dac_law(code):
@@ -210,10 +219,22 @@ def fit_code(code, f_hz, gain_db):
     return CodeFit(code, fit_scale(used_f, used_gain, fit_gain=True), len(used_f), f_hz, gain_db)
 
 
+def law_misfit_pct(distance):
+    """Largest misfit of the DAC law between two codes this far apart, in percent (0 for one code)."""
+    distances, misfits = zip(*DAC_MISFIT_PCT)
+    return float(np.interp(distance, (0,) + distances, (0.0,) + misfits))
+
+
 def misfit_bound_pct(distance):
     """Largest misfit to the DAC law allowed between two codes this far apart, in percent."""
-    distances, misfits = zip(*DAC_MISFIT_PCT)
-    return float(np.interp(distance, distances, misfits)) + FIT_MARGIN_PCT
+    return law_misfit_pct(distance) + FIT_MARGIN_PCT
+
+
+def prediction_margin_pct(code, read_codes):
+    """How far the scale error predicted at code may lie from the part's, in percent: the law's misfit
+    over the distance to the nearest code read, and the margin of one fit."""
+    distance = min(abs(code - read) for read in read_codes)
+    return law_misfit_pct(distance) + READING_MARGIN_PCT
 
 
 def check_law(scales):
@@ -283,11 +304,12 @@ def trim(readings_path, out_path, confirm_path=None, stream=None):
         print(f"law fit over {len(fits)} codes: largest misfit {misfit_pct:.2f} %", file=stream)
         check_law(scales)
     error_pct = scale_error_pct(predicted)
-    print(f"chosen code {code}: predicted scale {predicted:.5f} ({error_pct:+.2f} %), "
+    margin_pct = prediction_margin_pct(code, scales)
+    print(f"chosen code {code}: predicted scale {predicted:.5f} ({error_pct:+.2f} % +-{margin_pct:.2f} %), "
           f"fit residual {residual_db:.2f} dB rms", file=stream)
-    if abs(error_pct) > SCALE_LIMIT_PCT:
+    if abs(error_pct) - margin_pct > SCALE_LIMIT_PCT:
         raise TrimFailure(f"code {code} leaves a scale error of {error_pct:+.2f} %, "
-                          f"beyond +-{SCALE_LIMIT_PCT:g} %")
+                          f"beyond +-{SCALE_LIMIT_PCT:g} % by more than the {margin_pct:.2f} % it may be off")
 
     if confirm_path is not None:
         confirmed = read_readings(confirm_path)
@@ -298,9 +320,13 @@ def trim(readings_path, out_path, confirm_path=None, stream=None):
         print(f"confirmed {fit.describe()}", file=stream)
         fit.check()
         error_pct = scale_error_pct(fit.fit.scale)
-        if abs(error_pct) > SCALE_LIMIT_PCT:
-            raise TrimFailure(f"confirmed scale error {error_pct:+.2f} % at code {code} is beyond "
-                              f"+-{SCALE_LIMIT_PCT:g} %")
+        if abs(error_pct) + READING_MARGIN_PCT > SCALE_LIMIT_PCT:
+            raise TrimFailure(f"confirmed scale error {error_pct:+.2f} % at code {code} is not inside "
+                              f"+-{SCALE_LIMIT_PCT:g} % by the {READING_MARGIN_PCT:g} % margin of a fit")
+    elif abs(error_pct) + margin_pct > SCALE_LIMIT_PCT:
+        raise ReadAgain(f"code {code}: the predicted scale error {error_pct:+.2f} % may be off by "
+                        f"{margin_pct:.2f} %, which could take it beyond +-{SCALE_LIMIT_PCT:g} %, so read the "
+                        f"part at code {code} and run again with those readings as --confirm")
 
     write_code(out_path, code)
     print(f"code {code} written to {out_path}", file=stream)
@@ -322,7 +348,11 @@ def main(argv=None):
                "removed first. Exit status 1 means that the readings are good but the part misses the "
                "+-3 % scale limit. Exit status 2 means that the readings cannot be used: garbled or "
                "missing, not the shape of this filter, a sweep that stops before the skirt, or codes whose "
-               "scales do not follow the DAC law. Exit status 3 means that the program or its installation "
+               "scales do not follow the DAC law. It also means that the chosen code's predicted scale lies "
+               "too near the limit for the DAC law to vouch for it; the message names the code, and the "
+               "part is read at that code and the program run again with those readings as --confirm. A "
+               "code is written only when its scale error, predicted or confirmed, is inside +-3 % by the "
+               "margin it may be off. Exit status 3 means that the program or its installation "
                "is broken (a missing module, a CODE_FILE that cannot be written, or any other fault), and "
                "says nothing about the part. Lines starting with # may come before the header.")
     parser.add_argument("readings", type=Path, metavar="READINGS", help="CSV readings: code,freq_hz,gain_db")

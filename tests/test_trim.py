@@ -10,8 +10,9 @@ import pytest
 
 from majlad import trim
 from majlad.response import target_db
-from majlad.trim import (DAC_MISFIT_PCT, EXIT_BROKEN, FIT_MARGIN_PCT, MAX_RMS_RESIDUAL_DB, ReadingsError, check_law,
-                         choose_code, dac_law, fit_code, misfit_bound_pct, read_readings)
+from majlad.trim import (DAC_MISFIT_PCT, EXIT_BROKEN, FIT_MARGIN_PCT, MAX_RMS_RESIDUAL_DB, READING_MARGIN_PCT,
+                         ReadingsError, check_law, choose_code, dac_law, fit_code, law_misfit_pct, misfit_bound_pct,
+                         prediction_margin_pct, read_readings)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -151,6 +152,45 @@ def test_cli_confirm_at_another_code(tmp_path):
     assert result.returncode == 2
     assert not out.exists()
     assert "readings at code 12, but the trim chose 11" in result.stderr
+
+
+def test_prediction_margin_grows_with_the_distance_to_the_nearest_reading():
+    assert law_misfit_pct(0) == 0.0
+    assert law_misfit_pct(16) == pytest.approx(1.736)
+    assert prediction_margin_pct(16, [16]) == pytest.approx(READING_MARGIN_PCT)
+    # code 31 from code 16 alone: 15 codes of misfit, interpolated between 8 (0.875 %) and 16 (1.736 %)
+    assert prediction_margin_pct(31, [16]) == pytest.approx(0.875 + 7 / 8 * (1.736 - 0.875) + READING_MARGIN_PCT)
+    for read in ([16, 30], [30, 16]):
+        assert prediction_margin_pct(31, read) == pytest.approx(0.124 + READING_MARGIN_PCT)
+
+
+def test_cli_asks_for_a_reading_at_a_code_the_law_cannot_vouch_for(tmp_path):
+    # 0.745 at code 16 predicts -1.3 % at code 31, and the law may be off by 2.18 % over 15 codes
+    result, out = run_trim(tmp_path, HEADER + "".join(reading_lines(16, 0.745)))
+    assert result.returncode == 2
+    assert not out.exists()
+    assert "chosen code 31: predicted scale" in result.stdout
+    assert "read the part at code 31 and run again with those readings as --confirm" in result.stderr
+
+
+@pytest.mark.parametrize("scale_31, status", [(0.985, 0), (0.973, 1), (1.027, 1), (1.018, 0)])
+def test_cli_confirmed_code_must_sit_inside_the_limit_by_a_fit_margin(tmp_path, scale_31, status):
+    # a confirmed scale error is judged against +-(3 - 0.55) %
+    readings = HEADER + "".join(reading_lines(16, 0.745))
+    confirm = HEADER + "".join(reading_lines(31, scale_31, seed=3))
+    result, out = run_trim(tmp_path, readings, confirm)
+    assert result.returncode == status, result.stderr
+    assert out.exists() == (status == 0)
+    if status:
+        assert "is not inside +-3 % by the 0.55 % margin of a fit" in result.stderr
+
+
+def test_cli_rejects_without_a_reading_only_beyond_the_margin(tmp_path):
+    # 0.7 at code 16 predicts -7.3 % at code 31, beyond -3 % by more than the law's 2.18 %
+    result, out = run_trim(tmp_path, HEADER + "".join(reading_lines(16, 0.70)))
+    assert result.returncode == 1
+    assert not out.exists()
+    assert "beyond +-3 % by more than the 2.18 % it may be off" in result.stderr
 
 
 def test_cli_part_beyond_trim_range(tmp_path):

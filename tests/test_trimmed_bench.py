@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,3 +84,44 @@ def test_run_outside_signoff_fails(monkeypatch):
 def test_core_not_extracted_fails(run, netlist):
     with pytest.raises(trimmed.BenchError):
         trimmed.extracted_core(netlist)
+
+
+def fake_part(run, monkeypatch, scale_16, bend_pct=0.0):
+    """A part that follows the DAC law from scale_16 at code 16, bent by bend_pct at the far codes."""
+    from majlad.response import target_db
+    from majlad.trim import dac_law
+
+    f_hz = np.geomspace(20e3, 10e6, 40 * 3 + 1)
+    asked = []
+
+    def gain(name, header, code):
+        asked.append(code)
+        scale = scale_16 * dac_law(code) / dac_law(16) * (1 + bend_pct / 100 * abs(code - 16) / 15)
+        return f_hz, target_db(f_hz, scale), (27.0, 1.8)
+
+    monkeypatch.setattr(run, "gain", gain)
+    monkeypatch.chdir(ROOT)
+    return asked
+
+
+def test_trim_mid_range_needs_no_confirming_reading(run, monkeypatch):
+    asked = fake_part(run, monkeypatch, 1.0)
+    code, figures, _, _ = run.trim()
+    assert code == 16 and asked == [16]
+    assert abs(figures.fscale_err_pct) < 1
+
+
+def test_trim_near_the_limit_reads_the_chosen_code(run, monkeypatch):
+    # 0.7365 at code 16 predicts -2.4 % at code 31, too near -3 % for the law alone
+    asked = fake_part(run, monkeypatch, 0.7365, bend_pct=1.0)
+    code, figures, _, _ = run.trim()
+    assert code == 31 and asked == [16, 31]
+    assert figures.fscale_err_pct == pytest.approx(-1.4, abs=0.2)
+
+
+def test_trim_refuses_a_part_its_confirming_reading_leaves_out(run, monkeypatch):
+    # the same part bent 1 % the other way is -3.4 % at code 31, so no code may be written
+    asked = fake_part(run, monkeypatch, 0.7365, bend_pct=-1.0)
+    with pytest.raises(trimmed.BenchError, match="confirmed scale error"):
+        run.trim()
+    assert asked == [16, 31]

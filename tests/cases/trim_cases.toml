@@ -127,7 +127,6 @@ file = "mismatch/misses_slow_sample_20.csv"
 exit = 2
 code = 31
 message = "read the part at code 31 and run again with those readings as --confirm"
-miss = "the program predicts -2.45 % at code 31 from the code 16 reading and the DAC law, exits 0 and writes code 31"
 
 [[case]]
 file = "mismatch/misses_slow_sample_20.csv"
