@@ -129,8 +129,8 @@ crossings: setup layout
 
 # records too long for CI, on the model: drift points and linearity, with the code that the production
 # trim picked for each process in the CI run; results in doc/model_records.rst and doc/model-thd.png
-TRIM_CODES := tt:17 slow:29 fast:2
-TRIM_CODES_FROM := the clean-clone CI run on commit eb167b6
+TRIM_CODES := tt:16 slow:28 fast:1
+TRIM_CODES_FROM := the sign-off run on commit ce5f362
 RECORD_LABEL ?= make model-records on commit $(shell git rev-parse --short HEAD)
 
 model-records: setup layout

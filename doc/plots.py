@@ -46,7 +46,9 @@ def response(spec, label, out):
     for corner in CORNERS:
         folder = one(spec / "trim", f"{corner}_temp_27*_vdd_1.8")
         code = int((folder / "code.txt").read_text())
-        f_hz, gain_db = measure.differential_gain_db(folder / "trimmed.txt")
+        # the trim bench keeps the reading it took at the written code, or reads that code afterwards
+        read = folder / f"readings_{code}.txt"
+        f_hz, gain_db = measure.differential_gain_db(read if read.exists() else folder / "trimmed.txt")
         axes.semilogx(f_hz, gain_db, color=COLOURS[corner], label=f"{corner}, code {code}")
     f_hz = np.geomspace(20e3, 10e6, 600)
     axes.semilogx(f_hz, target_db(f_hz), color="black", linestyle="--", linewidth=1, label="T(s)")
