@@ -4,8 +4,9 @@ Design review
 majlad is a fully differential fifth-order elliptic gm-C lowpass with a 1 MHz edge, a hard-macro
 channel-select filter for a SKY130 receiver. This table keeps each fault found in its plan and its design,
 with its severity, its fix and the test or run that covers it. The case figures of the first three tables
-were worked out from the plan. Every measured figure names the run that made it. The design as it stands is
-given by the clean-clone CI run on commit eb167b6, and a state before a fix by the commit of its own run.
+were worked out from the plan. Every measured figure names the run that made it. Rows up to D32 give the
+design as the clean-clone CI run on commit eb167b6 found it, before rows D33 and D34 changed b, gL, the ys
+and x5 loops and R_ref, whose figures come from the sign-off run on commit ce5f362 and are in the datasheet.
 "Open" marks a fault whose figure is still listed in ``signoff/pending``.
 
 Serious cases
@@ -550,7 +551,7 @@ run that shows it.
      - high
      - The bench measures every loop by double injection from 0.1 Hz to 1 GHz and takes the worst
        margin over every 0 dB crossing (``benches/stability_post.py``). Each node has its own grounded
-       halves, and x5, ys and the replica have two, four and four cmfb_dda in parallel (failure note on
+       halves, and x5, ys and the replica had two, four and four cmfb_dda in parallel (ys eight since D33; failure note on
        the heavy nodes' loops). On the schematic with the estimated wire loads the worst loop had 64.5
        deg at fast and the servo 72.2 deg, and a 0.5 uA step into each loop's gates, every loop closed,
        overshot by 4.1 % at most at fast (``stability`` and ``cmstep`` on commit 02a9f04). After the
@@ -662,3 +663,13 @@ run that shows it.
        The model's THD reads -49.5, -42.9 and -61.4 dBc at tt, slow and fast (``signoff sim`` of the
        model bench on commit 592ac3f).
      - ``tests/test_model.py``, ``thd_model`` (``model``)
+   * - D33
+     - With mismatch, offsets drove gL out of range: THD -14.2 dBc at slow.
+     - high
+     - b and gL at 1.5 times k, Rs doubled; eight cmfb_dda on ys. Worst seed -37.8 dBc.
+     - ``thd_mismatch`` (``thd``)
+   * - D34
+     - Trim wrote code 31 for a slow seed left at -3.30 %.
+     - high
+     - Confirming reading when the law's misfit allows a miss; R_ref 74.0 um. Open: fast seed 18 refused for shape.
+     - ``fscale_trimmed_mismatch``, trim cases

@@ -47,50 +47,54 @@ corners, so the edge follows the code alone once the part is trimmed.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit eb167b6 (`.ci/run`, which ends with
-`signoff run signoff/majlad.toml` and `signoff run signoff/integ3.toml`). The whole filter runs with integ3
-extracted and every other block from its schematic, with wire loads estimated from integ3's extraction. The
-datasheet gives the same figures with their sources, the main curves and the area. slow is ss, 1.62 V,
--40 C with res and cap high; fast is ff, 1.98 V, 125 C with res and cap low. Rows marked open are listed in
-`signoff/pending`.
+Every figure below comes from the sign-off run on commit ce5f362 (`signoff run signoff/majlad.toml`, as
+`.ci/run` ends). The whole filter runs with integ3 extracted and every other block from its schematic, with
+wire loads estimated from integ3's extraction. The datasheet gives the same figures with their sources, the
+main curves and the area. slow is ss, 1.62 V, -40 C with res and cap high; fast is ff, 1.98 V, 125 C with res
+and cap low. Rows marked open are listed in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.27 dB | -0.50 dB | -0.13 dB | met |
-| same, inputs and vcm at either end of 0.85..0.95 V | -1..1 dB | -0.43 dB | -0.97 dB | -0.20 dB | met |
-| attenuation at 2 MHz | 40 dB min | 55.6 dB | 61.2 dB | 52.5 dB | met |
-| least attenuation from 1.5 to 5 times the edge, trimmed code | 48 dB min | 51.5 dB | 52.1 dB | 51.0 dB | met |
-| scale error after the production trim (27 C, 1.8 V), core extracted | +-3 % | +0.21 % | -1.07 % | -0.02 % | met |
-| same, 10 mismatch seeds | +-3 % | | -1.57..+0.59 % | -0.36..+1.78 % | met |
+| gain at 100 kHz, code 16, from power-up | -1..1 dB | -0.14 dB | -0.37 dB | +0.01 dB | met |
+| same, inputs and vcm at either end of 0.85..0.95 V | -1..1 dB | -0.31 dB | -0.86 dB | -0.08 dB | met |
+| attenuation at 2 MHz | 40 dB min | 54.6 dB | 61.2 dB | 53.4 dB | met |
+| least attenuation from 1.5 to 5 times the edge, trimmed code | 48 dB min | 51.4 dB | 52.0 dB | 50.9 dB | met |
+| scale error after the production trim (27 C, 1.8 V), core extracted | +-3 % | +0.04 % | -1.26 % | -0.24 % | met |
+| same, 30 mismatch seeds at slow and fast | +-3 % | | -1.71..+1.00 % | -0.53..+1.86 % in 29 seeds | open: fast seed 18 refused for its shape |
 | scale drift, code held, -40..125 C, 1.62..1.98 V | +-12 % | -5.9..+3.4 % | -6.0..+3.7 % | -5.8..+3.2 % | met |
-| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.32 dB | 0.70 dB | 0.43 dB | met |
-| state RMS spread, trimmed code | 2 dB max | 0.22 dB | 0.11 dB | 0.31 dB | met |
-| THD, 200 mVpp at 100 kHz, trimmed code | -35 dBc max | -49.0 dBc | -46.3 dBc | -53.0 dBc | met |
-| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 259 uVrms | 208 uVrms | 331 uVrms | met |
-| power | 2.2 mW max | 1.50 mW | | | met |
-| cmfb / servo phase margin, worst loop and code, measured loaded | 45 deg min | 66.4 / 75.4 deg | 73.0 / 76.6 deg | 60.7 / 71.0 deg | met |
-| common-mode step overshoot, worst loop, codes 0, 16, 31 | 10 % max | 3.4 % | 6.4 % | 9.2 % | met |
-| start-up settling, worst case and code | 100 us max | 40 us | 69 us | 27 us | met |
-| trim span down / up from code 16 | 25 % min | 25.24 / 31.44 % | 25.25 / 31.48 % | 25.23 / 31.48 % | met |
+| deviation from the scale-fitted T(s), code held, worst point | 1 dB max | 0.49 dB | 0.54 dB | 0.60 dB | met |
+| state RMS spread, trimmed code | 2 dB max | 0.17 dB | 0.11 dB | 0.29 dB | met |
+| THD, 200 mVpp at 100 kHz, trimmed code, nominal devices | -35 dBc max | -50.5 dBc | -47.1 dBc | -53.7 dBc | met |
+| same, worst of 10 mismatch seeds, each trimmed | -35 dBc max | -41.1 dBc | -37.8 dBc | -46.7 dBc | met |
+| output noise, 10 kHz..2 MHz, worst of codes 0, 16, 31 | 400 uVrms max | 264 uVrms | 212 uVrms | 338 uVrms | met |
+| power | 2.2 mW max | 1.66 mW | | | met |
+| cmfb / servo phase margin, worst loop and code, measured loaded | 45 deg min | 66.6 / 76.1 deg | 73.0 / 77.1 deg | 61.4 / 72.1 deg | met |
+| common-mode step overshoot, worst loop, codes 0, 16, 31 | 10 % max | 3.7 % | 6.5 % | 9.4 % | met |
+| start-up settling, worst code | 100 us max | 44 us | 77 us | 27 us | met |
+| trim span down / up from code 16 | 25 % min | 25.25 / 31.45 % | 25.27 / 31.48 % | 25.25 / 31.53 % | met |
 | largest trim step | 2 % max | 1.86 % | 1.86 % | 1.89 % | met |
-| largest trim step, 10 mismatch seeds | 2 % max | 1.83..1.91 % | 1.82..1.92 % | 1.83..1.93 % | met |
-| untrimmed code 16 scale spread, 10 mismatch seeds (sigma/mean) | 0.01 max | 0.0169 | | | open |
-| headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 55.4 mV | 57.5 mV | 52.5 mV | met |
-| model's fitted scale against the transistors', code 16 | +-2 % | +1.00 % | +0.91 % | +1.09 % | met |
-| THD on the model, 200 mVpp at 100 kHz, code 16 (stretch), `signoff sim` on commit 592ac3f | -40 dBc | -49.5 dBc | -42.9 dBc | -61.4 dBc | met |
-| PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 50.5 / 37.1 dB | | | met |
-| CMRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 50 / 40 dB min | 73.6 / 73.1 dB | | | met |
+| largest trim step, 10 mismatch seeds | 2 % max | 1.83..1.90 % | 1.83..1.92 % | 1.85..1.93 % | met |
+| untrimmed code 16 scale spread, 10 mismatch seeds (sigma/mean) | 0.01 max | 0.0171 | | | open |
+| headroom, least vds - vdsat, codes 0, 16, 31 | 50 mV min | 55.1 mV | 57.2 mV | 53.5 mV | met |
+| model's fitted scale against the transistors', code 16 | +-2 % | +1.01 % | +0.92 % | +1.09 % | met |
+| THD on the model, 200 mVpp at 100 kHz, code 16 (stretch) | -40 dBc | -50.5 dBc | -43.7 dBc | -63.0 dBc | met |
+| PSRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 40 / 30 dB min | 48.9 / 38.1 dB | | | met |
+| CMRR at 100 kHz / 1 MHz, least of 10 mismatch seeds | 50 / 40 dB min | 68.4 / 68.3 dB | | | met |
 | recovery from a 2x overload to within 1 % | 20 us max | 0 us | 0 us | 0 us | met |
-| buffer bandwidth, driven by its summer | 20 MHz min | 8.6 MHz | 7.3 MHz | 9.8 MHz | open |
-| output offset sigma, 30 seeds (stretch) | 5 mV | 26.4 mV | | | unmet |
+| buffer bandwidth, driven by its summer | 20 MHz min | 8.5 MHz | 7.3 MHz | 9.6 MHz | open |
+| output offset sigma, 30 seeds (stretch) | 5 mV | 26.1 mV | | | unmet |
 
 The scale drift, deviation and THD rows hold the code that the production trim picked at 27 C and 1.8 V for
-that process corner (17 at tt, 29 at slow, 2 at fast). The project's own block rows (gm_cell output
+that process corner (16 at tt, 28 at slow, 1 at fast), and each mismatch seed of the THD row its own code.
+The trim refuses fast seed 18 at its code 16 reading, because its response peaks 1.1 dB over T(s) at the last
+ripple (attempts record on fscale_trimmed_mismatch). The project's own block rows (gm_cell output
 resistance, coefficient accuracy and HD3, bias core, trim DAC and buffer) are in `signoff/majlad.toml`, and
-their figures come from the same run. The same run signs off integ3 as drawn (zero DRC errors, LVS match,
-its gain and phase at 500 kHz against the schematic's). It is 248.6 by 142.7 um (35,475 um2), and its
-extraction adds 1,748 fF of wiring capacitance, of which 169.5 and 167.7 fF sit on the two integrator nodes.
-The crossings of the specification's ranges are recorded in the Crossings document.
+their figures come from the same run. integ3 has not changed since the clean-clone CI run on commit eb167b6,
+which signs it off as drawn (zero DRC errors, LVS match, its gain and phase at 500 kHz against the
+schematic's). It is 248.6 by 142.7 um (35,475 um2), and its extraction adds 1,748 fF of wiring capacitance,
+of which 169.5 and 167.7 fF sit on the two integrator nodes.
+The crossings of the specification's ranges were last run on commit 3b4b1cb, before b, gL and R_ref took
+their present sizes, and are recorded in the Crossings document.
 
 ## Using it
 
@@ -133,14 +137,21 @@ records document). `.ci/run` is what CI runs on a fresh clone.
 The production trim is `build/venv/bin/python -m majlad.trim READINGS --out CODE_FILE`. READINGS holds
 tester-style lines `code,freq_hz,gain_db` taken at 27 C (a UTF-8 byte-order mark is accepted), and `#`
 comment lines may come only before the header. The program fits the frequency scale against T(s), picks the
-code from the DAC law and writes it, and the chosen code's line gives the fit's rms residual. Exit status 0
-writes the code. Status 1 means good readings of a part whose best code still leaves more than +-3 %.
-Status 2 means readings that cannot be used, with a message that says what to fix: garbled or missing
-lines, a fit at the edge of the 0.5 to 2 scale search or over 0.25 dB rms residual, a sweep with no reading
-between -6 and -30 dB past the fitted edge, a reading below -30 dB further than 0.4 % of the passband
-amplitude from the fitted T(s), or codes whose scales disagree with the DAC law by more than the law's
-own mismatch allows. Status 3 means the program could not run (a broken installation or an unexpected
-fault) and says nothing about the part. No code file is left unless the status is 0.
+code from the DAC law and predicts the scale error there, and the chosen code's line gives that prediction,
+the margin it may be off and the fit's rms residual. The margin is the law's misfit over the distance to the
+nearest code read (up to 1.74 % over 16 codes) and 0.55 % for one fit.
+
+Exit status 0 writes the code, which happens only when the predicted error is inside +-3 % by that margin.
+When the prediction is nearer the limit, the program exits with status 2 and names the code. The tester then
+reads the part at that code and runs the program again with those readings as `--confirm READINGS2`,
+and the code is written only if the confirmed error is inside +-3 % by 0.55 %. Status 1 rejects the part:
+its predicted error is beyond +-3 % by more than the margin, or its confirmed error misses. Otherwise status
+2 means readings that cannot be used, with a message that says what to fix: garbled or missing lines, a fit
+at the edge of the 0.5 to 2 scale search or over 0.25 dB rms residual, a sweep with no reading between -6
+and -30 dB past the fitted edge, a reading below -30 dB further than 0.4 % of the passband amplitude from
+the fitted T(s), or codes whose scales disagree with the DAC law by more than the law's own mismatch
+allows. Status 3 means the program could not run (a broken installation or an unexpected fault) and says
+nothing about the part. No code file is left unless the status is 0.
 
 Three planted faults, each a patch that the sign-off applies to a copy of the project, check that the
 rows catch a designer's slip: a coefficient cell sized with its neighbour's k (caught by the model row), an

@@ -41,4 +41,8 @@ The model gives b and gL a cubic term of their own (k3_wide), taken from the HD3
 
 ## Figures
 
-A new project row, thd_mismatch, runs the thd bench on 10 seeds at tt, slow and fast.
+A new project row, thd_mismatch, runs the thd bench on 10 seeds at tt, slow and fast. In the sign-off run
+on commit ce5f362 its worst seeds read -41.1, -37.8 and -46.7 dBc at tt, slow and fast, and the nominal
+parts -50.5, -47.1 and -53.7 dBc. The common-mode step at fast is 9.4 % against 10 %, the common-mode gain
+row at slow -0.86 dB, the buffer bandwidth 7.35 MHz at slow (7.33 before), the noise 338 uVrms at fast
+(331 before) and the power 1.66 mW (1.50 before).

@@ -34,3 +34,6 @@ In the clean-clone CI run on commit eb167b6 every one of the 20 seeds at slow an
 +1.78 % (fscale_trimmed_mismatch), the spans are 25.23 % down and 31.44 % up at worst, the largest step with
 mismatch is 1.910 % at tt and 1.929 % at slow and fast, and the untrimmed scale spread at tt is 0.0169
 against 0.01, which stays open.
+
+Later: with 30 seeds at slow one part was left at -3.30 % at code 31 and written with exit 0 (failure note on a
+slow part left at -3.30 % after trim).
