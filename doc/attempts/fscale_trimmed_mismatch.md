@@ -50,8 +50,17 @@ in integ3 and in the ripple that the fast corner shows at code 16 even without m
    from 0.28 to 0.31 dB rms, and the nominal part's from 0.15 to 0.17 dB. Not kept: the larger gates add
    phase at the sources, and the last ripple peak grows.
 
+3. Every ladder cell (a1 to a5) at 1.5 times its k with Rs 2.003 times as long, as b and gL are (scratch
+   copies of the integrators, integ3 from its schematic, seed 18 at fast, code 16): the trim fit's
+   residual falls from 0.28 to 0.19 dB rms and the deviation from 1.25 to 1.08 dB, and the nominal fast
+   part's from 0.15 to 0.07 dB rms and 0.61 to 0.31 dB. Not landed: integ3's a2 and a3 cells must be
+   redrawn at that size, every node's cmfb loop re-compensated for the larger loads (as x5 and ys were for
+   b and gL), and the cells' Gm tracking against the k = 1 replica checked over the drift points, since a
+   cell with more of its Gm in Rs follows the replica differently (the fitted scale at fast code 16 moved
+   by +1.3 % for seed 18 and -1.2 % for the nominal part). By the cells' tail currents, not simulated,
+   power would rise by about 0.2 mW.
+
 ## Next
 
-The shape with mismatch needs each cell's Gm to hold when the cell sits off its centre (less offset, or a
-cell whose Gm is flatter against its input), together with less ripple at fast. Both are gm_cell changes
-and a redraw of integ3.
+Attempt 3 is the lead: more degeneration in every ladder cell flattens each cell's Gm against its
+offset and lowers the ripple at fast. It needs the redraw and the loop and tracking work above.
